@@ -1,0 +1,38 @@
+* settle: full-scale steps in both directions, error 2 us into the read
+.include benches/fixture/supply.sp
+.include benches/fixture/channel.sp
+.include benches/fixture/replica.sp
+venable enable 0 {vdd}
+
+* -10 uA warm-up, +10 uA (rising step), -10 uA (falling step); reads of periods 1 and 2 last 8 us
+iin 0 iin pwl(0 -10u 3u -10u 3.05u 10u 9u 10u 9.05u -10u)
+vphi1 phi1_source 0 pwl(0 0 0.1u 0 0.101u {vdd} 2.5u {vdd} 2.501u 0 5.1u 0 5.101u {vdd} 7.5u {vdd} 7.501u 0
++ 15.7u 0 15.701u {vdd} 18.1u {vdd} 18.101u 0)
+rphi1 phi1_source phi1 200
+vphi2 phi2_source 0 pwl(0 0 2.6u 0 2.601u {vdd} 5.0u {vdd} 5.001u 0 7.6u 0 7.601u {vdd} 15.6u {vdd} 15.601u 0
++ 18.2u 0 18.201u {vdd} 26.2u {vdd} 26.201u 0)
+rphi2 phi2_source phi2 200
+
+.options num_threads=1
+.control
+save v(vout) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
+tran 5n 26u
+meas tran replica_top_level find v(replica_top) at=25u
+meas tran replica_bottom_level find v(replica_bottom) at=25u
+let replica_drop = replica_top_level - replica_bottom_level
+meas tran replica_current find i(vreplica) at=25u
+meas tran vref_level find v(vref) at=25u
+let r_ohm = replica_drop / abs(replica_current)
+let span = 2 * r_ohm * 10u
+meas tran rise_early find v(vout) at=9.6u
+meas tran rise_final find v(vout) at=15.5u
+meas tran fall_early find v(vout) at=20.2u
+meas tran fall_final find v(vout) at=26u
+let rise_pct = abs(rise_early - rise_final) / span * 100
+let fall_pct = abs(fall_early - fall_final) / span * 100
+compose both values $&rise_pct $&fall_pct
+let error_pct = vecmax(both)
+print rise_pct fall_pct
+print error_pct
+.endc
+.end

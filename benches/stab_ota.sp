@@ -1,0 +1,52 @@
+* stab_ota: OTA loop gain by Tian's method, loop broken between out and fb, read configuration
+.include benches/fixture/static.sp
+
+xbias vdd 0 iref ib dump iidle vbn chancopier_bias
+xcore vdd 0 iin ib dump y iidle vbn sample sample_n write write_n r r chancopier_core
+xota vdd 0 vref y out fb vbn chancopier_ota
+radc out adc 500
+cadc adc 0 2p
+
+vtian fb out dc 0 ac 0
+itian 0 fb dc 0 ac 0
+
+.options num_threads=1
+.control
+save v(fb) i(vtian) v(vdd)
+
+* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), run 1 with the series source, run 2 with the
+* shunt source, V at fb and I through vtian
+op
+let supply = v(vdd)
+set supply_level = "$&supply"
+set margin = 360
+foreach current -10e-6 0 10e-6
+  alter iin dc=$current
+  let gate_current = 20e-6 + $current
+  alter igset dc=$&gate_current
+  alter vtian acmag=1
+  alter itian acmag=0
+  ac dec 40 1 1g
+  set first = $curplot
+  alter vtian acmag=0
+  alter itian acmag=1
+  ac dec 40 1 1g
+  let v1 = {$first}.v(fb)
+  let i1 = {$first}.i(vtian)
+  let loop_gain = -1 / (1 - 1 / (2 * (i1 * v(fb) - v1 * i(vtian)) + v1 + i(vtian)))
+  let gain_db = db(loop_gain)
+  let phase_deg = 180 / pi * cph(loop_gain)
+  meas ac crossing when gain_db=0 cross=last
+  meas ac phase_at_crossing find phase_deg at=crossing
+  let this_margin = 180 + phase_at_crossing
+  let dc_gain_db = gain_db[0]
+  echo "iin $current: margin $&this_margin deg at $&crossing Hz, dc loop gain $&dc_gain_db dB"
+  if this_margin lt $margin
+    set margin = "$&this_margin"
+  end
+  destroy $first
+end
+let phase_margin_deg = $margin
+print phase_margin_deg
+.endc
+.end
