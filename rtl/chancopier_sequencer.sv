@@ -1,8 +1,9 @@
 // Switch controls of the current copier, from the two sampling phases and enable.
-// write is set on phi1 rising with enable high and cleared while phi2 is high or enable
-// is low, but only after sample has fallen, so the sampling switch always opens before
-// the sensor and I_B leave D. sample needs phi1, write and enable and is blocked by phi2,
-// so an overlap, a lone phase or enable rising in mid-phase can only skip a sample.
+// armed is captured while phi1 is low (enable high, phi2 low) and held through phi1, so
+// write can only be set by a phi1 that rose with enable high. write is cleared while phi2
+// is high or enable is low, but only after sample has fallen, so the sampling switch always
+// opens before the sensor and I_B leave D. An overlap, a lone phase or enable changing in
+// mid-phase can therefore only skip a sample.
 module chancopier_sequencer (
     input  logic phi1,
     input  logic phi2,
@@ -13,7 +14,17 @@ module chancopier_sequencer (
     output logic write_n
 );
 
+    logic armed;
     logic clear;
+
+    // Latches, not an edge flip-flop: the kit's reset flip-flop stored the wrong value on
+    // some phi1 edges that followed its reset, so nothing here waits on a reset-then-clock race.
+    always_latch begin
+        if (!enable)
+            armed <= 1'b0;
+        else if (!phi1)
+            armed <= ~phi2;
+    end
 
     chancopier_sample_gate gate (
         .phi1    (phi1),
@@ -28,11 +39,11 @@ module chancopier_sequencer (
     // race sample on one edge. The gate is kept as its own module to hold the order.
     assign clear = (phi2 | ~enable) & ~sample;
 
-    always_ff @(posedge phi1 or posedge clear) begin
+    always_latch begin
         if (clear)
             write <= 1'b0;
-        else
-            write <= enable;
+        else if (phi1 & armed)
+            write <= 1'b1;
     end
 
     assign write_n = ~write;

@@ -8,8 +8,8 @@ read_liberty -lib $liberty
 read_verilog -sv rtl/chancopier_sequencer.sv
 hierarchy -check -top chancopier_sequencer
 synth -top chancopier_sequencer
-dfflibmap -liberty $liberty
-abc -liberty $liberty
+dfflibmap -liberty $liberty -dont_use *lpflow*
+abc -liberty $liberty -dont_use *lpflow*
 opt_clean
 check -assert -noinit
 stat -liberty $liberty

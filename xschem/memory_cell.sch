@@ -48,17 +48,17 @@ C {lab_pin.sym} 180 -200 0 0 {name=l24 lab=sample_n}
 C {lab_pin.sym} 220 -170 0 1 {name=l25 lab=g}
 C {lab_pin.sym} 220 -200 0 1 {name=l26 lab=vss}
 T {dummy: half of S_s, takes its channel charge back} 245 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=Swr L=0.15 W=2 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=Swr L=0.15 W=10 nf=2 mult=1
+ad=1.45 as=2.9 pd=10.58 ps=21.16
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l27 lab=iin}
 C {lab_pin.sym} -20 -400 0 0 {name=l28 lab=write}
 C {lab_pin.sym} 20 -370 0 1 {name=l29 lab=d}
 C {lab_pin.sym} 20 -400 0 1 {name=l30 lab=vss}
-T {S_wr: carries 10 uA only} 45 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -400 0 0 {name=Sdump L=0.15 W=2 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+T {S_wr: about 0.1 V of overdrive at ss_cold, so wide to keep the pin near D} 45 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -400 0 0 {name=Sdump L=0.15 W=10 nf=2 mult=1
+ad=1.45 as=2.9 pd=10.58 ps=21.16
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l31 lab=iin}
@@ -75,15 +75,15 @@ C {lab_pin.sym} 380 -400 0 0 {name=l36 lab=dump}
 C {lab_pin.sym} 420 -370 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 420 -400 0 1 {name=l38 lab=vss}
 T {dump replica of T_mem: sensor stays at V_G} 445 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=Sbd L=0.15 W=4 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=Sbd L=0.15 W=10 nf=2 mult=1
+ad=1.45 as=2.9 pd=10.58 ps=21.16
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l39 lab=ib}
 C {lab_pin.sym} -20 -600 0 0 {name=l40 lab=write}
 C {lab_pin.sym} 20 -570 0 1 {name=l41 lab=d}
 C {lab_pin.sym} 20 -600 0 1 {name=l42 lab=vss}
-T {S_bd: 20 uA at 0.85 V, drop under 10 mV} 45 -580 0 0 0.2 0.2 {}
+T {S_bd: 20 uA at 0.85 V with 0.1 V of overdrive at ss_cold} 45 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -600 0 0 {name=Sby L=0.35 W=20 nf=4 mult=1
 ad=2.9 as=4.35 pd=21.16 ps=31.74
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -93,15 +93,15 @@ C {lab_pin.sym} 180 -600 0 0 {name=l44 lab=write}
 C {lab_pin.sym} 220 -630 0 1 {name=l45 lab=ib}
 C {lab_pin.sym} 220 -600 0 1 {name=l46 lab=ib}
 T {S_by: wide, well on I_B, keeps I_B source inside compliance} 245 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=Srd L=0.15 W=4 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=Srd L=0.15 W=16 nf=4 mult=1
+ad=2.32 as=3.48 pd=17.16 ps=25.74
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l47 lab=d}
 C {lab_pin.sym} -20 200 0 0 {name=l48 lab=write_n}
 C {lab_pin.sym} 20 230 0 1 {name=l49 lab=r}
 C {lab_pin.sym} 20 200 0 1 {name=l50 lab=vss}
-T {S_rd: drop is inside the loop through S_kD} 45 220 0 0 0.2 0.2 {}
+T {S_rd: drop is inside the loop, but R must stay 0.1 V under Y at 30 uA, ss_cold} 45 220 0 0 0.2 0.2 {}
 C {capa.sym} 600 200 0 0 {name=Cw_d m=1 value=6f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 600 170 0 1 {name=l51 lab=d}
 C {lab_pin.sym} 600 230 0 1 {name=l52 lab=vss}
