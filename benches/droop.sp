@@ -23,7 +23,7 @@ meas tran vref_level find v(vref) at=12u
 let r_ohm = replica_drop / abs(replica_current)
 meas tran settled find v(vout) at=9.6u
 meas tran later find v(vout) at=12u
-let droop_na = abs(later - settled) / r_ohm * 1e9
-print droop_na
+* held_post.tcl refers it to the input
+print r_ohm settled later > held.txt
 .endc
 .end

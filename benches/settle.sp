@@ -23,16 +23,14 @@ let replica_drop = replica_top_level - replica_bottom_level
 meas tran replica_current find i(vreplica) at=25u
 meas tran vref_level find v(vref) at=25u
 let r_ohm = replica_drop / abs(replica_current)
-let span = 2 * r_ohm * 10u
-meas tran rise_early find v(vout) at=9.6u
 meas tran rise_final find v(vout) at=15.5u
-meas tran fall_early find v(vout) at=20.2u
 meas tran fall_final find v(vout) at=26u
-let rise_pct = abs(rise_early - rise_final) / span * 100
-let fall_pct = abs(fall_early - fall_final) / span * 100
-compose both values $&rise_pct $&fall_pct
-let error_pct = vecmax(both)
-print rise_pct fall_pct
-print error_pct
+let rise_at = 9.6u
+let fall_at = 20.2u
+
+* held_post.tcl takes the error 2 us into each read against the end of that read
+print r_ohm rise_final fall_final rise_at fall_at > held.txt
+set wr_singlescale
+wrdata settle_trace.txt v(vout)
 .endc
 .end

@@ -79,7 +79,7 @@ if {$status || [regexp -line {^(Error|.*[Ee]rror:)} $log]} {
     exit 1
 }
 foreach line [split $log \n] {
-    if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line]} {
+    if {[regexp {^\w+ = \S+$} $line] || [string match "held level *" $line]} {
         puts [string trim $line]
     }
 }
