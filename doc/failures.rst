@@ -35,3 +35,50 @@ I_B source output conductance
 -----------------------------
 With L=2 sources the I_B step between 0.85 V and 1.05 V was -13.7 nA at ss_cold and -28 nA at
 ff_hot. L=4 sources under L=3 cascodes bring it to -2 to -3 nA.
+
+Reset flip-flop storing the wrong value
+---------------------------------------
+write was first a sky130_fd_sc_hd__dfrtp_1 clocked by phi1 with its reset from the clear. After
+every reset its master holds a node charged to vdd, which shares charge onto the master's
+storage node when the next phi1 edge arrives with D high. In ngspice the master flipped on some
+of these edges, at ff_hot on the second sample and at tt in 2 of 30 mismatch samples, so a whole
+sample was skipped and the offset run read -20 uA. The sequencer is now two latches (armed,
+captured while phi1 is low, and write, set while phi1 is high), so no edge waits on a reset.
+
+Signal switches short of overdrive at ss_cold
+---------------------------------------------
+With S_wr, S_dump and S_bd at W=2 to 4 um and S_rd at W=4 um, the lvt switches had only about
+0.1 V of overdrive at ss_cold with their sources near 0.8 V. At +10 uA the read path ran out of
+room (A railed at 1.53 V, Mc in triode, S_rd dropping 0.21 V), the held output lost 0.4 uA and
+the sensor pin rose to 1.55 V in Phi1. S_wr, S_dump and S_bd are now 10 um and S_rd 16 um, which
+keeps R under Y by more than Mc's V_dsat at 30 uA.
+
+OTA phase margin at ff_hot, -10 uA
+----------------------------------
+The first OTA had 49 degrees at ff_hot with -10 uA, where the output PMOS carries its bias less
+10 uA and the R_F pole with y's capacitance costs about 16 degrees. The sink went to 35 uA, the
+nulling resistor to 15 kOhm (a left-half-plane zero) and C_F to 1.2 pF.
+
+OTA systematic offset
+---------------------
+Long mirror loads (16/6) sat 0.17 V above the output PMOS's V_SG and gave 1.2 mV of systematic
+offset at ff_hot. The loads are now 32/4, whose V_SG matches the 56/1 output device within 4 mV
+at every corner.
+
+OTA random offset
+-----------------
+An input pair in strong inversion (12/10) gave an offset sigma of 1.23 mV, mostly from the
+mirror. A larger pair in weaker inversion (32/4) with a 2.3 pF C_C to hold the crossover brings
+it to about 0.85 mV.
+
+OTA linearity against loop gain
+-------------------------------
+The second stage drives R_F directly, so the gain that the input current sees is the loop gain
+divided by 1 + Z_out/R_F, 57.8 dB against 73.6 dB from Tian's method at ff_hot. The OTA bench
+measures linearity directly rather than inferring it from the loop gain.
+
+Start-up judged through phase-edge glitches
+-------------------------------------------
+With enable high during power-up, every phase edge kicks the bias lines by up to 7 mV, so a
+1 mV settling band was left for the last time near the end of the run (17.7 us). The lines are
+settled by 2 us. The start-up bench now holds enable low through power-up, as the MCU does.

@@ -1,0 +1,156 @@
+# chancopier
+
+chancopier is a current-input sample-and-hold channel on SKY130 for an MCU's sensor pins. A
+photodiode or electrochemical sensor current of up to ±10 µA is written into a second-generation
+current copier during Phi1 and held on the copier's gate during Phi2. It is then read out through
+a regulated cascode into a transimpedance OTA, which hands the SAR ADC `vref + 36 kΩ × iin` on its
+2 pF input. The memory transistor's drain is regulated to its own held gate voltage during the
+read, through a sense switch that carries no current, so it sees the same drain voltage when it
+writes and when it reads. The bias current I_B is steered into the read path with the signal, so
+the copier's own bias cancels without a second matched source.
+
+```
+              vdd                                        vdd
+               |                                          |
+ iref --> [chancopier_bias] --I_B--+-- S_bd (write) ------- D
+               |       |           +-- S_by (write_n) ----- Y
+            I_dump   I_idle -- S_idle (write) -- R
+               |
+ iin --+-- S_wr (write) ----------- D --- S_rd (write_n) --- R --- Mc (nvt, gate A) --- Y
+ 10 pF |                            |                        |                          |
+100 M  +-- S_dump (write_n) - dump  T_mem, gate G            sense K: S_kR (write) on R,|
+                              (diode replica)  S_s + dummy, C_mem     S_kD (write_n) on D
+                                               amplifier: A follows G - K               |
+                                                                                         |
+                         vref --> [chancopier_ota: two-stage Miller, R_F 36 k || C_F, vout to Y]
+                                                         |
+                                                       vout --> SAR ADC (500 Ω, 2 pF)
+
+ phi1, phi2, enable --> [chancopier_sequencer] --> sample, sample_n, write, write_n
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/chancopier.toml` on the schematic netlists
+(no layout is drawn yet), run on 2026-12-22 in a clean clone by `.ci/run`. The worst corner is
+given. The model and sequencer rows have no bench yet and stand in `signoff/pending`.
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Held output against input (function) | 1 % | 0.157 % | ff_hot | schematic, func |
+| Non-linearity over ±10 µA (nl) | 0.19 % | 0.0046 % | ss_cold | schematic, nl |
+| Non-linearity, stretch (nl_stretch) | 0.097 % | 0.0029 % | tt | schematic, nl |
+| Input-referred offset, mean ± 3σ of 30 samples | ±300 nA | 102.7 nA | ff_hot | schematic, offset |
+| Hold droop across Phi2 | 40 nA | 1.31 nA | ff_hot | schematic, droop |
+| Settling error 2 µs into Phi2, full-scale step | 0.1 % | 0.017 % | ff_hot | schematic, settle |
+| OTA phase margin, 2 pF load | 55° | 70.9° | ff_hot | schematic, stab_ota |
+| Regulated cascode phase margin, read and write | 55° | 67.2° | ss_cold | schematic, stab_cascode |
+| Bias start-up from power-up | 5 µs | 1.66 µs | ss_cold | schematic, startup |
+| Supply current | 300 µA | 128 µA | tt | schematic, supply |
+| I_B at 1.05 V less I_B at 0.85 V (project row) | ±20 nA | -2.9 nA | ss_cold | schematic, bias |
+| THD, 9 µA sine on the model | -54 dBc | not built | | model |
+
+Every row is on the schematic. The specification holds the rows on the extracted core, so none of
+them is signed off until the core is drawn and the offset, droop, settling, function and
+nl_stretch benches run on its extraction.
+
+## Getting started
+
+```
+make bench    # the whole channel in ngspice at tt, 1.8 V, 27 C: held levels against the input
+make test     # build from source, tcltest suite, signoff run on every configuration, pending list
+```
+
+`make bench CORNER=ss VDD=1.62 TEMP=-40` runs the same bench at any process, supply and
+temperature, with typical resistors and capacitors. `make nl CORNER=ff` runs the 21-level sweep
+and prints NL and THD at A = 0.9 (the 9 µA sine) and A = 1. `make sim BENCH=offset CORNER=ss_cold`
+runs one signoff bench at one corner while designing.
+
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
+`signoff/pending`. It also needs ngspice, xschem, Yosys, tclsh and the SKY130 PDK under
+`PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it uses and checks for the
+rest.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | One supply |
+| iin | analog in | ±10 µA | Sensor current, positive into the pin |
+| iref | analog in | 20 µA | Reference current sunk by the bias block (the pin sits about 0.5 V below vdd) |
+| vref | analog in | 1.00 V | Output zero and OTA reference |
+| phi1, phi2 | digital in | 200 kS/s | Non-overlapping phases, Phi1 samples and Phi2 reads |
+| enable | digital in | level | Low: the sensor goes to the dump node and the read path idles |
+| vout | analog out | 0.64 to 1.36 V | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises |
+
+The subcircuit is `chancopier vdd vss iin iref vref phi1 phi2 enable vout`.
+
+vout is valid only for a read whose sample had enable high from before phi1 rose until phi2
+rose. When enable rises in mid-Phi1 the sample is skipped, and the read shows a gate that may
+have drifted for as long as enable was low. When enable drops in mid-Phi1, S_s opens at once and
+the cut sample is held and read (the enable-toggle run below reads -8.5 µA for a -10 µA input
+taken 50 ns after a +10 µA one). During Phi1, vout sits near `vref + R_F × I_idle`.
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| chancopier_bias | xschem/chancopier_bias.sch | Self-biased wide-swing NMOS cascode input for iref, lvt PMOS cascode sources for I_B and I_dump (20 µA), the 2 µA idle sink and the NMOS tail line vbn |
+| memory_cell | xschem/memory_cell.sch | T_mem (10/2), C_mem (cap_mim_m3_1, 1.6 pF), S_s with a half-size dummy, S_rd, S_wr and S_dump, the dump replica, and the I_B steering pair S_bd and S_by |
+| regulated_cascode | xschem/regulated_cascode.sch | Mc (nfet_03v3_nvt), the five-transistor amplifier with its pair on G and K, the sense switches S_kR and S_kD, and S_idle |
+| chancopier_core | xschem/chancopier_core.sch | memory_cell and regulated_cascode. R leaves the core twice (r at Mc's source, rs at S_rd where the sense taps) and is joined at the top level |
+| chancopier_ota | xschem/chancopier_ota.sch | Two-stage Miller OTA with an lvt NMOS pair at vref, R_F (four res_high_po segments) and C_F between fb and y, C_C with a nulling resistor. The output (out) and the feedback end (fb) are separate ports joined at the load |
+| chancopier_sequencer | rtl/chancopier_sequencer.sv | Switch controls, synthesised by `make build` onto sky130_fd_sc_hd and written as a SPICE netlist of kit cells |
+| chancopier | spice/chancopier.spice | Top level, with wire estimates between the blocks |
+
+| Control | Logic | Closes |
+|---|---|---|
+| sample | phi1, write and enable, and not phi2 | S_s (the dummy takes sample_n) |
+| write | armed by a phi1 that rose with enable high and phi2 low; cleared while phi2 is high or enable is low, once sample has fallen | S_wr, S_bd, S_kR, S_idle (S_by opens) |
+| write_n | not write | S_rd, S_dump, S_kD |
+
+The sequencer is built from latches. An edge flip-flop with an asynchronous reset stored the
+wrong value on some phi1 edges that followed its reset (see `doc/failures.rst`).
+
+## Benches
+
+Every bench is a plain ngspice deck of the whole channel. The sensor is a current source with
+10 pF and 100 MΩ, the phases come through 200 Ω with 1 ns edges (phi1 high 2.4 µs, gaps 0.1 µs,
+period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 pF behind 500 Ω
+(`benches/fixture/`). The transimpedance R is taken from a replica of R_F in the same run.
+
+| Bench | Figure | Run | Time at tt |
+|---|---|---|---|
+| func | hold_error_pct | Eight held levels with full-scale steps both ways, the input moved 0.4 µs into each read, 45 µs | 8.6 s |
+| nl | nl_pct | 21 levels, vout 2 µs into each read, cubic fit by `benches/nl_post.tcl`, 110 µs | 18.2 s |
+| offset | offset_na | Zero input, held output referred to the input by `benches/held_post.tcl`, 30 seeded samples | 10.8 s (30 runs) |
+| droop | droop_na | A 10 µs read, change over 2.4 µs from 2 µs into it | 3.0 s |
+| settle | error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read | 4.8 s |
+| stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 1.3 s |
+| stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 1.4 s |
+| startup | start_us | Supply and iref ramp in 1 µs with enable low, time until the bias lines stay within 1 mV | 3.8 s |
+| supply | idd_ua | Average supply current over two whole periods, iref included | 3.2 s |
+| bias | ib_delta_na | The bias block alone, I_B at 0.85 V and at 1.05 V | 0.8 s |
+
+The whole-channel transient runs at about 0.16 CPU-seconds per simulated microsecond (func and
+nl at tt, signoff sim on one thread), against the 4 CPU-seconds that the plan allows. The whole
+`.ci/run` took 47 s of wall time on 8 cores.
+
+Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
+settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
+it again before Phi2. Run either with `tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP FOLDER`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf schematics and symbols, and the xschemrc that adds them to the kit's |
+| spice/ | The hand-written top level |
+| rtl/ | The sequencer |
+| benches/ | Signoff decks, their fixtures and post scripts |
+| tcl/measure/ | The measurement package (cubic fit, NL, THD, settling, droop, offset) |
+| tests/ | tcltest suites, with their inputs in tests/cases/ |
+| scripts/ | Synthesis, the Verilog-to-SPICE writer and the plain ngspice runner |
+| signoff/ | The configuration, the locked limits and the pending list |
+| doc/ | The design review table and the design failures |
