@@ -82,3 +82,11 @@ Start-up judged through phase-edge glitches
 With enable high during power-up, every phase edge kicks the bias lines by up to 7 mV, so a
 1 mV settling band was left for the last time near the end of the run (17.7 us). The lines are
 settled by 2 us. The start-up bench now holds enable low through power-up, as the MCU does.
+
+Regulating amplifier offset and margin
+--------------------------------------
+With a 4/1 pair and 4/1 loads the regulating amplifier had about 13 mV of systematic offset,
+so D stepped 13 mV at phi2 rising and sat that far from G through the read. A longer pair (8/2)
+with 4/3 loads cut the step to about 5 mV but put the mirror pole close to the crossover, and
+the write-phase margin fell to 35 degrees at ss_cold, where Mc carries only the idle current.
+The loads are now 4/2 and C_A is 0.8 pF, which gives at least 70 degrees in both phases.

@@ -25,8 +25,8 @@ C {lab_pin.sym} 380 0 0 0 {name=l13 lab=a}
 C {lab_pin.sym} 420 30 0 1 {name=l14 lab=r}
 C {lab_pin.sym} 420 0 0 1 {name=l15 lab=vss}
 T {Mc native: gate at 1.2 V or less at ss_cold; V_dsat about 0.1 V} 445 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mp L=1 W=4 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mp L=2 W=8 nf=1 mult=1
+ad=2.32 as=2.32 pd=16.58 ps=16.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l16 lab=m}
@@ -34,8 +34,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l17 lab=g}
 C {lab_pin.sym} 20 30 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l19 lab=vss}
 T {pair on G, diode side: non-inverting; lvt for tail headroom} 45 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=Mn L=1 W=4 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=Mn L=2 W=8 nf=1 mult=1
+ad=2.32 as=2.32 pd=16.58 ps=16.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l20 lab=a}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l21 lab=k}
 C {lab_pin.sym} 220 30 0 1 {name=l22 lab=tail}
 C {lab_pin.sym} 220 0 0 1 {name=l23 lab=vss}
 T {pair on K: inverting} 245 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=Ml1 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=Ml1 L=2 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
@@ -52,7 +52,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l25 lab=m}
 C {lab_pin.sym} 20 -230 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 20 -200 0 1 {name=l27 lab=vdd}
 T {mirror diode, lvt} 45 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=Ml2 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=Ml2 L=2 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
@@ -70,10 +70,10 @@ C {lab_pin.sym} 80 200 0 0 {name=l33 lab=vbn}
 C {lab_pin.sym} 120 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 120 200 0 1 {name=l35 lab=vss}
 T {tail 5 uA: quarter of the 8/2 reference} 145 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=Ca model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=Ca model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l36 lab=a}
 C {lab_pin.sym} 600 30 0 1 {name=l37 lab=vss}
-T {C_A 200 fF: dominant pole at A, set at the -10 uA end} 630 10 0 0 0.2 0.2 {}
+T {C_A 0.8 pF: dominant pole at A, set by the write phase at ss_cold} 630 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=SkR L=0.15 W=0.5 nf=1 mult=1
 ad=0.145 as=0.145 pd=1.58 ps=1.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
