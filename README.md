@@ -89,8 +89,10 @@ The subcircuit is `chancopier vdd vss iin iref vref phi1 phi2 enable vout`.
 vout is valid only for a read whose sample had enable high from before phi1 rose until phi2
 rose. When enable rises in mid-Phi1 the sample is skipped, and the read shows a gate that may
 have drifted for as long as enable was low. When enable drops in mid-Phi1, S_s opens at once and
-the cut sample is held and read (the enable-toggle run below reads -8.5 µA for a -10 µA input
-taken 50 ns after a +10 µA one). During Phi1, vout sits near `vref + R_F × I_idle`.
+the cut sample is held and read. For example, `benches/enable_toggle.sp` at ff, 1.98 V and 85 C
+(plain ngspice, schematic) reads -8.8 µA for a -10 µA input cut 50 ns after a +10 µA one. A
+channel whose enable was low since power-up reads -20.4 µA, below the valid range, until the
+first whole sample. During Phi1, vout sits near `vref + R_F × I_idle`.
 
 ## Blocks
 
@@ -134,7 +136,7 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 | bias | ib_delta_na | The bias block alone, I_B at 0.85 V and at 1.05 V | 0.8 s |
 
 The whole-channel transient runs at about 0.16 CPU-seconds per simulated microsecond (func and
-nl at tt, signoff sim on one thread), against the 4 CPU-seconds that the plan allows. The whole
+nl at tt, signoff sim on one thread), against a budget of 4 CPU-seconds. The whole
 `.ci/run` took 47 s of wall time on 8 cores.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
