@@ -37,14 +37,14 @@ given. The model and sequencer rows have no bench yet and stand in `signoff/pend
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Held output against input (function) | 1 % | 0.157 % | ff_hot | schematic, func |
-| Non-linearity over ±10 µA (nl) | 0.19 % | 0.0046 % | ss_cold | schematic, nl |
-| Non-linearity, stretch (nl_stretch) | 0.097 % | 0.0029 % | tt | schematic, nl |
-| Input-referred offset, mean ± 3σ of 30 samples | ±300 nA | 102.7 nA | ff_hot | schematic, offset |
+| Held output against input (function) | 1 % | 0.119 % | ss_cold | schematic, func |
+| Non-linearity over ±10 µA (nl) | 0.19 % | 0.0060 % | ff_hot | schematic, nl |
+| Non-linearity, stretch (nl_stretch) | 0.097 % | 0.0013 % | tt | schematic, nl |
+| Input-referred offset, mean ± 3σ of 30 samples | ±300 nA | -97.8 nA | tt | schematic, offset |
 | Hold droop across Phi2 | 40 nA | 1.31 nA | ff_hot | schematic, droop |
 | Settling error 2 µs into Phi2, full-scale step | 0.1 % | 0.017 % | ff_hot | schematic, settle |
-| OTA phase margin, 2 pF load | 55° | 70.9° | ff_hot | schematic, stab_ota |
-| Regulated cascode phase margin, read and write | 55° | 67.2° | ss_cold | schematic, stab_cascode |
+| OTA phase margin, 2 pF load | 55° | 70.6° | ff_hot | schematic, stab_ota |
+| Regulated cascode phase margin, read and write | 55° | 70.6° | ss_cold | schematic, stab_cascode |
 | Bias start-up from power-up | 5 µs | 1.66 µs | ss_cold | schematic, startup |
 | Supply current | 300 µA | 128 µA | tt | schematic, supply |
 | I_B at 1.05 V less I_B at 0.85 V (project row) | ±20 nA | -2.9 nA | ss_cold | schematic, bias |
@@ -137,7 +137,7 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 
 The whole-channel transient runs at about 0.16 CPU-seconds per simulated microsecond (func and
 nl at tt, signoff sim on one thread), against a budget of 4 CPU-seconds. The whole
-`.ci/run` took 47 s of wall time on 8 cores.
+`.ci/run` took 51 s of wall time on 8 cores.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
