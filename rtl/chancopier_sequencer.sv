@@ -1,9 +1,9 @@
 // Switch controls of the current copier, from the two sampling phases and enable.
-// armed is captured while phi1 is low (enable high, phi2 low) and held through phi1, so
-// write can only be set by a phi1 that rose with enable high. write is cleared while phi2
-// is high or enable is low, but only after sample has fallen, so the sampling switch always
-// opens before the sensor and I_B leave D. An overlap, a lone phase or enable changing in
-// mid-phase can therefore only skip a sample.
+// armed is set while phi1 is low and cleared whenever phi2 is high or enable is low, so
+// write can only be set by a phi1 that rose with enable high and phi2 low. write is cleared
+// while phi2 is high or enable is low, but only after sample has fallen, so the sampling
+// switch always opens before the sensor and I_B leave D. An overlap, a lone phase or enable
+// changing in mid-phase can therefore only skip or cut a sample, never restart one.
 module chancopier_sequencer (
     input  logic phi1,
     input  logic phi2,
@@ -20,10 +20,10 @@ module chancopier_sequencer (
     // Latches, not an edge flip-flop: the kit's reset flip-flop stored the wrong value on
     // some phi1 edges that followed its reset, so nothing here waits on a reset-then-clock race.
     always_latch begin
-        if (!enable)
+        if (!enable || phi2)
             armed <= 1'b0;
         else if (!phi1)
-            armed <= ~phi2;
+            armed <= 1'b1;
     end
 
     chancopier_sample_gate gate (
