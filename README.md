@@ -37,11 +37,11 @@ given. The model and sequencer rows have no bench yet and stand in `signoff/pend
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Held output against input (function) | 1 % | 0.119 % | ss_cold | schematic, func |
-| Non-linearity over ±10 µA (nl) | 0.19 % | 0.0060 % | ff_hot | schematic, nl |
-| Non-linearity, stretch (nl_stretch) | 0.097 % | 0.0013 % | tt | schematic, nl |
-| Input-referred offset, mean ± 3σ of 30 samples | ±300 nA | -97.8 nA | tt | schematic, offset |
-| Hold droop across Phi2 | 40 nA | 1.31 nA | ff_hot | schematic, droop |
+| Held output against input (function) | 1 % | 0.110 % | ss_cold | schematic, func |
+| Non-linearity over ±10 µA (nl) | 0.19 % | 0.0052 % | ff_hot | schematic, nl |
+| Non-linearity, stretch (nl_stretch) | 0.097 % | 0.0023 % | tt | schematic, nl |
+| Input-referred offset, mean ± 3σ of 30 samples | ±300 nA | 108.9 nA | ff_hot | schematic, offset |
+| Hold droop across Phi2 | 40 nA | 1.19 nA | ff_hot | schematic, droop |
 | Settling error 2 µs into Phi2, full-scale step | 0.1 % | 0.017 % | ff_hot | schematic, settle |
 | OTA phase margin, 2 pF load | 55° | 70.6° | ff_hot | schematic, stab_ota |
 | Regulated cascode phase margin, read and write | 55° | 70.6° | ss_cold | schematic, stab_cascode |
@@ -137,7 +137,7 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 
 The whole-channel transient runs at about 0.16 CPU-seconds per simulated microsecond (func and
 nl at tt, signoff sim on one thread), against a budget of 4 CPU-seconds. The whole
-`.ci/run` took 51 s of wall time on 8 cores.
+`.ci/run` took 48 s of wall time on 8 cores.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
