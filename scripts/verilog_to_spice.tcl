@@ -61,6 +61,11 @@ foreach module $modules {
         }
         set pin_net [dict create]
         foreach {pair pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^()]*?)\s*\)} $connections] {
+            # a tie-off or an open pin has no node of its own, so refuse it
+            if {[string trim $net] eq "" || [string match *'* $net]} {
+                puts stderr "verilog_to_spice: $instance of $type has pin $pin on '$net'"
+                exit 1
+            }
             dict set pin_net $pin [spice_name $net]
         }
         if {[info exists cell_pins($type)]} {
