@@ -48,7 +48,7 @@ bench: build
 
 nl: build
 	tclsh scripts/run_deck.tcl benches/nl.sp $(CORNER) $(VDD) $(TEMP) build/run/nl_$(CORNER)_$(VDD)_$(TEMP)
-	tclsh benches/nl_post.tcl build/run/nl_$(CORNER)_$(VDD)_$(TEMP)/nl_levels.txt
+	tclsh benches/post.tcl nl build/run/nl_$(CORNER)_$(VDD)_$(TEMP)/nl_levels.txt
 
 # one bench at one corner through signoff, while designing
 BENCH ?= func

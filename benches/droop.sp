@@ -13,17 +13,16 @@ rphi2 phi2_source phi2 200
 
 .options num_threads=1
 .control
-save v(vout) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
+save v(vout) v(replica_top) v(replica_bottom) i(vreplica)
 tran 5n 12.2u
 meas tran replica_top_level find v(replica_top) at=12u
 meas tran replica_bottom_level find v(replica_bottom) at=12u
 let replica_drop = replica_top_level - replica_bottom_level
 meas tran replica_current find i(vreplica) at=12u
-meas tran vref_level find v(vref) at=12u
 let r_ohm = replica_drop / abs(replica_current)
 meas tran settled find v(vout) at=9.6u
 meas tran later find v(vout) at=12u
-* held_post.tcl refers it to the input
+* post.tcl refers it to the input
 print r_ohm settled later > held.txt
 .endc
 .end

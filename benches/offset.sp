@@ -17,7 +17,7 @@ meas tran replica_current find i(vreplica) at=9.6u
 meas tran vref_level find v(vref) at=9.6u
 let r_ohm = replica_drop / abs(replica_current)
 meas tran held find v(vout) at=9.6u
-* held_post.tcl refers it to the input
+* post.tcl refers it to the input
 print r_ohm vref_level held > held.txt
 .endc
 .end

@@ -1,10 +1,15 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. Every figure here is
+from the schematic netlists (nothing is drawn yet), simulated with ``signoff sim`` at the corner
+named, by the bench given in brackets after the entry's title. The bias and OTA figures come from
+their block benches, ``benches/bias_compliance.sp`` and ``benches/ota_block.sp``.
 
 Sequencer order lost in synthesis
 ---------------------------------
+(Yosys netlist, read by hand)
+
 The first netlist cleared write on the same edge that dropped sample. The ``~sample`` term of
 the clear is logically redundant, because sample is already low whenever phi2 is high or enable
 is low, so ABC removed it and the flip-flop's reset came straight from ``enable & ~phi2``. The
@@ -13,12 +18,16 @@ wait for the real sample net.
 
 Bias copy short of its current
 ------------------------------
+(bias_compliance)
+
 An NMOS copy of W=4 beside the 8/2 input carried 9.0 uA instead of 10 uA because of the kit's
 narrow-width effect, and I_B came out at 18.0 uA at ss_cold. The copy is now W=4.25, which puts
 I_B within 3 % of 20 uA at every corner.
 
 PMOS cascode gate from the reference branch
 -------------------------------------------
+(bias_compliance)
+
 A resistor in the PMOS reference branch that set the cascode gate left the NMOS copy's cascode
 no room at 1.62 V, and its fixed drop left the source devices at the edge of saturation at
 ff_hot (I_B moved 28 nA between 0.85 V and 1.05 V). The cascode gate now comes from its own
@@ -26,6 +35,8 @@ ff_hot (I_B moved 28 nA between 0.85 V and 1.05 V). The cascode gate now comes f
 
 Cascode gate diode too narrow
 -----------------------------
+(bias_compliance, plain ngspice at the crossing)
+
 A 0.8/2 diode for the PMOS cascode gate let the source devices' V_SD grow with temperature, to
 0.43 V at ff, 1.62 V and 85 C, which pushed the output cascode into triode at 1.05 V (-31 nA).
 The diode now matches one cascode finger, with an 80 um resistor in series, and the sources sit
@@ -33,11 +44,15 @@ at 0.35 to 0.37 V at every corner.
 
 I_B source output conductance
 -----------------------------
+(bias_compliance)
+
 With L=2 sources the I_B step between 0.85 V and 1.05 V was -13.7 nA at ss_cold and -28 nA at
 ff_hot. L=4 sources under L=3 cascodes bring it to -2 to -3 nA.
 
 Reset flip-flop storing the wrong value
 ---------------------------------------
+(func at ff_hot, offset at tt)
+
 write was first a sky130_fd_sc_hd__dfrtp_1 clocked by phi1 with its reset from the clear. After
 every reset its master holds a node charged to vdd, which shares charge onto the master's
 storage node when the next phi1 edge arrives with D high. In ngspice the master flipped on some
@@ -47,6 +62,8 @@ captured while phi1 is low, and write, set while phi1 is high), so no edge waits
 
 Signal switches short of overdrive at ss_cold
 ---------------------------------------------
+(func at ss_cold)
+
 With S_wr, S_dump and S_bd at W=2 to 4 um and S_rd at W=4 um, the lvt switches had only about
 0.1 V of overdrive at ss_cold with their sources near 0.8 V. At +10 uA the read path ran out of
 room (A railed at 1.53 V, Mc in triode, S_rd dropping 0.21 V), the held output lost 0.4 uA and
@@ -55,36 +72,48 @@ keeps R under Y by more than Mc's V_dsat at 30 uA.
 
 OTA phase margin at ff_hot, -10 uA
 ----------------------------------
+(ota_block)
+
 The first OTA had 49 degrees at ff_hot with -10 uA, where the output PMOS carries its bias less
 10 uA and the R_F pole with y's capacitance costs about 16 degrees. The sink went to 35 uA, the
 nulling resistor to 15 kOhm (a left-half-plane zero) and C_F to 1.2 pF.
 
 OTA systematic offset
 ---------------------
+(ota_block)
+
 Long mirror loads (16/6) sat 0.17 V above the output PMOS's V_SG and gave 1.2 mV of systematic
 offset at ff_hot. The loads are now 32/4, whose V_SG matches the 56/1 output device within 4 mV
 at every corner.
 
 OTA random offset
 -----------------
+(an operating-point mismatch run of the OTA, 300 samples, not kept)
+
 An input pair in strong inversion (12/10) gave an offset sigma of 1.23 mV, mostly from the
 mirror. A larger pair in weaker inversion (32/4) with a 2.3 pF C_C to hold the crossover brings
 it to about 0.85 mV.
 
 OTA linearity against loop gain
 -------------------------------
+(ota_block)
+
 The second stage drives R_F directly, so the gain that the input current sees is the loop gain
 divided by 1 + Z_out/R_F, 57.8 dB against 73.6 dB from Tian's method at ff_hot. The OTA bench
 measures linearity directly rather than inferring it from the loop gain.
 
 Start-up judged through phase-edge glitches
 -------------------------------------------
+(startup at tt)
+
 With enable high during power-up, every phase edge kicks the bias lines by up to 7 mV, so a
 1 mV settling band was left for the last time near the end of the run (17.7 us). The lines are
 settled by 2 us. The start-up bench now holds enable low through power-up, as the MCU does.
 
 Regulating amplifier offset and margin
 --------------------------------------
+(plain ngspice of func at tt with extra saves, stab_cascode at every corner)
+
 With a 4/1 pair and 4/1 loads the regulating amplifier had about 13 mV of systematic offset,
 so D stepped 13 mV at phi2 rising and sat that far from G through the read. A longer pair (8/2)
 with 4/3 loads cut the step to about 5 mV but put the mirror pole close to the crossover, and

@@ -1,4 +1,4 @@
-# Tests of the chancopier::measure package and benches/nl_post.tcl
+# Tests of the chancopier::measure package and the nl figures of benches/post.tcl
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
-set post [file join $root benches nl_post.tcl]
+set post [list [file join $root benches post.tcl] nl]
 lappend auto_path [file join $root tcl]
 package require chancopier::measure 1.0
 namespace import ::chancopier::measure::*
@@ -55,7 +55,7 @@ proc GridNl {a0 a1 a2 a3} {
 
 # exit status and message of a failing post script run
 proc PostFailure {args} {
-    if {![catch {exec [info nameofexecutable] $::post {*}$args} message options]} {
+    if {![catch {exec [info nameofexecutable] {*}$::post {*}$args} message options]} {
         return [list 0 $message]
     }
     set code [dict get $options -errorcode]
@@ -452,7 +452,7 @@ test worst-1.6 {NaN is refused} -body {
 # Post script
 
 test post-1.1 {figures from a file argument} -body {
-    set figures [Figures [exec [info nameofexecutable] $post [file join $cases sweep_a2.txt]]]
+    set figures [Figures [exec [info nameofexecutable] {*}$post [file join $cases sweep_a2.txt]]]
     list [dict keys $figures] [format %.2f [dict get $figures nl_pct]] \
         [format %.1f [dict get $figures thd_100_db]] [format %.2f [dict get $figures thd_090_db]] \
         [dict get $figures a1] [dict get $figures a2]
@@ -466,7 +466,7 @@ test post-1.2 {figures from SIGNOFF_DIR} -setup {
     set saved [array get env SIGNOFF_DIR]
     set env(SIGNOFF_DIR) $run
 } -body {
-    set figures [Figures [exec [info nameofexecutable] $post]]
+    set figures [Figures [exec [info nameofexecutable] {*}$post]]
     list [format %.3f [dict get $figures nl_pct]] [format %.1f [dict get $figures thd_100_db]] \
         [dict get $figures a3]
 } -cleanup {
@@ -477,7 +477,7 @@ test post-1.2 {figures from SIGNOFF_DIR} -setup {
 
 test post-1.3 {a missing file fails with a message} -body {
     lassign [PostFailure [file join $cases no_such_sweep.txt]] status message
-    list $status [string match {nl_post: *is missing*} $message]
+    list $status [string match {post: *is missing*} $message]
 } -result {1 1}
 
 test post-1.4 {a garbled file fails} -body {

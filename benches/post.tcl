@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
-# Offset, droop or settling of a held-output bench: tclsh benches/held_post.tcl offset|droop|settle ?FOLDER?
-# The deck leaves held.txt ("name = value" lines) and, for settle, settle_trace.txt (time, vout).
+# Figures of the held-output benches: tclsh benches/post.tcl nl ?FILE?, or offset|droop|settle ?FOLDER?
+# nl fits nl_levels.txt. The others read held.txt ("name = value" lines) and, for settle,
+# settle_trace.txt (time, vout). Without a path, the run folder is SIGNOFF_DIR.
 
 proc Fail {message} {
-    puts stderr "held_post: $message"
+    puts stderr "post: $message"
     exit 1
 }
 
@@ -13,15 +14,39 @@ if {[catch {package require chancopier::measure 1.0} message]} {
     Fail "cannot load the measurement package: $message"
 }
 
-lassign $argv kind folder
-if {$kind ni {offset droop settle} || [llength $argv] > 2} {
-    Fail "usage: tclsh benches/held_post.tcl offset|droop|settle ?FOLDER?"
+lassign $argv kind path
+if {$kind ni {nl offset droop settle} || [llength $argv] > 2} {
+    Fail "usage: tclsh benches/post.tcl nl ?FILE?, or offset|droop|settle ?FOLDER?"
 }
-if {$folder eq ""} {
+if {$path eq ""} {
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        Fail "no run folder: set SIGNOFF_DIR or give the folder"
+        Fail "no run folder: set SIGNOFF_DIR or give the path"
     }
-    set folder $env(SIGNOFF_DIR)
+    set path $env(SIGNOFF_DIR)
+    if {$kind eq "nl"} {
+        set path [file join $path nl_levels.txt]
+    }
+}
+
+# cubic fit, NL and THD
+if {$kind eq "nl"} {
+    if {[catch {
+        set points [::chancopier::measure::read_sweep $path]
+        set coefficients [::chancopier::measure::fit_sweep $points]
+        set nl [::chancopier::measure::nl_pct $coefficients]
+        set thd_090 [::chancopier::measure::thd_db $coefficients 0.9]
+        set thd_100 [::chancopier::measure::thd_db $coefficients 1.0]
+    } message]} {
+        Fail $message
+    }
+
+    puts [format "nl_pct = %.6g" $nl]
+    puts [format "thd_090_db = %.6g" $thd_090]
+    puts [format "thd_100_db = %.6g" $thd_100]
+    foreach name {a0 a1 a2 a3} value $coefficients {
+        puts [format "%s = %.9g" $name $value]
+    }
+    exit 0
 }
 
 proc ReadLines {path} {
@@ -36,7 +61,7 @@ proc ReadLines {path} {
 
 # named values, every line must parse
 set values [dict create]
-foreach line [ReadLines [file join $folder held.txt]] {
+foreach line [ReadLines [file join $path held.txt]] {
     if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
             || ![string is double -strict $value]} {
         Fail "unreadable line in held.txt: '$line'"
@@ -63,7 +88,7 @@ if {[catch {
         settle {
             set times {}
             set outputs {}
-            foreach line [ReadLines [file join $folder settle_trace.txt]] {
+            foreach line [ReadLines [file join $path settle_trace.txt]] {
                 set fields [regexp -all -inline {\S+} $line]
                 if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
                         || ![string is double -strict [lindex $fields 1]]} {

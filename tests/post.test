@@ -1,4 +1,4 @@
-# Tests of benches/held_post.tcl on run folders with known answers
+# Tests of the offset, droop and settle figures of benches/post.tcl, on run folders with known answers
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
-set post [file join $root benches held_post.tcl]
+set post [file join $root benches post.tcl]
 
 # figure lines of one run, as a dict
 proc Post {kind folder} {

@@ -125,8 +125,8 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 | Bench | Figure | Run | Time at tt |
 |---|---|---|---|
 | func | hold_error_pct | Eight held levels with full-scale steps both ways, the input moved 0.4 µs into each read, 45 µs | 8.6 s |
-| nl | nl_pct | 21 levels, vout 2 µs into each read, cubic fit by `benches/nl_post.tcl`, 110 µs | 18.2 s |
-| offset | offset_na | Zero input, held output referred to the input by `benches/held_post.tcl`, 30 seeded samples | 10.8 s (30 runs) |
+| nl | nl_pct | 21 levels, vout 2 µs into each read, cubic fit by `benches/post.tcl`, 110 µs | 18.2 s |
+| offset | offset_na | Zero input, held output referred to the input by `benches/post.tcl`, 30 seeded samples | 10.8 s (30 runs) |
 | droop | droop_na | A 10 µs read, change over 2.4 µs from 2 µs into it | 3.0 s |
 | settle | error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read | 4.8 s |
 | stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 1.3 s |
