@@ -137,7 +137,7 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 
 The whole-channel transient runs at about 0.16 CPU-seconds per simulated microsecond (func and
 nl at tt, signoff sim on one thread), against a budget of 4 CPU-seconds. The whole
-`.ci/run` took 48 s of wall time on 8 cores.
+`.ci/run` took 40 s of wall time on 8 cores.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
