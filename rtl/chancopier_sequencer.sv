@@ -27,10 +27,16 @@ module chancopier_sequencer (
     end
 
     chancopier_sample_gate gate (
-        .phi1    (phi1),
-        .phi2    (phi2),
-        .enable  (enable),
-        .write   (write),
+        .phi1  (phi1),
+        .phi2  (phi2),
+        .enable(enable),
+        .write (write),
+        .sample(sample)
+    );
+
+    // The dummy's control is an inverter on the sample net itself, so the dummy turns on
+    // only after S_s has begun to open and takes its charge from G, not from D.
+    chancopier_dummy_driver dummy_driver (
         .sample  (sample),
         .sample_n(sample_n)
     );
@@ -56,11 +62,19 @@ module chancopier_sample_gate (
     input  logic phi2,
     input  logic enable,
     input  logic write,
-    output logic sample,
+    output logic sample
+);
+
+    assign sample = phi1 & write & enable & ~phi2;
+
+endmodule
+
+(* keep_hierarchy *)
+module chancopier_dummy_driver (
+    input  logic sample,
     output logic sample_n
 );
 
-    assign sample   = phi1 & write & enable & ~phi2;
     assign sample_n = ~sample;
 
 endmodule

@@ -57,6 +57,7 @@ set out [open $run_dir/run.sp w]
 puts $out [lindex $body 0]
 puts $out ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
 puts $out ".temp $temp"
+puts $out ".options method=gear"
 puts $out ".param vdd=$vdd vref=1.0 iref=20e-6"
 puts $out ".include $cells"
 foreach netlist $netlists {

@@ -31,6 +31,8 @@ C {lab_pin.sym} -80 50 0 0 {name=l_xcell_8 lab=sample_n}
 C {lab_pin.sym} 80 70 0 1 {name=l_xcell_9 lab=write}
 C {lab_pin.sym} -80 90 0 0 {name=l_xcell_10 lab=write_n}
 C {lab_pin.sym} 80 110 0 1 {name=l_xcell_11 lab=vss}
+C {lab_pin.sym} -80 130 0 0 {name=l_xcell_12 lab=vdd}
+C {lab_pin.sym} 80 150 0 1 {name=l_xcell_13 lab=vbn}
 C {regulated_cascode.sym} 400 0 0 0 {name=xcascode}
 C {lab_pin.sym} 320 -100 0 0 {name=l_xcascode_0 lab=vdd}
 C {lab_pin.sym} 480 -80 0 1 {name=l_xcascode_1 lab=vss}

@@ -11,7 +11,7 @@ T {10 uA from the 8/2 reference} 210 -140 0 0 0.25 0.25 {}
 T {Vdsat 0.14 V at ss_cold with 35 + 10 uA} 860 -560 0 0 0.25 0.25 {}
 T {35 uA, sinks the -10 uA end and the slew} 860 -140 0 0 0.25 0.25 {}
 T {15 kOhm puts the zero in the left half plane} 620 -430 0 0 0.25 0.25 {}
-T {2.3 pF for 4.6 to 7 MHz crossover} 620 -310 0 0 0.25 0.25 {}
+T {2.3 pF for 4.6 to 7 MHz crossover, two MIMs under the 30 um side} 620 -310 0 0 0.25 0.25 {}
 T {4 x 9.0 kOhm, 36.0 kOhm at 27 C} 1260 -610 0 0 0.25 0.25 {}
 T {1.2 pF offsets the pole of R_F with the y capacitance} 1560 -430 0 0 0.25 0.25 {}
 T {Wire estimates} 100 150 0 0 0.3 0.3 {}
@@ -221,9 +221,12 @@ mult=1}
 C {devices/lab_pin.sym} 560 -510 1 1 {name=l29 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 560 -410 3 1 {name=l30 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 520 -460 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -340 0 0 {name=Cc model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -340 0 0 {name=Cc1 model=cap_mim_m3_1 W=24 L=24.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -390 1 1 {name=l32 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 560 -290 3 1 {name=l33 sig_type=std_logic lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -340 0 0 {name=Cc2 model=cap_mim_m3_1 W=24 L=24.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -390 1 1 {name=l77 sig_type=std_logic lab=comp}
+C {devices/lab_pin.sym} 680 -290 3 1 {name=l78 sig_type=std_logic lab=out}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -640 0 0 {name=Rf1
 L=8.08
 model=res_high_po_0p35

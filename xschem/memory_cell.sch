@@ -16,6 +16,8 @@ C {ipin.sym} -400 -160 0 0 {name=p9 lab=sample_n}
 C {ipin.sym} -400 -130 0 0 {name=p10 lab=write}
 C {ipin.sym} -400 -100 0 0 {name=p11 lab=write_n}
 C {iopin.sym} -400 -70 0 0 {name=p12 lab=vss}
+C {iopin.sym} -400 -40 0 0 {name=p13 lab=vdd}
+C {ipin.sym} -400 -10 0 0 {name=p14 lab=vbn}
 T {memory_cell: second-generation copier, its switches and the I_B steering pair} -400 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Tmem L=2 W=10 nf=2 mult=1
 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -91,8 +93,8 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -570 0 1 {name=l43 lab=y}
 C {lab_pin.sym} 180 -600 0 0 {name=l44 lab=write}
 C {lab_pin.sym} 220 -630 0 1 {name=l45 lab=ib}
-C {lab_pin.sym} 220 -600 0 1 {name=l46 lab=ib}
-T {S_by: wide, well on I_B, keeps I_B source inside compliance} 245 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -600 0 1 {name=l46 lab=y}
+T {S_by: wide for I_B compliance. Well on y, which is at or above ib in both phases} 245 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=Srd L=0.15 W=16 nf=4 mult=1
 ad=2.32 as=3.48 pd=17.16 ps=25.74
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -102,31 +104,30 @@ C {lab_pin.sym} -20 200 0 0 {name=l48 lab=write_n}
 C {lab_pin.sym} 20 230 0 1 {name=l49 lab=r}
 C {lab_pin.sym} 20 200 0 1 {name=l50 lab=vss}
 T {S_rd: drop is inside the loop, but R must stay 0.1 V under Y at 30 uA, ss_cold} 45 220 0 0 0.2 0.2 {}
-C {capa.sym} 600 200 0 0 {name=Cw_d m=1 value=6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 170 0 1 {name=l51 lab=d}
-C {lab_pin.sym} 600 230 0 1 {name=l52 lab=vss}
-T {wire estimate} 620 220 0 0 0.2 0.2 {}
-C {capa.sym} 700 200 0 0 {name=Cw_g m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 700 170 0 1 {name=l53 lab=g}
-C {lab_pin.sym} 700 230 0 1 {name=l54 lab=vss}
-T {wire estimate} 720 220 0 0 0.2 0.2 {}
-C {capa.sym} 800 200 0 0 {name=Cw_r m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 170 0 1 {name=l55 lab=r}
-C {lab_pin.sym} 800 230 0 1 {name=l56 lab=vss}
-T {wire estimate} 820 220 0 0 0.2 0.2 {}
-C {capa.sym} 900 200 0 0 {name=Cw_iin m=1 value=8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 170 0 1 {name=l57 lab=iin}
-C {lab_pin.sym} 900 230 0 1 {name=l58 lab=vss}
-T {wire estimate} 920 220 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=Cw_ib m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 170 0 1 {name=l59 lab=ib}
-C {lab_pin.sym} 1000 230 0 1 {name=l60 lab=vss}
-T {wire estimate} 1020 220 0 0 0.2 0.2 {}
-C {capa.sym} 1100 200 0 0 {name=Cw_y m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1100 170 0 1 {name=l61 lab=y}
-C {lab_pin.sym} 1100 230 0 1 {name=l62 lab=vss}
-T {wire estimate} 1120 220 0 0 0.2 0.2 {}
-C {capa.sym} 1200 200 0 0 {name=Cw_dump m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 170 0 1 {name=l63 lab=dump}
-C {lab_pin.sym} 1200 230 0 1 {name=l64 lab=vss}
-T {wire estimate} 1220 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=Swrp L=0.35 W=10 nf=2 mult=1
+ad=1.45 as=2.9 pd=10.58 ps=21.16
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -830 0 1 {name=l65 lab=d}
+C {lab_pin.sym} -20 -800 0 0 {name=l66 lab=write_n}
+C {lab_pin.sym} 20 -770 0 1 {name=l67 lab=iin}
+C {lab_pin.sym} 20 -800 0 1 {name=l68 lab=vdd}
+T {PMOS half of S_wr: carries over-range input, where the NMOS runs out of overdrive} 45 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=Sdumpp L=0.35 W=10 nf=2 mult=1
+ad=1.45 as=2.9 pd=10.58 ps=21.16
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -830 0 1 {name=l69 lab=dump}
+C {lab_pin.sym} 180 -800 0 0 {name=l70 lab=write}
+C {lab_pin.sym} 220 -770 0 1 {name=l71 lab=iin}
+C {lab_pin.sym} 220 -800 0 1 {name=l72 lab=vdd}
+T {PMOS half of S_dump, as S_wr} 245 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -800 0 0 {name=Mclamp L=1 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -830 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 380 -800 0 0 {name=l74 lab=vbn}
+C {lab_pin.sym} 420 -770 0 1 {name=l75 lab=iin}
+C {lab_pin.sym} 420 -800 0 1 {name=l76 lab=vss}
+T {pin clamp: sources over-range negative input from about 0.2 V, off by 0.3 V in range} 445 -780 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -130 60 -130 {}
-L 4 -60 130 60 130 {}
-L 4 -60 -130 -60 130 {}
-L 4 60 -130 60 130 {}
+L 4 -60 170 60 170 {}
+L 4 -60 -130 -60 170 {}
+L 4 60 -130 60 170 {}
 B 5 -82.5 -112.5 -77.5 -107.5 {name=iin dir=inout}
 L 4 -80 -110 -60 -110 {}
 T {iin} -55 -116 0 0 0.15 0.15 {}
@@ -47,5 +47,11 @@ T {write_n} -55 84 0 0 0.15 0.15 {}
 B 5 77.5 107.5 82.5 112.5 {name=vss dir=inout}
 L 4 80 110 60 110 {}
 T {vss} 55 104 0 1 0.15 0.15 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=vdd dir=inout}
+L 4 -80 130 -60 130 {}
+T {vdd} -55 124 0 0 0.15 0.15 {}
+B 5 77.5 147.5 82.5 152.5 {name=vbn dir=in}
+L 4 80 150 60 150 {}
+T {vbn} 55 144 0 1 0.15 0.15 {}
 T {@symname} -40 -150 0 0 0.2 0.2 {}
-T {@name} -40 135 0 0 0.2 0.2 {}
+T {@name} -40 175 0 0 0.2 0.2 {}

@@ -101,23 +101,3 @@ C {lab_pin.sym} 380 400 0 0 {name=l47 lab=write}
 C {lab_pin.sym} 420 430 0 1 {name=l48 lab=iidle}
 C {lab_pin.sym} 420 400 0 1 {name=l49 lab=vss}
 T {S_idle: 2 uA} 445 420 0 0 0.2 0.2 {}
-C {capa.sym} 800 200 0 0 {name=Cw_a m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 170 0 1 {name=l50 lab=a}
-C {lab_pin.sym} 800 230 0 1 {name=l51 lab=vss}
-T {wire estimate} 820 220 0 0 0.2 0.2 {}
-C {capa.sym} 900 200 0 0 {name=Cw_k m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 170 0 1 {name=l52 lab=k}
-C {lab_pin.sym} 900 230 0 1 {name=l53 lab=vss}
-T {wire estimate} 920 220 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=Cw_r m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 170 0 1 {name=l54 lab=r}
-C {lab_pin.sym} 1000 230 0 1 {name=l55 lab=vss}
-T {wire estimate} 1020 220 0 0 0.2 0.2 {}
-C {capa.sym} 1100 200 0 0 {name=Cw_y m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1100 170 0 1 {name=l56 lab=y}
-C {lab_pin.sym} 1100 230 0 1 {name=l57 lab=vss}
-T {wire estimate} 1120 220 0 0 0.2 0.2 {}
-C {capa.sym} 1200 200 0 0 {name=Cw_m m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 170 0 1 {name=l58 lab=m}
-C {lab_pin.sym} 1200 230 0 1 {name=l59 lab=vss}
-T {wire estimate} 1220 220 0 0 0.2 0.2 {}

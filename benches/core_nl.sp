@@ -1,0 +1,60 @@
+* core_nl: held current of the core over 21 levels, read into its own bias, sequencer and OTA
+.include benches/fixture/supply.sp
+.include benches/fixture/phases.sp
+vref vref 0 {vref}
+venable enable 0 {vdd}
+
+* sensor
+csensor iin 0 10p
+rsensor iin 0 100meg
+
+* the channel as in spice/chancopier.spice, with the core's y brought out through vheld
+xbias vdd 0 iref ib dump iidle vbn chancopier_bias
+xsequencer phi1 phi2 enable sample sample_n write write_n vdd 0 chancopier_sequencer
+xcore vdd 0 iin ib dump y_core iidle vbn sample sample_n write write_n r r chancopier_core
+vheld y_core y 0
+xota vdd 0 vref y vout vout vbn chancopier_ota
+radc vout adc 500
+cadc adc 0 2p
+
+* wire estimates between blocks, as at the top level
+cw_ib ib 0 8f
+cw_dump dump 0 6f
+cw_iidle iidle 0 5f
+cw_vbn vbn 0 15f
+cw_y y 0 10f
+cw_vout vout 0 10f
+cw_sample sample 0 6f
+cw_sample_n sample_n 0 6f
+cw_write write 0 10f
+cw_write_n write_n 0 10f
+
+* levels as in nl.sp: level k taken in Phi1 of period k, replaced 0.4 us into its read
+iin 0 iin pwl(0 -10u 8u -10u 8.05u -9u 13u -9u 13.05u -8u 18u -8u 18.05u -7u 23u -7u 23.05u -6u
++ 28u -6u 28.05u -5u 33u -5u 33.05u -4u 38u -4u 38.05u -3u 43u -3u 43.05u -2u 48u -2u
++ 48.05u -1u 53u -1u 53.05u 0u 58u 0u 58.05u 1u 63u 1u 63.05u 2u 68u 2u 68.05u 3u 73u 3u
++ 73.05u 4u 78u 4u 78.05u 5u 83u 5u 83.05u 6u 88u 6u 88.05u 7u 93u 7u 93.05u 8u 98u 8u
++ 98.05u 9u 103u 9u 103.05u 10u)
+
+.options num_threads=1
+.control
+save i(vheld)
+tran 5n 110u
+let held = vector(21) * 0
+let period = 1
+repeat 21
+  let at_time = period * 5u + 4.6u
+  meas tran level_current find i(vheld) at=$&at_time
+  let held[period - 1] = level_current
+  let period = period + 1
+end
+
+* the post script fits these
+setplot new
+let iin_a = (vector(21) - 10) * 1u
+let held_a = tran1.held
+setscale iin_a
+set wr_singlescale
+wrdata nl_levels.txt held_a
+.endc
+.end
