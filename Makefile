@@ -32,6 +32,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+	@! grep -nwE 'net[0-9]+' $@ || { echo "netlist of $*: a device pin without a named net"; exit 1; }
 
 # sequencer: synthesised onto sky130_fd_sc_hd, then written as kit cells
 build/sequencer/chancopier_sequencer.v: rtl/chancopier_sequencer.sv scripts/synth_sequencer.tcl

@@ -34,6 +34,7 @@ if {$kind eq "nl"} {
         set points [::chancopier::measure::read_sweep $path]
         set coefficients [::chancopier::measure::fit_sweep $points]
         set nl [::chancopier::measure::nl_pct $coefficients]
+        set endpoint [::chancopier::measure::endpoint_deviation_pct $points]
         set thd_090 [::chancopier::measure::thd_db $coefficients 0.9]
         set thd_100 [::chancopier::measure::thd_db $coefficients 1.0]
     } message]} {
@@ -41,6 +42,7 @@ if {$kind eq "nl"} {
     }
 
     puts [format "nl_pct = %.6g" $nl]
+    puts [format "endpoint_dev_pct = %.6g" $endpoint]
     puts [format "thd_090_db = %.6g" $thd_090]
     puts [format "thd_100_db = %.6g" $thd_100]
     foreach name {a0 a1 a2 a3} value $coefficients {
@@ -99,13 +101,21 @@ if {[catch {
             }
             set span [expr {2.0 * [Value r_ohm] * 10e-6}]
             set errors {}
-            foreach step {rise fall} {
+            set final_errors {}
+            foreach step {rise fall} level {10e-6 -10e-6} {
                 set error [::chancopier::measure::settling_error_pct $times $outputs \
                     [Value ${step}_final] $span [Value ${step}_at]]
                 puts [format "%s_pct = %.6g" $step $error]
                 lappend errors $error
+
+                # a channel that never moved settles perfectly onto the wrong level
+                set final_error [::chancopier::measure::held_error_pct [Value ${step}_final] \
+                    [Value vref_level] [Value r_ohm] $level]
+                puts [format "%s_final_error_pct = %.6g" $step $final_error]
+                lappend final_errors $final_error
             }
             puts [format "error_pct = %.6g" [::chancopier::measure::worst_max $errors]]
+            puts [format "final_error_pct = %.6g" [::chancopier::measure::worst_max $final_errors]]
         }
     }
 } message]} {

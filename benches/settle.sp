@@ -15,20 +15,22 @@ rphi2 phi2_source phi2 200
 
 .options num_threads=1
 .control
-save v(vout) v(replica_top) v(replica_bottom) i(vreplica)
+save v(vout) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
 tran 5n 26u
 meas tran replica_top_level find v(replica_top) at=25u
 meas tran replica_bottom_level find v(replica_bottom) at=25u
 let replica_drop = replica_top_level - replica_bottom_level
 meas tran replica_current find i(vreplica) at=25u
 let r_ohm = replica_drop / abs(replica_current)
+meas tran vref_level find v(vref) at=25u
 meas tran rise_final find v(vout) at=15.5u
 meas tran fall_final find v(vout) at=26u
 let rise_at = 9.6u
 let fall_at = 20.2u
 
-* post.tcl takes the error 2 us into each read against the end of that read
-print r_ohm rise_final fall_final rise_at fall_at > held.txt
+* post.tcl takes the error 2 us into each read against the end of that read, and
+* the end of each read against vref + R x level
+print r_ohm vref_level rise_final fall_final rise_at fall_at > held.txt
 set wr_singlescale
 wrdata settle_trace.txt v(vout)
 .endc

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan. Each finding below is a case that failed on the plan, with its severity, the fix, and the
-run that covers it. A second reading of the plan added the cases R1 to R3. Open means the
-covering test is not built yet.
+run that covers it. A second reading of the plan added the cases R1 to R3, and the review of the
+first cut of the circuit added D1 to D8. Open means the covering test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,8 @@ covering test is not built yet.
        1 fF of extra coupling onto G in the layout (about 200 nA) would pass every row.
      - Blocks a true sign-off of offset
      - These rows must run with the extracted core in place of its schematic.
-     - Open, the core is not drawn yet
+     - offset, droop, settle, func and nl in signoff/chancopier.toml, which runs the extracted
+       core in place of its schematic
    * - R2
      - The regulating loop was checked only in read, while in write Mc carries only the idle
        current and the second pole drops.
@@ -83,3 +84,58 @@ covering test is not built yet.
      - vout is valid only when enable was high from before phi1 rose until phi2 rose. A cut
        sample is stored, not skipped, so the plan's "never store" claim was wrong.
      - The enable-toggle run shows the cut sample. The logic bench cases are open.
+   * - D1
+     - Under the default trapezoidal integration at tran 5n, D and R alternated by about 4 mV
+       from step to step in the read, and at ss, 1.98 V, -40 C the sequencer's armed latch
+       flipped inside one 0.4 ns step, losing the write in 6 of 9 periods.
+     - Blocks function and nl at one crossing, false figures everywhere
+     - Every transient runs under Gear (the [spice] options of both configurations and
+       scripts/run_deck.tcl). Figures are checked once at a fifth of the time step.
+     - The tran 1n runs of func and nl in doc/failures.rst, and the crossing of ss, 1.98 V,
+       -40 C in doc/crossings.rst
+   * - D2
+     - settle judged the error against the end of its own read, so an output that never moved
+       passed.
+     - A stuck channel passes
+     - The end of each read is also held to vref + R_F x level, with R_F from the replica.
+     - settle_level row, and the stuck-output cases of tests/post.test
+   * - D3
+     - The fitted cubic spreads a clipped end point over its curvature: a +10 uA point 0.3 %
+       of span low read 0.125 % NL and passed.
+     - A clipped end passes
+     - The measured points are also held to their own end-point line, at 0.19 %.
+     - nl_points row, and the clipped sweep of tests/measure.test
+   * - D4
+     - G left memory_cell beside the control nets, and 1 fF from write_n to G moved the
+       output by 284 nA at ff_hot. The dummy's sample_n also rose before sample fell.
+     - Blocks offset once drawn
+     - G stays inside the drawn core with T_mem, C_mem, S_s, its dummy and the pair, under
+       C_mem's top plate with a vss bottom plate and no control net beside it. write and
+       write_n run as a pair. sample_n is an inverter on the sample net.
+     - offset row on the extracted core, and the coupling to G in the extraction
+   * - D5
+     - S_by's n-well sat on ib, which falls 0.36 V below y in write at ff_hot and -10 uA, so its
+       drain junction was forward-biased and put 0.42 nA into D.
+     - Offset and NL grow with temperature
+     - The well is on y, which is at or above ib in both phases.
+     - ib_compliance, offset and nl rows
+   * - D6
+     - Over-range input drove the pin to 2.67 V at +40 uA (the NMOS switches ran out of
+       overdrive) and to -0.55 V at -40 uA, with G at -0.23 V.
+     - Oxide stress and junction injection on G
+     - S_wr and S_dump are transmission gates, and an NMOS clamp from vdd, its gate on vbn,
+       holds the pin near ground for negative over-range.
+     - over_range bench at every corner, rows over_range_pin_low, over_range_pin_high and
+       over_range_recovery
+   * - D7
+     - The OTA's 34 um C_C was larger than the 30 um side that the kit's generator draws.
+     - Cannot be drawn
+     - C_C is two 24 x 24.1 um capacitors in parallel.
+     - stab_ota at every corner
+   * - D8
+     - The documents gave vout as 0.64 to 1.36 V at every corner, D 5 mV from G in the read,
+       and the first read after power-up as valid.
+     - Wrong data for the integrator
+     - The README gives the span at the resistor corners, the measured D to G offset, and the
+       first-read exception.
+     - The figures in the README name their runs

@@ -2,9 +2,74 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Every figure here is
-from the schematic netlists (nothing is drawn yet), simulated with ``signoff sim`` at the corner
-named, by the bench given in brackets after the entry's title. The bias and OTA figures come from
-their block benches, ``benches/bias_compliance.sp`` and ``benches/ota_block.sp``.
+from the schematic netlists, simulated with ``signoff sim`` at the corner named, by the bench
+given in brackets after the entry's title, unless the entry says otherwise. The bias and OTA
+figures come from their block benches, ``benches/bias_compliance.sp`` and
+``benches/ota_block.sp``.
+
+Trapezoidal integration ringing
+-------------------------------
+(func and nl, plain ngspice through ``scripts/run_deck.tcl``, typical resistors and capacitors)
+
+Under ngspice's default trapezoidal rule at tran 5n, D and R alternated by about 4 mV from one
+time step to the next during the read, and vout zigzagged with them. At ss, 1.98 V and -40 C the
+sequencer's armed latch (a dlxtn_1) also fell to 0 as it closed on the phi1 edge, inside one
+0.4 ns step, so the write was lost in 6 of 9 periods. Every transient now runs with
+``method=gear``. To check that the figures no longer depend on the step, func and nl were run
+again at tran 1n, a fifth of the bench step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Point
+     - tran 5n
+     - tran 1n
+   * - func, hold_error_pct
+     - tt, 1.8 V, 27 C
+     - 0.038739 %
+     - 0.038739 %
+   * - func, hold_error_pct
+     - ss, 1.98 V, -40 C
+     - 0.073048 %
+     - 0.073342 %
+   * - nl, nl_pct
+     - tt, 1.8 V, 27 C
+     - 0.002148 %
+     - 0.001764 %
+   * - nl, nl_pct
+     - ss, 1.98 V, -40 C
+     - 0.002726 %
+     - 0.002407 %
+
+The figures move by at most 0.0004 percentage points, against limits of 1 % and 0.19 %.
+
+Second C_C capacitor left open
+------------------------------
+(plain ngspice of func at ss, 1.98 V, -40 C)
+
+When C_C was split into two capacitors to fit the kit's 30 um side, the second one was placed
+without its two wires, so the netlist joined it to two new nets and the OTA ran with half its
+Miller capacitance. The operating point reported a singular matrix at ``xota.net1``. The wires
+are drawn, and ``make build`` now fails on any net that xschem had to name itself.
+
+Sensor pin outside the rails at over-range
+------------------------------------------
+(over_range at every corner)
+
+At ss_cold and +40 uA the NMOS switches between the pin and D or the dump node had no
+overdrive left, and the pin rose to 2.67 V, past the switches' 1.8 V oxide. At -40 uA nothing
+could source the current, so the pin fell to -0.55 V and G, through the closed S_s, to -0.23 V.
+S_wr and S_dump now have PMOS halves, and an NMOS clamp from vdd with its gate on vbn sources the
+current once the pin falls below about 0.2 V.
+
+S_by's well forward-biased in write
+-----------------------------------
+(review of the first cut, ff_hot at -10 uA)
+
+With its n-well on ib, S_by's drain junction at y sat 0.36 V forward in every write, because ib
+follows D down to 0.64 V while y stays at vref. It put 0.42 nA into D, which would grow about
+sevenfold every 60 mV. The well is now on y.
 
 Sequencer order lost in synthesis
 ---------------------------------
@@ -51,7 +116,7 @@ ff_hot. L=4 sources under L=3 cascodes bring it to -2 to -3 nA.
 
 Reset flip-flop storing the wrong value
 ---------------------------------------
-(func at ff_hot, offset at tt)
+(func at ff_hot, offset at tt, both first under trapezoidal integration, then again under Gear)
 
 write was first a sky130_fd_sc_hd__dfrtp_1 clocked by phi1 with its reset from the clear. After
 every reset its master holds a node charged to vdd, which shares charge onto the master's
@@ -59,6 +124,12 @@ storage node when the next phi1 edge arrives with D high. In ngspice the master 
 of these edges, at ff_hot on the second sample and at tt in 2 of 30 mismatch samples, so a whole
 sample was skipped and the offset run read -20 uA. The sequencer is now two latches (armed,
 captured while phi1 is low, and write, set while phi1 is high), so no edge waits on a reset.
+
+We ran the flip-flop sequencer again under Gear, with the rest of the channel as it is now
+(``signoff sim`` on a scratch copy, schematic). func at ff_hot still skipped the second sample
+(it held +10 uA where -10 uA was written, 99.99 % error), so that failure is the circuit's own.
+The 30 mismatch samples of offset at tt all stored correctly under Gear (-77 to +50 nA), so the
+two failing samples at tt came from the trapezoidal integrator.
 
 Signal switches short of overdrive at ss_cold
 ---------------------------------------------
@@ -119,3 +190,9 @@ so D stepped 13 mV at phi2 rising and sat that far from G through the read. A lo
 with 4/3 loads cut the step to about 5 mV but put the mirror pole close to the crossover, and
 the write-phase margin fell to 35 degrees at ss_cold, where Mc carries only the idle current.
 The loads are now 4/2 and C_A is 0.8 pF, which gives at least 70 degrees in both phases.
+
+The 5 mV figure above was the step at tt. Over the corners the settled read leaves D further from
+G: 4.3 and 6.4 mV at tt, 9.5 and 12.1 mV at ss, 1.62 V, -40 C, and -1.9 and 0.5 mV at ff,
+1.98 V, 85 C, for +10 and -10 uA (plain ngspice of func with D and G saved, typical resistors
+and capacitors, schematic). With g_ds of T_mem at 1.2 uS this is at most about 15 nA of offset,
+and the 2.6 mV spread between the two ends about 3 nA of gain error.

@@ -451,12 +451,61 @@ test worst-1.6 {NaN is refused} -body {
 
 # Post script
 
+# the +10 uA point 2.16 mV low: 19/20 of it at +9 uA over the 0.718 V left of the span
+test endpoint-1.1 {a clipped end point shows in full} -match approx -body {
+    set points [read_sweep [file join $cases sweep_clipped.txt]]
+    list [endpoint_deviation_pct $points] [expr {[nl_pct [fit_sweep $points]] < 0.19}]
+} -result {0.2858576 1}
+
+test endpoint-1.2 {a straight sweep has none} -match approx -body {
+    endpoint_deviation_pct [Sweep 1.0 0.36 0.0 0.0]
+} -result 0.0
+
+# a2 alone: the middle point sits a2 off the end-point line, over a span of 2 a1
+test endpoint-1.3 {bow of a2 is a2 / 2 a1, either sign} -match approx -body {
+    list [endpoint_deviation_pct [Sweep 1.0 0.36 0.00144 0.0]] \
+        [endpoint_deviation_pct [Sweep 1.0 0.36 -0.00144 0.0]] \
+        [endpoint_deviation_pct [Sweep 1.0 -0.36 0.00144 0.0]]
+} -result {0.2 0.2 0.2}
+
+test endpoint-1.4 {a doubled bow reads double} -match approx -body {
+    endpoint_deviation_pct [Sweep 1.0 0.36 0.00288 0.0]
+} -result 0.4
+
+test endpoint-1.5 {worst point at either end of the list} -match approx -body {
+    set points [read_sweep [file join $cases sweep_clipped.txt]]
+    list [endpoint_deviation_pct $points] [endpoint_deviation_pct [lreverse $points]]
+} -result {0.2858576 0.2858576}
+
+test endpoint-1.6 {a truncated sweep is refused} -body {
+    catch {endpoint_deviation_pct [lrange [Sweep 1.0 0.36 0.0 0.0] 0 15]}
+} -result 1
+
+test endpoint-1.7 {a flat sweep is refused} -body {
+    list [catch {endpoint_deviation_pct [Sweep 1.0 0.0 0.0 0.0]} message] \
+        [string match {*no span*} $message]
+} -result {1 1}
+
+# held error: 3.6 mV over 0.72 V of span
+test held-1.1 {held output against vref + R x input} -match approx -body {
+    list [held_error_pct 1.3636 1.0 36e3 10e-6] [held_error_pct 0.6364 1.0 36e3 -10e-6] \
+        [held_error_pct 1.0 1.0 36e3 0.0]
+} -result {0.5 0.5 0.0}
+
+test held-1.2 {a flipped input sign or a halved R is far off} -match approx -body {
+    list [held_error_pct 1.36 1.0 36e3 -10e-6] [held_error_pct 1.36 1.0 18e3 10e-6]
+} -result {100.0 50.0}
+
+test held-1.3 {a garbled output is refused} -body {
+    catch {held_error_pct 1.3x 1.0 36e3 10e-6}
+} -result 1
+
 test post-1.1 {figures from a file argument} -body {
     set figures [Figures [exec [info nameofexecutable] {*}$post [file join $cases sweep_a2.txt]]]
     list [dict keys $figures] [format %.2f [dict get $figures nl_pct]] \
         [format %.1f [dict get $figures thd_100_db]] [format %.2f [dict get $figures thd_090_db]] \
         [dict get $figures a1] [dict get $figures a2]
-} -result {{nl_pct thd_090_db thd_100_db a0 a1 a2 a3} 0.20 -54.0 -54.89 0.36 0.00144}
+} -result {{nl_pct endpoint_dev_pct thd_090_db thd_100_db a0 a1 a2 a3} 0.20 -54.0 -54.89 0.36 0.00144}
 
 test post-1.2 {figures from SIGNOFF_DIR} -setup {
     set scratch [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]

@@ -41,6 +41,23 @@ test held-settle-1 {both steps, and the worst of them} -body {
         [Near [dict get $figures error_pct] 0.1 1e-6]
 } -result {1 1 1}
 
+test held-settle-2 {settled onto the right levels} -body {
+    set figures [Post settle held_settle]
+    list [Near [dict get $figures rise_final_error_pct] 0.0 1e-9] \
+        [Near [dict get $figures final_error_pct] 0.0 1e-9]
+} -result {1 1}
+
+# stuck at 0.66 V: no settling error, but 0.70 V and 0.02 V off the two ideal levels
+test held-settle-3 {a stuck output fails on its level, both ways} -body {
+    set low [Post settle held_stuck_low]
+    set high [Post settle held_stuck_high]
+    list [Near [dict get $low error_pct] 0.0 1e-9] \
+        [Near [dict get $low final_error_pct] 97.2222 1e-3] \
+        [Near [dict get $low fall_final_error_pct] 2.7778 1e-3] \
+        [Near [dict get $high final_error_pct] 97.2222 1e-3] \
+        [Near [dict get $high rise_final_error_pct] 2.7778 1e-3]
+} -result {1 1 1 1 1}
+
 test held-garbled-1 {a garbled value fails} -body {
     list [catch {Post offset held_garbled} message] [string match {*unreadable line*} $message]
 } -result {1 1}

@@ -4,8 +4,8 @@ package require Tcl 8.6
 
 namespace eval ::chancopier::measure {
     namespace export read_sweep validate_sweep fit_sweep fit_cubic nl_pct thd_db \
-        settling_error_pct droop_na droop_signed_na offset_na \
-        worst_max worst_min worst_abs
+        endpoint_deviation_pct settling_error_pct droop_na droop_signed_na offset_na \
+        held_error_pct worst_max worst_min worst_abs
 
     # Sweep limits, in amperes
     variable full_scale 10e-6
@@ -302,6 +302,28 @@ proc ::chancopier::measure::nl_pct {coefficients} {
     return [expr {100.0 * $worst / (2.0 * abs($a1))}]
 }
 
+# The cubic smooths a single clipped end point into its curvature, so the points
+# are also held to the line through the two measured ends.
+proc ::chancopier::measure::endpoint_deviation_pct {points} {
+    validate_sweep $points
+    set sorted [lsort -real -index 0 $points]
+    lassign [lindex $sorted 0] first_current first_output
+    lassign [lindex $sorted end] last_current last_output
+    set span [expr {$last_output - $first_output}]
+    if {$span == 0.0} {
+        return -code error "end-point line: both ends give the same output, the sweep has no span"
+    }
+
+    set slope [expr {$span / ($last_current - $first_current)}]
+    set worst 0.0
+    foreach point $sorted {
+        lassign $point current output
+        set line [expr {$first_output + $slope * ($current - $first_current)}]
+        set worst [expr {max($worst, abs($output - $line))}]
+    }
+    return [expr {100.0 * $worst / abs($span)}]
+}
+
 proc ::chancopier::measure::thd_db {coefficients {amplitude 1.0}} {
     lassign [Coefficients $coefficients] a0 a1 a2 a3
     RequirePositive "THD amplitude" $amplitude
@@ -384,6 +406,16 @@ proc ::chancopier::measure::offset_na {output reference resistance} {
     RequireFinite "output" $output $reference
     RequirePositive "transimpedance" $resistance
     return [expr {($output - $reference) / $resistance * 1e9}]
+}
+
+# Held output against vref + R x input, over the full-scale span
+
+proc ::chancopier::measure::held_error_pct {output reference resistance current} {
+    variable full_scale
+    RequireFinite "held output" $output $reference $current
+    RequirePositive "transimpedance" $resistance
+    set ideal [expr {$reference + $resistance * $current}]
+    return [expr {100.0 * abs($output - $ideal) / (2.0 * $resistance * $full_scale)}]
 }
 
 # Worst of several figures
