@@ -16,11 +16,11 @@ the copier's own bias cancels without a second matched source.
                |       |           +-- S_by (write_n) ----- Y
             I_dump   I_idle -- S_idle (write) -- R
                |
- iin --+-- S_wr (write) ----------- D --- S_rd (write_n) --- R --- Mc (nvt, gate A) --- Y
+ iin --+-- S_wr (write, TG) ------- D --- S_rd (write_n) --- R --- Mc (nvt, gate A) --- Y
  10 pF |                            |                        |                          |
-100 M  +-- S_dump (write_n) - dump  T_mem, gate G            sense K: S_kR (write) on R,|
-                              (diode replica)  S_s + dummy, C_mem     S_kD (write_n) on D
-                                               amplifier: A follows G - K               |
+100 M  +-- S_dump (write_n, TG) - dump  T_mem, gate G        sense K: S_kR (write) on R,|
+       |                      (diode replica)  S_s + dummy, C_mem     S_kD (write_n) on D
+ clamp from vdd, gate vbn                   amplifier: A follows G - K                  |
                                                                                          |
                          vref --> [chancopier_ota: two-stage Miller, R_F 36 k || C_F, vout to Y]
                                                          |
@@ -77,12 +77,12 @@ rest.
 | Port | Direction | Range | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | One supply |
-| iin | analog in | ±10 µA | Sensor current, positive into the pin |
+| iin | analog in | ±10 µA | Sensor current, positive into the pin. Up to ±40 µA is held within the rails, and the next sample in range is correct |
 | iref | analog in | 20 µA | Reference current sunk by the bias block (the pin sits about 0.5 V below vdd) |
 | vref | analog in | 1.00 V | Output zero and OTA reference |
 | phi1, phi2 | digital in | 200 kS/s | Non-overlapping phases, Phi1 samples and Phi2 reads |
 | enable | digital in | level | Low: the sensor goes to the dump node and the read path idles |
-| vout | analog out | 0.64 to 1.36 V | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises |
+| vout | analog out | 0.64 to 1.36 V at typical R_F | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises. R_F is 38.6 kΩ at ss_cold (0.61 to 1.39 V) and 32.8 kΩ at ff_hot (0.67 to 1.33 V), from the replica in func |
 
 The subcircuit is `chancopier vdd vss iin iref vref phi1 phi2 enable vout`.
 
@@ -92,25 +92,27 @@ have drifted for as long as enable was low. When enable drops in mid-Phi1, S_s o
 the cut sample is held and read. For example, `benches/enable_toggle.sp` at ff, 1.98 V and 85 C
 (plain ngspice, schematic) reads -8.8 µA for a -10 µA input cut 50 ns after a +10 µA one. A
 channel whose enable was low since power-up reads -20.4 µA, below the valid range, until the
-first whole sample. During Phi1, vout sits near `vref + R_F × I_idle`.
+first whole sample. The sequencer's latches have no reset, so the first read after power-up is
+not valid either: a latch that powers up the other way with enable high skips the first Phi1.
+During Phi1, vout sits near `vref + R_F × I_idle`.
 
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
 | chancopier_bias | xschem/chancopier_bias.sch | Self-biased wide-swing NMOS cascode input for iref, lvt PMOS cascode sources for I_B and I_dump (20 µA), the 2 µA idle sink and the NMOS tail line vbn |
-| memory_cell | xschem/memory_cell.sch | T_mem (10/2), C_mem (cap_mim_m3_1, 1.6 pF), S_s with a half-size dummy, S_rd, S_wr and S_dump, the dump replica, and the I_B steering pair S_bd and S_by |
+| memory_cell | xschem/memory_cell.sch | T_mem (10/2), C_mem (cap_mim_m3_1, 1.6 pF), S_s with a half-size dummy, S_rd, S_wr and S_dump as transmission gates, the dump replica, the pin clamp, and the I_B steering pair S_bd and S_by (its well on y) |
 | regulated_cascode | xschem/regulated_cascode.sch | Mc (nfet_03v3_nvt), the five-transistor amplifier with its pair on G and K, the sense switches S_kR and S_kD, and S_idle |
-| chancopier_core | xschem/chancopier_core.sch | memory_cell and regulated_cascode. R leaves the core twice (r at Mc's source, rs at S_rd where the sense taps) and is joined at the top level |
-| chancopier_ota | xschem/chancopier_ota.sch | Two-stage Miller OTA with an lvt NMOS pair at vref, R_F (four res_high_po segments) and C_F between fb and y, C_C with a nulling resistor. The output (out) and the feedback end (fb) are separate ports joined at the load |
+| chancopier_core | xschem/chancopier_core.sch, layout/chancopier_core.tcl | memory_cell and regulated_cascode, drawn by a Magic script. R leaves the core twice (r at Mc's source, rs at S_rd where the sense taps) and is joined at the top level |
+| chancopier_ota | xschem/chancopier_ota.sch | Two-stage Miller OTA with an lvt NMOS pair at vref, R_F (four res_high_po segments) and C_F between fb and y, C_C (two capacitors) with a nulling resistor. The output (out) and the feedback end (fb) are separate ports joined at the load |
 | chancopier_sequencer | rtl/chancopier_sequencer.sv | Switch controls, synthesised by `make build` onto sky130_fd_sc_hd and written as a SPICE netlist of kit cells |
 | chancopier | spice/chancopier.spice | Top level, with wire estimates between the blocks |
 
 | Control | Logic | Closes |
 |---|---|---|
-| sample | phi1, write and enable, and not phi2 | S_s (the dummy takes sample_n) |
-| write | armed by a phi1 that rose with enable high and phi2 low; cleared while phi2 is high or enable is low, once sample has fallen | S_wr, S_bd, S_kR, S_idle (S_by opens) |
-| write_n | not write | S_rd, S_dump, S_kD |
+| sample | phi1, write and enable, and not phi2 | S_s (the dummy takes sample_n, an inverter on sample, so it turns on after S_s opens) |
+| write | armed by a phi1 that rose with enable high and phi2 low; cleared while phi2 is high or enable is low, once sample has fallen | S_wr, S_bd, S_kR, S_idle (S_by and S_dump's PMOS open) |
+| write_n | not write | S_rd, S_dump, S_kD (S_wr's PMOS opens) |
 
 The sequencer is built from latches. An edge flip-flop with an asynchronous reset stored the
 wrong value on some phi1 edges that followed its reset (see `doc/failures.rst`).
