@@ -48,6 +48,8 @@ N 560 -430 560 -410 {lab=comp}
 N 540 -460 520 -460 {lab=vss}
 N 560 -370 560 -390 {lab=comp}
 N 560 -310 560 -290 {lab=out}
+N 680 -370 680 -390 {lab=comp}
+N 680 -310 680 -290 {lab=out}
 N 1200 -670 1200 -690 {lab=fb}
 N 1200 -610 1200 -590 {lab=rf1}
 N 1180 -640 1160 -640 {lab=vss}
