@@ -19,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build bench nl test tcltest signoff pending sim clean
+.PHONY: all build bench nl test tcltest signoff pending sim crossings clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -54,6 +54,16 @@ nl: build
 BENCH ?= func
 sim: build
 	signoff sim signoff/chancopier.toml $(BENCH) --corner $(CORNER)
+
+# the channel at the crossings of the specification's ranges, outside CI
+CROSSINGS := signoff/crossings/chancopier_crossings
+crossings: build
+	@mkdir -p build/crossings; status=0; \
+	signoff run $(CROSSINGS).toml -j 3 --out build/crossings/signoff || status=1; \
+	tclsh scripts/crossings_table.tcl $(CROSSINGS).limits.toml build/crossings/signoff/spec/values.csv \
+		> build/crossings/table.rst || status=1; \
+	cat build/crossings/table.rst; \
+	exit $$status
 
 tcltest:
 	tclsh tests/all.tcl
