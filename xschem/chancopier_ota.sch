@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Vsg at 4.6 uA matches Mout at 35 uA, systematic offset under 0.15 mV} -230 -560 0 0 0.25 0.25 {}
-T {Area keeps the load share of offset near 0.4 mV} 360 -560 0 0 0.25 0.25 {}
+T {Vsg at 4.6 uA matches Mout at 35 uA, systematic offset under 0.16 mV} -230 -560 0 0 0.25 0.25 {}
+T {L=6 keeps stage-1 gain with only Vsg of Mout across the loads} 360 -560 0 0 0.25 0.25 {}
 T {Pair area for 0.85 mV offset sigma in all} -230 -340 0 0 0.25 0.25 {}
 T {10 uA from the 8/2 reference} 210 -140 0 0 0.25 0.25 {}
-T {Vdsat 0.14 V at ss_cold with 35 + 10 uA} 860 -560 0 0 0.25 0.25 {}
+T {168/1 holds 61 dB of loop gain at 1.44 V out, ff, 1.62 V, 85 C, res high} 860 -560 0 0 0.25 0.25 {}
 T {35 uA, sinks the -10 uA end and the slew} 860 -140 0 0 0.25 0.25 {}
 T {15 kOhm puts the zero in the left half plane} 620 -430 0 0 0.25 0.25 {}
-T {2.3 pF for 4.6 to 7 MHz crossover, two MIMs under the 30 um side} 620 -310 0 0 0.25 0.25 {}
+T {2.3 pF for 2.9 to 4.6 MHz crossover, two MIMs under the 30 um side} 620 -310 0 0 0.25 0.25 {}
 T {4 x 9.0 kOhm, 36.0 kOhm at 27 C} 1260 -610 0 0 0.25 0.25 {}
 T {1.2 pF offsets the pole of R_F with the y capacitance} 1560 -430 0 0 0.25 0.25 {}
 T {Wire estimates} 100 150 0 0 0.3 0.3 {}
@@ -90,15 +90,15 @@ C {devices/opin.sym} -400 -540 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=fb}
 C {devices/ipin.sym} -400 -460 0 0 {name=p7 lab=vbn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 1 {name=Mload_diode
-L=4
-W=32
+L=6
+W=150
 nf=1
 mult=1
-ad=9.28
-pd=64.58
-as=9.28
-ps=64.58
-nrd=0.00906 nrs=0.00906
+ad=43.5
+pd=300.58
+as=43.5
+ps=300.58
+nrd=0.00193 nrs=0.00193
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -108,15 +108,15 @@ C {devices/lab_pin.sym} -20 -550 3 1 {name=l2 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 40 -600 0 1 {name=l3 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -40 -600 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=Mload_out
-L=4
-W=32
+L=6
+W=150
 nf=1
 mult=1
-ad=9.28
-pd=64.58
-as=9.28
-ps=64.58
-nrd=0.00906 nrs=0.00906
+ad=43.5
+pd=300.58
+as=43.5
+ps=300.58
+nrd=0.00193 nrs=0.00193
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -181,14 +181,14 @@ C {devices/lab_pin.sym} 110 -180 0 0 {name=l19 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 190 -180 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=Mout
 L=1
-W=56
+W=168
 nf=1
 mult=1
-ad=16.24
-pd=112.58
-as=16.24
-ps=112.58
-nrd=0.00518 nrs=0.00518
+ad=48.72
+pd=336.58
+as=48.72
+ps=336.58
+nrd=0.00173 nrs=0.00173
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
