@@ -159,15 +159,15 @@ C {lab_pin.sym} 1220 -300 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {one finger of the output
 cascode at 5 uA} 1270 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1220 -170 0 0 {name=Rshift
-L=80
+L=64
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1220 -200 0 1 {name=l29 sig_type=std_logic lab=shift}
 C {lab_pin.sym} 1220 -140 0 1 {name=l30 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1200 -170 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {5 uA x 80 um sets the
-source devices at about 0.35 V} 1260 -190 0 0 0.2 0.2 {}
+T {5 uA x 64 um puts the source devices at 0.22 to 0.37 V,
+so the cascode keeps 0.2 V at res high, 85 C, 1.62 V} 1260 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mshift
 L=2
 W=2.4
