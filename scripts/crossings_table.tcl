@@ -95,10 +95,10 @@ foreach corner $corners {
         if {[dict exists $spec max] && $value > [dict get $spec max]} {
             set met 0
         }
-        set text [format %.3g $value]
+        set text [format %.4g $value]
         if {!$met} {
             append text " missed"
-            lappend misses "$row at $name ([format %.3g $value])"
+            lappend misses "$row at $name ([format %.4g $value])"
         }
         lappend cells $text
     }
