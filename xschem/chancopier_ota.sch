@@ -11,7 +11,7 @@ T {10 uA from the 8/2 reference} 210 -140 0 0 0.25 0.25 {}
 T {168/1 holds 61 dB of loop gain at 1.44 V out, ff, 1.62 V, 85 C, res high} 860 -560 0 0 0.25 0.25 {}
 T {35 uA, sinks the -10 uA end and the slew} 860 -140 0 0 0.25 0.25 {}
 T {15 kOhm puts the zero in the left half plane} 620 -430 0 0 0.25 0.25 {}
-T {2.3 pF for 2.9 to 4.6 MHz crossover, two MIMs under the 30 um side} 620 -310 0 0 0.25 0.25 {}
+T {2.3 pF for 3.1 to 4.9 MHz crossover, two MIMs under the 30 um side} 620 -310 0 0 0.25 0.25 {}
 T {4 x 9.0 kOhm, 36.0 kOhm at 27 C} 1260 -610 0 0 0.25 0.25 {}
 T {1.2 pF offsets the pole of R_F with the y capacitance} 1560 -430 0 0 0.25 0.25 {}
 T {Wire estimates} 100 150 0 0 0.3 0.3 {}
