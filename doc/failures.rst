@@ -119,3 +119,37 @@ so D stepped 13 mV at phi2 rising and sat that far from G through the read. A lo
 with 4/3 loads cut the step to about 5 mV but put the mirror pole close to the crossover, and
 the write-phase margin fell to 35 degrees at ss_cold, where Mc carries only the idle current.
 The loads are now 4/2 and C_A is 0.8 pF, which gives at least 70 degrees in both phases.
+
+Second C_C capacitor unwired
+----------------------------
+(stab_ota, stab_cascode and startup at every crossing, make crossings)
+
+When C_C was split into two MIMs, Cc2 was placed without wires, so it netlisted between two
+floating nodes (net1 and net2). The matrix was singular, every AC analysis aborted, and the
+start-up transient stopped with a time step too small. Cc2 now joins comp and out beside Cc1.
+
+OTA loop gain at 1.62 V, 85 C with res high
+-------------------------------------------
+(ota_block at ff_hot_low_vdd_rc_high, make crossings)
+
+R_F reads 43.6 kOhm at res high and 85 C, so full scale puts the output at 1.44 V and leaves the
+56/1 output PMOS 0.18 V against a V_dsat of 0.22 V. Its g_ds rose to 105 uS against a g_m of
+341 uS, the second stage gave 10 dB, and the DC loop gain fell to 52.4 dB, under the 60 dB that
+the error budget gives the OTA. A wider output device alone was not enough. The lvt PMOS keeps a
+high g_ds at 0.18 V whatever its size (59 uS at 168/1), and a wider device has a lower V_SG,
+which is all the voltage that the mirror loads get. With 168/1 and matched 64/3 loads the first
+stage lost 2.6 dB, and the loop gain reached only 58.6 dB.
+Mout is now 168/1 and the loads 150/6, whose V_SG still matches Mout at 35 uA. The second stage
+gives 19 dB there and the first 42 dB, for 61.2 dB. The loads put a pole of 1.6 to 2.6 MHz at the
+mirror node, so the OTA margin at ff_hot went from 71.0 to 65.7 degrees (stab_ota).
+
+I_B cascode in triode at 1.62 V, 85 C with res high
+---------------------------------------------------
+(bias at ff_hot_low_vdd_rc_high, make crossings)
+
+The 80 um cascode-gate resistor dropped 0.55 V at res high and 85 C, against 0.43 to 0.44 V at
+the signoff corners, because there the resistor corner and the temperature offset each other. The
+I_B sources then sat at 0.44 V, which left the cascode 0.13 V at 1.05 V, under its V_dsat of
+0.17 V, and I_B moved by -20.02 nA, outside the ±20 nA row. The resistor is now 64 um. The sources
+sit at 0.22 to 0.37 V at every corner, the cascode keeps 0.20 V, and the worst step is -10.0 nA
+at that crossing and -4.4 nA at ff_hot.
