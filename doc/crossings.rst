@@ -1,0 +1,155 @@
+Crossings
+=========
+
+The three signoff corners pair each process corner with one supply, one temperature and one
+resistor corner. ss_cold is slow at 1.62 V, -40 C and high resistors, and ff_hot is fast at
+1.98 V, 85 C and low resistors. The specification's ranges allow other combinations, and some of
+them are harder on a block than either signoff corner. The clearest example is the OTA's output:
+at res high and 85 C, R_F reads 43.6 kOhm, so full scale puts vout at 1.44 V, and with a 1.62 V
+supply that leaves the output PMOS only 0.18 V.
+
+We run the whole channel at seven such crossings with ``make crossings``. The target runs
+``signoff run`` on ``signoff/crossings/chancopier_crossings.toml`` with three benches at a time,
+then ``scripts/crossings_table.tcl`` writes ``build/crossings/table.rst`` from signoff's
+``values.csv``. The target fails when a figure is missed or a run gives no value. The
+configuration sits in a subfolder because CI runs every ``signoff/*.toml``, and these runs stay
+outside CI.
+
+Corners and rows
+----------------
+
+The corners and rows are in ``signoff/crossings/chancopier_crossings.limits.toml``. Every row of
+the locked file that these benches print is held to the same limit at every crossing: function
+1 %, nl 0.19 %, settling 0.1 %, droop 40 nA, both phase margins 55 degrees and start-up 5 us.
+Two rows are the project's own. The I_B compliance of the bias block keeps its ±20 nA from
+``signoff/chancopier.toml``, and the OTA's DC loop gain on its own bench (``benches/ota_block.sp``)
+must reach the 60 dB that the error budget gives the OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_high_vdd
+     - ss
+     - 1.98 V
+     - -40 C
+     - typical
+   * - ss_hot_low_vdd
+     - ss
+     - 1.62 V
+     - 85 C
+     - typical
+   * - ff_cold_low_vdd
+     - ff
+     - 1.62 V
+     - -40 C
+     - typical
+   * - ff_hot_low_vdd_rc_high
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+   * - ss_cold_rc_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - sf
+     - sf
+     - 1.8 V
+     - 27 C
+     - typical
+   * - fs
+     - fs
+     - 1.8 V
+     - 27 C
+     - typical
+
+Results
+-------
+
+The table below is from ``make crossings`` run on 2026-12-22 on the schematic netlists. No block
+is drawn yet, so every figure is a schematic figure. Each column is one bench with the figure of
+its row (func hold_error_pct, nl nl_pct, settle error_pct, droop droop_na, stab_ota and
+stab_cascode phase_margin_deg, startup start_us, bias ib_delta_na, ota_block dc_gain_db). All 63
+figures are met.
+
+======================  ========  ========  ==========  ==========  ==============  ==================  ============  =============  ==============
+Corner                  func (%)  nl (%)    settle (%)  droop (nA)  stab_ota (deg)  stab_cascode (deg)  startup (us)  bias (nA)      ota_block (dB)
+======================  ========  ========  ==========  ==========  ==============  ==================  ============  =============  ==============
+Limit                   <= 1.0    <= 0.19   <= 0.1      <= 40       >= 55           >= 55               <= 5          >= -20, <= 20  >= 60
+ss_cold_high_vdd        0.05537   0.002758  0.01309     1.06        80.82           81.14               1.772         -3.266         76.64
+ss_hot_low_vdd          0.04733   0.001962  0.01468     1.169       72.39           78.67               1.877         -7.918         71.08
+ff_cold_low_vdd         0.04317   0.000991  0.01287     1.048       81.69           79.92               1.887         -4.571         72.69
+ff_hot_low_vdd_rc_high  0.08577   0.001797  0.01366     1.054       80.3            81.83               2.217         -10.02         61.22
+ss_cold_rc_low          0.1017    0.001377  0.01454     1.172       71.54           66.82               1.728         -7.579         75.21
+sf                      0.04253   0.001898  0.01045     0.8609      76.78           81.4                1.887         -3.086         76.25
+fs                      0.05776   0.00333   0.01134     0.8886      74.27           79.36               1.843         -4.45          75.38
+======================  ========  ========  ==========  ==========  ==============  ==================  ============  =============  ==============
+
+Misses that were mended
+-----------------------
+
+The same target on the design before the two changes below (schematic) missed two figures, both
+at ff_hot_low_vdd_rc_high. Every other figure was met. The causes and fixes are in
+``doc/failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+     - Fix
+   * - ota_loop_gain
+     - 52.41 dB
+     - 61.22 dB
+     - Output PMOS 56/1 to 168/1, mirror loads 32/4 to 150/6
+   * - ib_compliance
+     - -20.02 nA
+     - -10.02 nA
+     - Cascode-gate resistor Rshift 80 um to 64 um
+
+Both changes were checked at the signoff corners with ``signoff sim signoff/chancopier.toml`` on
+the schematic, against a run of the same benches on the design before them. The worst corner of
+each row is given, and every row still holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - function
+     - 0.119 % (ss_cold)
+     - 0.109 % (ff_hot)
+   * - nl
+     - 0.0045 % (ff_hot)
+     - 0.0032 % (ff_hot)
+   * - settling
+     - 0.0167 % (ff_hot)
+     - 0.0164 % (ff_hot)
+   * - ota_phase_margin
+     - 71.0 deg (ff_hot)
+     - 65.7 deg (ff_hot)
+   * - bias_startup
+     - 1.67 us (ss_cold)
+     - 2.02 us (ss_cold)
+   * - supply_current (tt)
+     - 128.2 uA
+     - 128.3 uA
+   * - ib_compliance
+     - -2.9 nA (ss_cold)
+     - -4.4 nA (ff_hot)
+   * - offset, 3 sigma of 30 samples
+     - 106.8 nA (ff_hot)
+     - 91.3 nA (ff_hot)
+
+The larger loads put a pole of 1.6 to 2.6 MHz at the mirror node, so the OTA's crossover in the
+channel moves from 5 to 8 MHz down to 3.6 to 4.6 MHz at the signoff corners (3.1 MHz at
+ff_hot_low_vdd_rc_high). Settling is unchanged because the loop still closes well inside the
+2 us allowed.

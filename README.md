@@ -143,6 +143,11 @@ Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop ga
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
 it again before Phi2. Run either with `tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP FOLDER`.
 
+`make crossings` runs the channel's benches, the bias bench and `benches/ota_block.sp` at seven
+crossings of process, supply, temperature and passives that the signoff corners leave out, three
+runs at a time (about 70 s of wall time). Its configuration is `signoff/crossings/`, outside CI,
+and its table and the cases it found are in `doc/crossings.rst`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -153,6 +158,6 @@ it again before Phi2. Run either with `tclsh scripts/run_deck.tcl DECK PROCESS V
 | benches/ | Signoff decks, their fixtures and post scripts |
 | tcl/measure/ | The measurement package (cubic fit, NL, THD, settling, droop, offset) |
 | tests/ | tcltest suites, with their inputs in tests/cases/ |
-| scripts/ | Synthesis, the Verilog-to-SPICE writer and the plain ngspice runner |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | The design review table and the design failures |
+| scripts/ | Synthesis, the Verilog-to-SPICE writer, the plain ngspice runner and the crossings table |
+| signoff/ | The configuration, the locked limits, the pending list and the crossings configuration (crossings/) |
+| doc/ | The design review table, the design failures and the crossings |
