@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Crossings table from a signoff run: tclsh scripts/crossings_table.tcl LIMITS VALUES_CSV
-# Prints an RST table of corner against bench and exits 1 if any figure is missed or missing.
+# RST table of a crossings run: tclsh scripts/crossings_table.tcl LIMITS VALUES_CSV (exit 1 on any miss)
 
 proc Fail {message} {
     puts stderr "crossings: $message"
