@@ -50,7 +50,8 @@ Second C_C capacitor left open
 
 When C_C was split into two capacitors to fit the kit's 30 um side, the second one was placed
 without its two wires, so the netlist joined it to two new nets and the OTA ran with half its
-Miller capacitance. The operating point reported a singular matrix at ``xota.net1``. The wires
+Miller capacitance. The operating point reported a singular matrix at ``xota.net1``, every AC analysis aborted,
+and the start-up transient stopped on a time step too small. The wires
 are drawn, and ``make build`` now fails on any net that xschem had to name itself.
 
 Sensor pin outside the rails at over-range
@@ -196,3 +197,29 @@ G: 4.3 and 6.4 mV at tt, 9.5 and 12.1 mV at ss, 1.62 V, -40 C, and -1.9 and 0.5 
 1.98 V, 85 C, for +10 and -10 uA (plain ngspice of func with D and G saved, typical resistors
 and capacitors, schematic). With g_ds of T_mem at 1.2 uS this is at most about 15 nA of offset,
 and the 2.6 mV spread between the two ends about 3 nA of gain error.
+
+OTA loop gain at 1.62 V, 85 C with res high
+-------------------------------------------
+(ota_block at ff_hot_low_vdd_rc_high, make crossings)
+
+R_F reads 43.6 kOhm at res high and 85 C, so full scale puts the output at 1.44 V and leaves the
+56/1 output PMOS 0.18 V against a V_dsat of 0.22 V. Its g_ds rose to 105 uS against a g_m of
+341 uS, the second stage gave 10 dB, and the DC loop gain fell to 52.4 dB, under the 60 dB that
+the error budget gives the OTA. A wider output device alone was not enough. The lvt PMOS keeps a
+high g_ds at 0.18 V whatever its size (59 uS at 168/1), and a wider device has a lower V_SG,
+which is all the voltage that the mirror loads get. With 168/1 and matched 64/3 loads the first
+stage lost 2.6 dB, and the loop gain reached only 58.6 dB.
+Mout is now 168/1 and the loads 150/6, whose V_SG still matches Mout at 35 uA. The second stage
+gives 19 dB there and the first 42 dB, for 61.2 dB. The loads put a pole of 1.6 to 2.6 MHz at the
+mirror node, so the OTA margin at ff_hot went from 71.0 to 65.7 degrees (stab_ota).
+
+I_B cascode in triode at 1.62 V, 85 C with res high
+---------------------------------------------------
+(bias at ff_hot_low_vdd_rc_high, make crossings)
+
+The 80 um cascode-gate resistor dropped 0.55 V at res high and 85 C, against 0.43 to 0.44 V at
+the signoff corners, because there the resistor corner and the temperature offset each other. The
+I_B sources then sat at 0.44 V, which left the cascode 0.13 V at 1.05 V, under its V_dsat of
+0.17 V, and I_B moved by -20.02 nA, outside the ±20 nA row. The resistor is now 64 um. The sources
+sit at 0.22 to 0.37 V at every corner, the cascode keeps 0.20 V, and the worst step is -10.0 nA
+at that crossing and -4.4 nA at ff_hot.
