@@ -20,6 +20,7 @@ op
 let supply = v(vdd)
 set supply_level = "$&supply"
 set margin = 360
+set measured = 0
 foreach current -10e-6 0 10e-6
   alter iin dc=$current
   let gate_current = 20e-6 + $current
@@ -36,7 +37,12 @@ foreach current -10e-6 0 10e-6
   let loop_gain = -1 / (1 - 1 / (2 * (i1 * v(fb) - v1 * i(vtian)) + v1 + i(vtian)))
   let gain_db = db(loop_gain)
   let phase_deg = 180 / pi * cph(loop_gain)
+  let crossing = -1
   meas ac crossing when gain_db=0 cross=last
+  if crossing gt 0
+    let count = $measured + 1
+    set measured = "$&count"
+  end
   meas ac phase_at_crossing find phase_deg at=crossing
   let this_margin = 180 + phase_at_crossing
   let dc_gain_db = gain_db[0]
@@ -46,7 +52,12 @@ foreach current -10e-6 0 10e-6
   end
   destroy $first
 end
-let phase_margin_deg = $margin
-print phase_margin_deg
+* a failed meas keeps its old value, so the figure stands only if every loop crossed 0 dB
+if $measured = 3
+  let phase_margin_deg = $margin
+  print phase_margin_deg
+else
+  echo "only $measured of 3 loop gains crossed 0 dB, no margin"
+end
 .endc
 .end
