@@ -6,6 +6,7 @@ TEMP ?= 27
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+PYTHON_EXE ?= python3
 export PDK_ROOT PDK
 export TMPDIR := /tmp
 
@@ -17,14 +18,15 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/chancopier_sequencer
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build bench nl test tcltest signoff pending sim clean
+.PHONY: all build bench nl test tcltest signoff pending sim png clean
 .DELETE_ON_ERROR:
 
 all: build
 
-build: $(NETLISTS)
+build: $(NETLISTS) build/layout/chancopier_core.gds
 
 # analog leaves, from their schematics
 build/netlist/chancopier_core.spice: xschem/memory_cell.sch xschem/regulated_cascode.sch xschem/memory_cell.sym xschem/regulated_cascode.sym
@@ -41,6 +43,19 @@ build/sequencer/chancopier_sequencer.v: rtl/chancopier_sequencer.sv scripts/synt
 build/netlist/chancopier_sequencer.spice: build/sequencer/chancopier_sequencer.v scripts/verilog_to_spice.tcl
 	@mkdir -p $(@D)
 	tclsh scripts/verilog_to_spice.tcl $< $(CELLS_SPICE) chancopier_sequencer $@
+
+# drawn core, from the kit's device generators; Magic exits 0 even when the script fails
+build/layout/chancopier_core.gds: layout/chancopier_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no GDS from $<, see build/layout/magic.log"; exit 1; }
+
+# picture of the drawn core for the docs
+png: doc/chancopier_core_layout.png
+
+doc/chancopier_core_layout.png: build/layout/chancopier_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # whole channel at any process, supply and temperature
 bench: build
