@@ -66,33 +66,25 @@ proc drop {x y net} {
     via2 $x $top
 }
 
-# tap ring on the centre lines x1 x2 y1 y2: p (substrate, ptap) or n (n-well, ntap)
-proc ring {x1 y1 x2 y2 kind} {
-    if {$kind eq "p"} {
-        set tap psubdiff
-        set cont psubdiffcont
-    } else {
-        set tap nsubdiff
-        set cont nsubdiffcont
-        rect nwell [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
-    }
+# substrate tap ring on the centre lines x1 x2 y1 y2, with metal1 all round
+proc ring {x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect $tap [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect $cont [expr {$a + 0.48}] [expr {$b - 0.085}] [expr {$c - 0.48}] [expr {$d + 0.085}]
+        rect psubdiff [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect psubdiffcont [expr {$a + 0.48}] [expr {$b - 0.085}] [expr {$c - 0.48}] [expr {$d + 0.085}]
         rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
         rect mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
         rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
     }
     foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $tap [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect $cont [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
+        rect psubdiff [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect psubdiffcont [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
         rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
         rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
         rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
     }
 }
 
-# kit device generators; each device is centred on (x, y) inside its own guard ring
+# kit generator device centred on (x, y), inside its own guard ring
 proc device {name type x y args} {
     set params [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
         {viagl 100 viagr 100} $args]
@@ -185,6 +177,7 @@ foreach net {iin dump d ib vbn vdd sample_n sample} {
     dict set track $net $channel
     set channel [expr {$channel + 0.6}]
 }
+# nets far apart along x share a track
 foreach {net same} {rs iin r iin k dump y dump} {
     dict set track $net [dict get $track $same]
 }
@@ -238,7 +231,7 @@ set gSampleX [expr {$sx + 1.13}]
 set gSampleY [expr {$row1 + 0.85}]
 rect m1 [expr {$sx + 0.47}] [expr {$row1 + 0.5}] [expr {$sx + 1.245}] [expr {$row1 + 0.73}]
 rect m1 [expr {$sx + 1.015}] [expr {$row1 + 0.2}] [expr {$sx + 1.245}] [expr {$gSampleY + 0.1}]
-ring [expr {$sx - 0.6}] [expr {$row1 - 1.8}] [expr {$sx + 1.85}] [expr {$row1 + 1.4}] p
+ring [expr {$sx - 0.6}] [expr {$row1 - 1.8}] [expr {$sx + 1.85}] [expr {$row1 + 1.4}]
 set sampleX [expr {$sx + 0.365}]
 set sample_nX [expr {$sx + 0.91}]
 via1 $sampleX [expr {$row1 - 1.1}] h
@@ -267,6 +260,7 @@ foreach name {XMl20 XMl10 XMl11 XMl21} {
     set x [expr {$x + 3.43}]
 }
 device XMt nfet_01v8 [expr {$x + 1.2 + 1.715}] $row1 w 2 l 2 nf 1
+# Mc is thick-oxide and native, kept 1.6 um clear of the thin-oxide rings
 device XMc nfet_03v3_nvt [expr {[ringX XMt 1] + 1.6 + 1.46}] $row1 w 5 l 0.5 nf 2
 
 # amplifier nets: A, M and the tail on metal2 through the pair and the loads
@@ -291,11 +285,10 @@ foreach name {XMl20 XMl10 XMl11 XMl21} {
     via1 [param $name x] [padY $name 1] h
 }
 hwire m2 [padY XMl20 1] [param XMl20 x] [param XMl21 x]
-foreach {name i} {XMl10 1 XMl11 0} {
-    set x [strip $name $i]
-    set inner [expr {$x > [param $name x] ? [param $name x] + 0.97 : [param $name x] - 0.97}]
-    rect m1 [expr {min($x + 0.115 * ($x > $inner ? 1 : -1), $inner)}] [expr {$row1 + 0.9}] \
-        [expr {max($x + 0.115 * ($x > $inner ? 1 : -1), $inner)}] [expr {[padY $name 1] + 0.115}]
+foreach {name i side} {XMl10 1 1 XMl11 0 -1} {
+    set edge [expr {[strip $name $i] + $side * 0.115}]
+    set pad [expr {[param $name x] + $side * 0.97}]
+    rect m1 [expr {min($edge, $pad)}] [expr {$row1 + 0.9}] [expr {max($edge, $pad)}] [expr {[padY $name 1] + 0.115}]
 }
 
 # tail source to ground
@@ -332,26 +325,25 @@ foreach {name side} {XTdump -1 XTdump 1 XTmem 1 XMn0 -1 XMp0 1 XMn1 1 XMt -1 XMc
 }
 vwire m1 [expr {$sx + 0.6}] [expr {$row1 - 1.5}] $vssLine 0.3
 
-
 # row 2: switches, gates down to the control pair
 set x 1.2
-proc place2 {name type hx gap args} {
+proc placeRow2 {name type hx gap args} {
     set x [expr {$::x + $gap + $hx}]
     device $name $type $x $::row2 {*}$args
     set ::x [expr {$x + $hx}]
 }
-place2 XMclamp nfet_01v8 1.215 0 w 4 l 1 nf 1
-place2 XSdump nfet_01v8_lvt 1.05 0.8 w 5 l 0.15 nf 2
-place2 XSdumpp pfet_01v8_lvt 1.21 0.8 w 5 l 0.35 nf 2
-place2 XSwrp pfet_01v8_lvt 1.21 0 w 5 l 0.35 nf 2
-place2 XSwr nfet_01v8_lvt 1.05 0.8 w 5 l 0.15 nf 2
-place2 XSbd nfet_01v8_lvt 1.05 0.8 w 5 l 0.15 nf 2
-place2 XSrd nfet_01v8_lvt 1.53 0.8 w 4 l 0.15 nf 4
-place2 XSkD nfet_01v8_lvt 0.79 0.8 w 0.5 l 0.15 nf 1
-place2 XSkR nfet_01v8_lvt 0.79 0.8 w 0.5 l 0.15 nf 1
+placeRow2 XMclamp nfet_01v8 1.215 0 w 4 l 1 nf 1
+placeRow2 XSdump nfet_01v8_lvt 1.05 0.8 w 5 l 0.15 nf 2
+placeRow2 XSdumpp pfet_01v8_lvt 1.21 0.8 w 5 l 0.35 nf 2
+placeRow2 XSwrp pfet_01v8_lvt 1.21 0 w 5 l 0.35 nf 2
+placeRow2 XSwr nfet_01v8_lvt 1.05 0.8 w 5 l 0.15 nf 2
+placeRow2 XSbd nfet_01v8_lvt 1.05 0.8 w 5 l 0.15 nf 2
+placeRow2 XSrd nfet_01v8_lvt 1.53 0.8 w 4 l 0.15 nf 4
+placeRow2 XSkD nfet_01v8_lvt 0.79 0.8 w 0.5 l 0.15 nf 1
+placeRow2 XSkR nfet_01v8_lvt 0.79 0.8 w 0.5 l 0.15 nf 1
 set x 43.4
-place2 XSidle nfet_01v8_lvt 0.79 0.8 w 1 l 0.15 nf 1
-place2 XSby pfet_01v8_lvt 1.85 1.6 w 5 l 0.35 nf 4
+placeRow2 XSidle nfet_01v8_lvt 0.79 0.8 w 1 l 0.15 nf 1
+placeRow2 XSby pfet_01v8_lvt 1.85 1.6 w 5 l 0.35 nf 4
 
 set lowBar [expr {$row2 - 1.0}]
 set highBar [expr {$row2 + 1.0}]
@@ -470,7 +462,7 @@ via3 $aStackX [padY XMc 1]
 square m3 $aStackX [padY XMc 1] 0.5
 rect m4 [expr {$aStackX - 0.3}] [padY XMc 1] [expr {$aStackX + 0.3}] [expr {$capBottom + 1.0}]
 
-# G: drops from the plate to T_mem, the sample switch and Mp, under the plate's own metal4
+# G: the plate's metal4 comes down over the shield to T_mem, the sample switch and Mp
 set gdrops [list [list [gate XTmem 0] [padY XTmem 1]] [list $gSampleX $gSampleY] \
     [list [param XMp0 x] [padY XMp0 1]] [list [param XMp1 x] [padY XMp1 1]]]
 foreach {name} {XMp0 XMp1} {via1 [param $name x] [padY $name 1] h}
@@ -487,7 +479,7 @@ foreach drop $gdrops {
 rect m4 [expr {[gate XTmem 0] - 0.25}] $gBand [expr {[param XMp1 x] + 0.25}] [expr {$capBottom + 1.0}]
 
 # outer guard ring on vss, with the capacitor plates tied to its top side
-ring 0 0 $right $top p
+ring 0 0 $right $top
 for {set x 2.0} {$x < $cmemRight} {set x [expr {$x + 3.0}]} {stack $x $top h}
 for {set x [expr {$caLeft + 0.5}]} {$x < $caLeft + 20} {set x [expr {$x + 3.0}]} {stack $x $top h}
 
