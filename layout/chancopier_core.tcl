@@ -431,9 +431,9 @@ foreach name {XMclamp XSdump XSwr XSbd XSrd XSkD XSkR XSidle} {
     vwire m1 [ringX $name -1] [expr {[ringY $name -1] + 0.3}] 0 0.23
 }
 
-# channel tracks, each from its first drop to its last
+# channel tracks, each just past its first and last drop, with room for a label
 foreach net [array names ends] {
-    set trackX($net) [list [expr {[tcl::mathfunc::min {*}$ends($net)] - 0.2}] [expr {[tcl::mathfunc::max {*}$ends($net)] + 0.2}]]
+    set trackX($net) [list [expr {[tcl::mathfunc::min {*}$ends($net)] - 0.6}] [expr {[tcl::mathfunc::max {*}$ends($net)] + 0.6}]]
     hwire m2 [trackY $net] {*}$trackX($net)
 }
 hwire m2 [trackY sample] 0.6 $sampleX
@@ -485,20 +485,20 @@ for {set x [expr {$caLeft + 0.5}]} {$x < $caLeft + 20} {set x [expr {$x + 3.0}]}
 
 # ports, in the schematic's order
 set ports [list \
-    vdd m2 [expr {[lindex $trackX(vdd) 0] + 0.3}] [trackY vdd] \
-    vss m1 [expr {$right / 2.0}] 0 \
-    iin m2 [expr {[lindex $trackX(iin) 0] + 0.3}] [trackY iin] \
-    ib m2 [expr {[lindex $trackX(ib) 1] - 0.3}] [trackY ib] \
-    dump m2 [expr {[lindex $trackX(dump) 0] + 0.3}] [trackY dump] \
-    y m2 [expr {[lindex $trackX(y) 1] - 0.3}] [trackY y] \
+    vdd m2 [expr {[lindex $trackX(vdd) 0] + 0.15}] [trackY vdd] \
+    vss m1 0 0 \
+    iin m2 [expr {[lindex $trackX(iin) 0] + 0.15}] [trackY iin] \
+    ib m2 [expr {[lindex $trackX(ib) 1] - 0.15}] [trackY ib] \
+    dump m2 [expr {[lindex $trackX(dump) 0] + 0.15}] [trackY dump] \
+    y m2 [expr {[lindex $trackX(y) 1] - 0.15}] [trackY y] \
     iidle m2 $iidleX $row2 \
-    vbn m2 [expr {[lindex $trackX(vbn) 0] + 0.3}] [trackY vbn] \
+    vbn m2 [expr {[lindex $trackX(vbn) 0] + 0.15}] [trackY vbn] \
     sample m2 0.9 [trackY sample] \
     sample_n m2 0.9 [trackY sample_n] \
     write m3 0.9 $write \
     write_n m3 0.9 $write_n \
-    r m2 [expr {[lindex $trackX(r) 1] - 0.3}] [trackY r] \
-    rs m2 [expr {[lindex $trackX(rs) 0] + 0.3}] [trackY rs]]
+    r m2 [expr {[lindex $trackX(r) 1] - 0.15}] [trackY r] \
+    rs m2 [expr {[lindex $trackX(rs) 0] + 0.15}] [trackY rs]]
 set index 1
 foreach {name layer x y} $ports {
     box values ${x}um ${y}um ${x}um ${y}um
