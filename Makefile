@@ -44,7 +44,8 @@ build/netlist/chancopier_sequencer.spice: build/sequencer/chancopier_sequencer.v
 	@mkdir -p $(@D)
 	tclsh scripts/verilog_to_spice.tcl $< $(CELLS_SPICE) chancopier_sequencer $@
 
-# drawn core, from the kit's device generators; Magic exits 0 even when the script fails
+# drawn core from the kit's device generators. Magic exits 0 even when its script fails,
+# so the GDS itself is checked
 build/layout/chancopier_core.gds: layout/chancopier_core.tcl
 	@mkdir -p $(@D)
 	rm -f $@

@@ -4,7 +4,7 @@ set out [file normalize build/layout]
 file mkdir $out
 cd $out
 
-# paint helpers, in um
+# painting in um
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer

@@ -1,4 +1,4 @@
-# Picture of the drawn core; make png writes doc/chancopier_core_layout.png with it
+# Picture of the drawn core, run by make png to write doc/chancopier_core_layout.png
 import sys
 
 import klayout.db as db
