@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build bench nl test tcltest signoff pending sim crossings core png clean
+.PHONY: all build extract bench nl test tcltest signoff pending sim crossings core png clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -53,6 +53,12 @@ build/layout/chancopier_core.gds: layout/chancopier_core.tcl
 	$(MAGIC) $< > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no GDS from $<, see build/layout/magic.log"; exit 1; }
 
+# the drawn core's netlist for plain ngspice runs, as signoff extracts it
+extract: build/extracted/chancopier_core.spice
+
+build/extracted/chancopier_core.spice: build/layout/chancopier_core.gds build/netlist/chancopier_core.spice
+	signoff extract signoff/chancopier_core.toml chancopier_core
+
 # picture of the drawn core for the docs
 png: doc/chancopier_core_layout.png
 
@@ -60,10 +66,10 @@ doc/chancopier_core_layout.png: build/layout/chancopier_core.gds scripts/layout_
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # whole channel at any process, supply and temperature
-bench: build
+bench: build extract
 	tclsh scripts/run_deck.tcl benches/func.sp $(CORNER) $(VDD) $(TEMP) build/run/func_$(CORNER)_$(VDD)_$(TEMP)
 
-nl: build
+nl: build extract
 	tclsh scripts/run_deck.tcl benches/nl.sp $(CORNER) $(VDD) $(TEMP) build/run/nl_$(CORNER)_$(VDD)_$(TEMP)
 	tclsh benches/post.tcl nl build/run/nl_$(CORNER)_$(VDD)_$(TEMP)/nl_levels.txt
 
@@ -71,6 +77,11 @@ nl: build
 BENCH ?= func
 sim: build
 	signoff sim signoff/chancopier.toml $(BENCH) --corner $(CORNER)
+
+# the drawn core: drawing, DRC, LVS, extraction and the extracted benches of both configurations
+core: build
+	signoff run signoff/chancopier_core.toml
+	signoff run signoff/chancopier.toml
 
 # the channel at the crossings of the specification's ranges, outside CI
 CROSSINGS := signoff/crossings/chancopier_crossings

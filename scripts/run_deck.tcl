@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Runs one bench deck in plain ngspice at any process, supply and temperature.
 # usage: tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP RUNDIR
-# The kit's combined library is loaded at PROCESS with typical resistors and capacitors.
+# The kit's combined library is loaded at PROCESS with typical resistors and capacitors, and
+# the core is its extraction.
 # Project-relative .include lines are inlined, as signoff does, so decks run unchanged.
 
 lassign $argv deck process vdd temp run_dir
@@ -22,7 +23,7 @@ foreach value [list $vdd $temp] {
 
 set netlists {
     build/netlist/chancopier_bias.spice
-    build/netlist/chancopier_core.spice
+    build/extracted/chancopier_core.spice
     build/netlist/chancopier_ota.spice
     build/netlist/chancopier_sequencer.spice
 }
@@ -57,12 +58,12 @@ set out [open $run_dir/run.sp w]
 puts $out [lindex $body 0]
 puts $out ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
 puts $out ".temp $temp"
-puts $out ".options method=gear"
+puts $out ".options method=gear reltol=1e-4"
 puts $out ".param vdd=$vdd vref=1.0 iref=20e-6"
 puts $out ".include $cells"
 foreach netlist $netlists {
     if {![file exists $netlist]} {
-        puts stderr "run_deck: $netlist is missing; run make build"
+        puts stderr "run_deck: $netlist is missing; run make build extract"
         exit 1
     }
     puts $out ".include [file normalize $netlist]"
