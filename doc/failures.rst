@@ -44,6 +44,54 @@ again at tran 1n, a fifth of the bench step:
 
 The figures move by at most 0.0004 percentage points, against limits of 1 % and 0.19 %.
 
+The same check was made again once the core was drawn and every run moved to reltol 1e-4 (see
+the next entry), with ``signoff sim`` on the extracted core and a copy of each deck at tran 1n:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - tran 5n
+     - tran 1n
+   * - func, hold_error_pct
+     - tt
+     - 0.035962 %
+     - 0.035962 %
+   * - func, hold_error_pct
+     - ss_cold
+     - 0.10592 %
+     - 0.10592 %
+   * - func, hold_error_pct
+     - ff_hot
+     - 0.087946 %
+     - 0.087930 %
+   * - nl, nl_pct
+     - tt
+     - 0.004569 %
+     - 0.004561 %
+   * - nl, nl_pct
+     - ss_cold
+     - 0.007156 %
+     - 0.007128 %
+   * - nl, nl_pct
+     - ff_hot
+     - 0.006720 %
+     - 0.006648 %
+
+Sequencer latch flipped at the default tolerance
+------------------------------------------------
+(core_nl at ff_hot on the extracted core, through a scratch configuration)
+
+With the extracted core in place, the sequencer's armed latch fell from 1.98 V to 0.08 V within
+one time step as phi1 rose, on most edges from the eleventh period on, although its D input had
+been steady for 100 ns. Five samples in a row were skipped and core_nl read 18.7 % at tran 5n
+and 20.0 % at tran 1n, so a smaller step alone did not help. The latch holds at reltol 1e-4 and
+1e-5, where core_nl reads 0.00182 % and 0.00185 %, so the flip is the solver settling a bistable into its other
+state under ngspice's default reltol of 1e-3, not the circuit. Every configuration and
+``scripts/run_deck.tcl`` now run at reltol 1e-4, which also suits a channel judged to 0.1 % of
+span. It costs about twice the simulation time.
+
 Second C_C capacitor left open
 ------------------------------
 (plain ngspice of func at ss, 1.98 V, -40 C)

@@ -1,0 +1,138 @@
+Core layout
+===========
+
+The core (memory cell, switches, C_mem and the regulated cascode) is drawn by
+``layout/chancopier_core.tcl``, a Magic script that places the kit's device generators and
+paints the wiring and the two MIM capacitors by hand. ``make build`` runs it and writes
+``build/layout/chancopier_core.gds``, and ``make png`` redraws the picture below from that GDS.
+The cell is 55.5 x 54.3 um (3014.6 um2, from the lvs figure of ``signoff run
+signoff/chancopier_core.toml``).
+
+.. image:: chancopier_core_layout.png
+
+Floorplan
+---------
+
+C_mem (28 x 28 um) and C_A (20 x 20 um) fill the top half. Below them, row 1 holds the devices
+that touch G or need matching: T_mem beside its dump replica in the same orientation, the sample
+switch with its dummy, the amplifier pair and its loads, and the native cascode Mc. Row 2, at the
+bottom, holds the switches and the pin clamp. The nets between the rows run on metal2 tracks in a
+channel, and the control nets (sample, sample_n, write, write_n) stay in that channel and in the
+bus along the bottom edge. write and write_n run side by side.
+
+Every device sits inside its own generator guard ring, and a vss substrate ring surrounds the
+whole core. Mc is thick-oxide and native, so it is kept 1.6 um clear of the thin-oxide rings.
+
+Matching and the held gate
+--------------------------
+
+* T_mem and T_dump are side by side, same orientation, in one ring.
+* The amplifier pair is common centroid (Mn Mp Mp Mn, each device split in two), and the loads
+  follow the same order.
+* S_s and its half-size dummy share one G diffusion.
+* C_mem's top plate is G on metal4 and its bottom plate is vss on metal3, which shields G from
+  everything below. G comes down on metal4 over that shield to T_mem, S_s and Mp, and no control
+  net runs over C_mem or beside G.
+
+1 fF from a control net to G costs about 280 nA of offset, so the coupling to G is the figure to
+watch. The extraction (``signoff extract signoff/chancopier_core.toml chancopier_core``,
+capacitance only) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance
+     - Main parts
+   * - g
+     - 84.0 fF
+     - 80.4 fF to vss, 1.18 fF to d, 0.74 fF to the amplifier tail
+   * - d
+     - 21.5 fF
+     - 5.2 fF to vss, 4.0 fF to iin, 3.3 fF to rs
+   * - r
+     - 5.9 fF
+     - 2.6 fF to vss, 2.0 fF to y
+   * - sample, sample_n, write, write_n to g
+     - 0.173 fF
+     - 0.113, 0.057, 0.002 and 0.002 fF
+
+The sample and sample_n terms sit inside the S_s and dummy structure, between each gate's poly
+and G's contacts. Note that about 65 fF of g's 80 fF to vss is not real. Magic's extraction rules
+count the metal4 plate over the metal3 bottom plate across the whole MIM area, although the
+capacitor's top plate lies between them at g's own potential. With the plate's metal4 cut to a
+1 um strip as a trial, g to vss fell to 15.7 fF. We keep the full plate contact, so the
+extracted netlist puts about 4 % more capacitance on G than the silicon has, which slightly
+understates charge injection.
+
+Schematic against extracted
+---------------------------
+
+The rows below compare the core's schematic (no wire estimates, since the drawn core carries its
+own) with its extraction, both inside the whole channel with the bias, OTA and sequencer as
+schematics. The extracted figures are from ``signoff run signoff/chancopier.toml`` and, for droop
+at tt and ss_cold, ``signoff sim signoff/chancopier.toml droop``. The schematic figures are from
+``signoff sim`` of the same benches on a copy of the configuration without the core's layout.
+All were run on 2026-12-23 under Gear at reltol 1e-4. Offset is given as mean - 3 sigma and
+mean + 3 sigma of the 30 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Schematic
+     - Extracted
+   * - offset (nA)
+     - tt
+     - -70.8 to 73.1
+     - -81.2 to 63.6
+   * - offset (nA)
+     - ss_cold
+     - -79.9 to 59.0
+     - -89.5 to 49.5
+   * - offset (nA)
+     - ff_hot
+     - -65.0 to 90.5
+     - -76.4 to 80.9
+   * - droop (nA)
+     - tt
+     - 0.86
+     - 0.83
+   * - droop (nA)
+     - ss_cold
+     - 0.96
+     - 0.93
+   * - droop (nA)
+     - ff_hot
+     - 1.31
+     - 1.43
+   * - settling (%)
+     - tt
+     - 0.0108
+     - 0.0105
+   * - settling (%)
+     - ss_cold
+     - 0.0117
+     - 0.0112
+   * - settling (%)
+     - ff_hot
+     - 0.0164
+     - 0.0177
+   * - nl (%)
+     - tt
+     - 0.0022
+     - 0.0046
+   * - nl (%)
+     - ss_cold
+     - 0.0020
+     - 0.0072
+   * - nl (%)
+     - ff_hot
+     - 0.0043
+     - 0.0067
+
+The drawn core moves the offset's mean by about -10 nA and doubles to triples the NL, which is
+still 25 times under its limit. The core alone (core_nl, the held current read into its real
+neighbours) reads 0.0022 % at tt, 0.0056 % at ss_cold and 0.0018 % at ff_hot, extracted, from
+``signoff run signoff/chancopier_core.toml``.
