@@ -88,7 +88,7 @@ CROSSINGS := signoff/crossings/chancopier_crossings
 crossings: build
 	@mkdir -p build/crossings; status=0; \
 	signoff run $(CROSSINGS).toml -j 3 --out build/crossings/signoff || status=1; \
-	tclsh scripts/crossings_table.tcl $(CROSSINGS).limits.toml build/crossings/signoff/spec/values.csv \
+	tclsh scripts/crossings_table.tcl build/crossings/signoff/spec/values.csv \
 		> build/crossings/table.rst || status=1; \
 	cat build/crossings/table.rst; \
 	exit $$status

@@ -10,8 +10,8 @@ supply that leaves the output PMOS only 0.18 V.
 
 We run the whole channel at seven such crossings with ``make crossings``. The target runs
 ``signoff run`` on ``signoff/crossings/chancopier_crossings.toml`` with three benches at a time,
-then ``scripts/crossings_table.tcl`` writes ``build/crossings/table.rst`` from signoff's
-``values.csv``. The target fails when a figure is missed or a run gives no value. The
+and fails when that run fails. signoff judges every figure. ``scripts/crossings_table.tcl`` then
+lays out signoff's ``values.csv`` as the table in ``build/crossings/table.rst``. The
 configuration sits in a subfolder because CI runs every ``signoff/*.toml``, and these runs stay
 outside CI.
 
@@ -72,24 +72,26 @@ must reach the 60 dB that the error budget gives the OTA.
 Results
 -------
 
-The table below is from ``make crossings`` run on 2026-12-22 on the schematic netlists. No block
-is drawn yet, so every figure is a schematic figure. Each column is one bench with the figure of
-its row (func hold_error_pct, nl nl_pct, settle error_pct, droop droop_na, stab_ota and
-stab_cascode phase_margin_deg, startup start_us, bias ib_delta_na, ota_block dc_gain_db). All 63
-figures are met.
+The table below is from ``make crossings`` run on 2026-12-23, with the core drawn and extracted
+and the bias, OTA and sequencer as schematics, under Gear at reltol 1e-4. signoff's run ended in
+SIGNOFF PASS, with all 63 figures met. The limits are those given above: function 1 %, nl
+0.19 %, settling 0.1 %, droop 40 nA, both phase margins 55 degrees, start-up 5 us, ib_compliance
+±20 nA and ota_loop_gain 60 dB.
 
-======================  ========  ========  ==========  ==========  ==============  ==================  ============  =============  ==============
-Corner                  func (%)  nl (%)    settle (%)  droop (nA)  stab_ota (deg)  stab_cascode (deg)  startup (us)  bias (nA)      ota_block (dB)
-======================  ========  ========  ==========  ==========  ==============  ==================  ============  =============  ==============
-Limit                   <= 1.0    <= 0.19   <= 0.1      <= 40       >= 55           >= 55               <= 5          >= -20, <= 20  >= 60
-ss_cold_high_vdd        0.05537   0.002758  0.01309     1.06        80.82           81.14               1.772         -3.266         76.64
-ss_hot_low_vdd          0.04733   0.001962  0.01468     1.169       72.39           78.67               1.877         -7.918         71.08
-ff_cold_low_vdd         0.04317   0.000991  0.01287     1.048       81.69           79.92               1.887         -4.571         72.69
-ff_hot_low_vdd_rc_high  0.08577   0.001797  0.01366     1.054       80.3            81.83               2.217         -10.02         61.22
-ss_cold_rc_low          0.1017    0.001377  0.01454     1.172       71.54           66.82               1.728         -7.579         75.21
-sf                      0.04253   0.001898  0.01045     0.8609      76.78           81.4                1.887         -3.086         76.25
-fs                      0.05776   0.00333   0.01134     0.8886      74.27           79.36               1.843         -4.45          75.38
-======================  ========  ========  ==========  ==========  ==============  ==================  ============  =============  ==============
+======================  ============  ========  ============  ==========  ======================  ==========================  =================  ==================  ==================
+Corner                  function (%)  nl (%)    settling (%)  droop (nA)  ota_phase_margin (deg)  cascode_phase_margin (deg)  bias_startup (us)  ib_compliance (nA)  ota_loop_gain (dB)
+======================  ============  ========  ============  ==========  ======================  ==========================  =================  ==================  ==================
+ss_cold_high_vdd        0.09661       0.006439  0.01249       1.001       80.4                    79.92                       1.773              -3.266              76.64
+ss_hot_low_vdd          0.0377        0.004422  0.01586       1.28        71.96                   77.24                       1.877              -7.916              71.08
+ff_cold_low_vdd         0.04896       0.004126  0.01228       0.9929      81.34                   78.71                       1.892              -4.571              72.69
+ff_hot_low_vdd_rc_high  0.07539       0.003451  0.01471       1.145       79.94                   80.58                       2.217              -10.02              61.22
+ss_cold_rc_low          0.1034        0.00981   0.01396       1.138       71.11                   64.88                       1.73               -7.579              75.21
+sf                      0.0411        0.004501  0.01004       0.8053      76.49                   80.15                       1.887              -3.086              76.25
+fs                      0.03927       0.005399  0.01085       0.8609      73.82                   78.04                       1.842              -4.45               75.38
+======================  ============  ========  ============  ==========  ======================  ==========================  =================  ==================  ==================
+
+An earlier run of the same target on 2026-12-22, on the schematic core at the default reltol and
+after the mends below, also met all 63 figures.
 
 Misses that were mended
 -----------------------

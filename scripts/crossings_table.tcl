@@ -1,114 +1,73 @@
 #!/usr/bin/env tclsh
-# RST table of a crossings run: tclsh scripts/crossings_table.tcl LIMITS VALUES_CSV (exit 1 on any miss)
+# RST table of a crossings run, one line a corner: tclsh scripts/crossings_table.tcl VALUES_CSV
+# signoff run judges the figures; this only lays out what it wrote in spec/values.csv.
 
 proc Fail {message} {
     puts stderr "crossings: $message"
     exit 1
 }
 
-proc ReadLines {path} {
-    if {![file readable $path]} {
-        Fail "$path is missing"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    return $lines
+lassign $argv values_path
+if {[llength $argv] != 1} {
+    Fail "usage: tclsh scripts/crossings_table.tcl VALUES_CSV"
+}
+if {![file readable $values_path]} {
+    Fail "$values_path is missing"
+}
+set handle [open $values_path]
+set lines [split [string trim [read $handle]] \n]
+close $handle
+if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    Fail "$values_path does not start with signoff's header"
 }
 
-lassign $argv limits_path values_path
-if {[llength $argv] != 2} {
-    Fail "usage: tclsh scripts/crossings_table.tcl LIMITS VALUES_CSV"
-}
-
-# corners and rows of the limits file
+# figures by row and corner, in the order signoff wrote them
+set rows {}
 set corners {}
-set specs {}
-set section ""
-foreach line [ReadLines $limits_path] {
-    set line [string trim $line]
-    if {[regexp {^\[+(\w+)\]+$} $line -> section]} {
-        if {$section in {corner spec}} {
-            lappend ${section}s [dict create]
-        }
-        continue
-    }
-    if {$section ni {corner spec} || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-        continue
-    }
-    set value [string trim $value \"]
-    set list_name ${section}s
-    set last [lindex [set $list_name] end]
-    lset $list_name end [dict set last $key $value]
-}
-if {[llength $corners] == 0 || [llength $specs] == 0} {
-    Fail "$limits_path has no corners or no rows"
-}
-
-# figures of the run, by row and corner
-set values [dict create]
 set netlists {}
-foreach line [lrange [ReadLines $values_path] 1 end] {
-    lassign [split $line ,] row where value unit netlist
-    dict set values $row $where $value
+set values [dict create]
+foreach line [lrange $lines 1 end] {
+    if {[llength [split $line ,]] != 5} {
+        Fail "unreadable line in $values_path: '$line'"
+    }
+    lassign [split $line ,] row corner value unit netlist
+    if {![string is double -strict $value]} {
+        Fail "$row at $corner has no value"
+    }
+    if {$row ni $rows} {
+        lappend rows $row
+        dict set units $row $unit
+    }
+    if {$corner ni $corners} {
+        lappend corners $corner
+    }
     if {$netlist ni $netlists} {
         lappend netlists $netlist
     }
+    dict set values $row $corner $value
+}
+if {[llength $rows] == 0} {
+    Fail "$values_path holds no figures"
 }
 
-# one column a row, one line a corner
 set header [list Corner]
-set limit_line [list Limit]
-foreach spec $specs {
-    set bench [lindex [split [dict get $spec figure] .] 0]
-    lappend header "$bench ([dict get $spec unit])"
-    set bounds {}
-    if {[dict exists $spec min]} {
-        lappend bounds ">= [dict get $spec min]"
-    }
-    if {[dict exists $spec max]} {
-        lappend bounds "<= [dict get $spec max]"
-    }
-    lappend limit_line [join $bounds ", "]
+foreach row $rows {
+    lappend header "$row ([dict get $units $row])"
 }
-set table [list $header $limit_line]
-set misses {}
-set count 0
+set table [list $header]
 foreach corner $corners {
-    set name [dict get $corner name]
-    set cells [list $name]
-    foreach spec $specs {
-        incr count
-        set row [dict get $spec name]
-        if {![dict exists $values $row $name]
-                || ![string is double -strict [dict get $values $row $name]]} {
-            lappend cells "no value"
-            lappend misses "$row at $name (no value)"
-            continue
+    set cells [list $corner]
+    foreach row $rows {
+        if {![dict exists $values $row $corner]} {
+            Fail "$row has no value at $corner"
         }
-        set value [dict get $values $row $name]
-        set met 1
-        if {[dict exists $spec min] && $value < [dict get $spec min]} {
-            set met 0
-        }
-        if {[dict exists $spec max] && $value > [dict get $spec max]} {
-            set met 0
-        }
-        set text [format %.4g $value]
-        if {!$met} {
-            append text " missed"
-            lappend misses "$row at $name ([format %.4g $value])"
-        }
-        lappend cells $text
+        lappend cells [format %.4g [dict get $values $row $corner]]
     }
     lappend table $cells
 }
 
 # RST simple table
-set widths {}
-foreach column [lindex $table 0] {
-    lappend widths 0
-}
+set widths [lmap column $header {string length $column}]
 foreach cells $table {
     set index 0
     foreach cell $cells {
@@ -120,17 +79,13 @@ set rule [join [lmap width $widths {string repeat = $width}] "  "]
 proc Line {cells widths} {
     return [string trimright [join [lmap cell $cells width $widths {format %-*s $width $cell}] "  "]]
 }
+
 puts $rule
-puts [Line [lindex $table 0] $widths]
+puts [Line $header $widths]
 puts $rule
 foreach cells [lrange $table 1 end] {
     puts [Line $cells $widths]
 }
 puts $rule
 puts ""
-puts "netlists: [join $netlists {, }]"
-puts "[expr {$count - [llength $misses]}] of $count figures met"
-foreach miss $misses {
-    puts "missed: $miss"
-}
-exit [expr {[llength $misses] > 0}]
+puts "netlists as signoff names them: [join $netlists {, }]"

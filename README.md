@@ -140,27 +140,31 @@ wrong value on some phi1 edges that followed its reset (see `doc/failures.rst`).
 
 ## Benches
 
-Every bench is a plain ngspice deck of the whole channel. The sensor is a current source with
+Every bench is a plain ngspice deck of the whole channel, except bias and core_nl. The sensor is a current source with
 10 pF and 100 MΩ, the phases come through 200 Ω with 1 ns edges (phi1 high 2.4 µs, gaps 0.1 µs,
 period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 pF behind 500 Ω
 (`benches/fixture/`). The transimpedance R is taken from a replica of R_F in the same run.
 
 | Bench | Figure | Run | Time at tt |
 |---|---|---|---|
-| func | hold_error_pct | Eight held levels with full-scale steps both ways, the input moved 0.4 µs into each read, 45 µs | 8.6 s |
-| nl | nl_pct | 21 levels, vout 2 µs into each read, cubic fit by `benches/post.tcl`, 110 µs | 18.2 s |
-| offset | offset_na | Zero input, held output referred to the input by `benches/post.tcl`, 30 seeded samples | 10.8 s (30 runs) |
-| droop | droop_na | A 10 µs read, change over 2.4 µs from 2 µs into it | 3.0 s |
-| settle | error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read | 4.8 s |
-| stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 1.3 s |
-| stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 1.4 s |
-| startup | start_us | Supply and iref ramp in 1 µs with enable low, time until the bias lines stay within 1 mV | 3.8 s |
-| supply | idd_ua | Average supply current over two whole periods, iref included | 3.2 s |
+| func | hold_error_pct | Eight held levels with full-scale steps both ways, the input moved 0.4 µs into each read, 45 µs | 12.5 s |
+| nl | nl_pct, endpoint_dev_pct | 21 levels, vout 2 µs into each read, cubic fit and the points' own end-point line by `benches/post.tcl`, 110 µs | 23.8 s |
+| offset | offset_na | Zero input, held output referred to the input by `benches/post.tcl`, 30 seeded samples | 17.9 s (30 runs) |
+| droop | droop_na | A 10 µs read, change over 2.4 µs from 2 µs into it | 4.0 s |
+| settle | error_pct, final_error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read, and the end of the read against `vref + R_F × level` | 7.8 s |
+| stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 2.2 s |
+| stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 2.6 s |
+| startup | start_us | Supply and iref ramp in 1 µs with enable low, time until the bias lines stay within 1 mV | 4.4 s |
+| supply | idd_ua | Average supply current over two whole periods, iref included | 4.9 s |
 | bias | ib_delta_na | The bias block alone, I_B at 0.85 V and at 1.05 V | 0.8 s |
+| over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs | 6.9 s |
+| core_nl | nl_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 22.2 s |
 
-The whole-channel transient runs at about 0.16 CPU-seconds per simulated microsecond (func and
-nl at tt, signoff sim on one thread), against a budget of 4 CPU-seconds. The whole
-`.ci/run` took 40 s of wall time on 8 cores.
+Every transient runs under Gear at reltol 1e-4 (see `doc/failures.rst`). The times are wall
+seconds of `signoff sim` at tt on one thread with the extracted core, including about 1 s of
+set-up, taken while a crossings run used three other cores. The whole-channel transient runs at
+about 0.25 CPU-seconds per simulated microsecond (func and nl), against a budget of 4
+CPU-seconds.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
@@ -168,7 +172,7 @@ it again before Phi2. Run either with `tclsh scripts/run_deck.tcl DECK PROCESS V
 
 `make crossings` runs the channel's benches, the bias bench and `benches/ota_block.sp` at seven
 crossings of process, supply, temperature and passives that the signoff corners leave out, three
-runs at a time (about 70 s of wall time). Its configuration is `signoff/crossings/`, outside CI,
+runs at a time (about two minutes of wall time). Its configuration is `signoff/crossings/`, outside CI,
 and its table and the cases it found are in `doc/crossings.rst`.
 
 ## Layout of the repository
