@@ -136,6 +136,6 @@ first cut of the circuit added D1 to D8. Open means the covering test is not bui
      - The documents gave vout as 0.64 to 1.36 V at every corner, D 5 mV from G in the read,
        and the first read after power-up as valid.
      - Wrong data for the integrator
-     - The README gives the span at the resistor corners, the measured D to G offset, and the
-       first-read exception.
-     - The figures in the README name their runs
+     - The README gives the span at the resistor corners and the first-read exception, and
+       doc/failures.rst the D to G offset measured at three corners.
+     - The figures in the README and doc/failures.rst name their runs
