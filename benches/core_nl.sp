@@ -49,6 +49,11 @@ repeat 21
   let period = period + 1
 end
 
+* held current against the input itself, so a stuck or halved core fails too
+let inputs = (vector(21) - 10) * 1u
+let held_error_pct = vecmax(abs(held + inputs)) / 20u * 100
+print held_error_pct
+
 * the post script fits these
 setplot new
 let iin_a = (vector(21) - 10) * 1u

@@ -62,6 +62,8 @@ Project rows, from the same runs:
 | Sensor pin at -40 µA (over_range_pin_low) | -0.3 V or more | -0.023 V | ss_cold | extracted core, over_range |
 | Sensor pin at +40 µA above vdd (over_range_pin_high) | 0.3 V or less | -0.59 V | ss_cold | extracted core, over_range |
 | First in-range sample after ±40 µA (over_range_recovery) | 1 % | 0.099 % | ss_cold | extracted core, over_range |
+| Core's held current against -iin (core_held) | 1 % | 0.080 % | ss_cold | extracted core, core_nl |
+| Core's held currents against their end-point line (core_nl_points) | 0.19 % | 0.0057 % | ss_cold | extracted core, core_nl |
 
 `signoff run signoff/chancopier_core.toml` ends in SIGNOFF PASS: no DRC error in the kit's
 KLayout deck or in Magic's rules, an LVS match, and core_nl met at every corner. `signoff run
@@ -103,7 +105,7 @@ under `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and checks fo
 | vref | analog in | 1.00 V | Output zero and OTA reference |
 | phi1, phi2 | digital in | 200 kS/s | Non-overlapping phases, Phi1 samples and Phi2 reads |
 | enable | digital in | level | Low: the sensor goes to the dump node and the read path idles |
-| vout | analog out | 0.64 to 1.36 V at typical R_F | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises. R_F is 38.6 kΩ at ss_cold (0.61 to 1.39 V) and 32.8 kΩ at ff_hot (0.67 to 1.33 V), from the replica in func |
+| vout | analog out | 0.64 to 1.36 V at typical R_F | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises. R_F is 38.6 kΩ at ss_cold (0.61 to 1.39 V) and 32.8 kΩ at ff_hot (0.67 to 1.33 V), read by the replica in func in the signoff run of 2026-12-23 |
 
 The subcircuit is `chancopier vdd vss iin iref vref phi1 phi2 enable vout`.
 
@@ -111,9 +113,10 @@ vout is valid only for a read whose sample had enable high from before phi1 rose
 rose. When enable rises in mid-Phi1 the sample is skipped, and the read shows a gate that may
 have drifted for as long as enable was low. When enable drops in mid-Phi1, S_s opens at once and
 the cut sample is held and read. For example, `benches/enable_toggle.sp` at ff, 1.98 V and 85 C
-(plain ngspice, schematic) reads -8.8 µA for a -10 µA input cut 50 ns after a +10 µA one. A
-channel whose enable was low since power-up reads -20.4 µA, below the valid range, until the
-first whole sample. The sequencer's latches have no reset, so the first read after power-up is
+(plain ngspice through `scripts/run_deck.tcl` on 2026-12-23, extracted core) reads -8.9 µA for a
+-10 µA input cut 50 ns after a +10 µA one, and -9.99 µA for the next whole sample. sample falls
+449 ps before write there. A channel whose enable was low since power-up reads -20.4 µA, below
+the valid range, until the first whole sample (an earlier run on the schematic core). The sequencer's latches have no reset, so the first read after power-up is
 not valid either: a latch that powers up the other way with enable high skips the first Phi1.
 During Phi1, vout sits near `vref + R_F × I_idle`.
 
@@ -158,7 +161,7 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 | supply | idd_ua | Average supply current over two whole periods, iref included | 4.9 s |
 | bias | ib_delta_na | The bias block alone, I_B at 0.85 V and at 1.05 V | 0.8 s |
 | over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs | 6.9 s |
-| core_nl | nl_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 22.2 s |
+| core_nl | nl_pct, endpoint_dev_pct, held_error_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 22.2 s |
 
 Every transient runs under Gear at reltol 1e-4 (see `doc/failures.rst`). The times are wall
 seconds of `signoff sim` at tt on one thread with the extracted core, including about 1 s of
