@@ -167,8 +167,8 @@ Every transient runs under Gear at reltol 1e-4 (see `doc/failures.rst`). The tim
 seconds of `signoff sim` at tt on one thread with the extracted core, including about 1 s of
 set-up, taken while a crossings run used three other cores. The whole-channel transient runs at
 about 0.25 CPU-seconds per simulated microsecond (func and nl), against a budget of 4
-CPU-seconds. The whole `.ci/run` took 87 s of wall time on 8 cores in a fresh clone on
-2026-12-23: 55 s for the spec rows of signoff/chancopier.toml and 22 s for core_nl, with DRC,
+CPU-seconds. The whole `.ci/run` took 101 s of wall time on 8 cores in a fresh clone on
+2026-12-23: 66 s for the spec rows of signoff/chancopier.toml and 23 s for core_nl, with DRC,
 LVS, extraction and both faults taking under 15 s.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
