@@ -1,33 +1,8 @@
 * core_nl: held current of the core over 21 levels, read into its own bias, sequencer and OTA
 .include benches/fixture/supply.sp
 .include benches/fixture/phases.sp
-vref vref 0 {vref}
+.include benches/fixture/core_probe.sp
 venable enable 0 {vdd}
-
-* sensor
-csensor iin 0 10p
-rsensor iin 0 100meg
-
-* the channel as in spice/chancopier.spice, with the core's y brought out through vheld
-xbias vdd 0 iref ib dump iidle vbn chancopier_bias
-xsequencer phi1 phi2 enable sample sample_n write write_n vdd 0 chancopier_sequencer
-xcore vdd 0 iin ib dump y_core iidle vbn sample sample_n write write_n r r chancopier_core
-vheld y_core y 0
-xota vdd 0 vref y vout vout vbn chancopier_ota
-radc vout adc 500
-cadc adc 0 2p
-
-* wire estimates between blocks, as at the top level
-cw_ib ib 0 8f
-cw_dump dump 0 6f
-cw_iidle iidle 0 5f
-cw_vbn vbn 0 15f
-cw_y y 0 10f
-cw_vout vout 0 10f
-cw_sample sample 0 6f
-cw_sample_n sample_n 0 6f
-cw_write write 0 10f
-cw_write_n write_n 0 10f
 
 * levels as in nl.sp: level k taken in Phi1 of period k, replaced 0.4 us into its read
 iin 0 iin pwl(0 -10u 8u -10u 8.05u -9u 13u -9u 13.05u -8u 18u -8u 18.05u -7u 23u -7u 23.05u -6u

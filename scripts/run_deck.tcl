@@ -29,55 +29,26 @@ set netlists {
 }
 set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require chancopier::deck 1.0
 
-proc inline {path} {
-    set lines {}
-    foreach line [split [read_file $path] \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> included]
-                && [file pathtype $included] eq "relative"} {
-            lappend lines "* from $included" [inline $included]
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
-file mkdir $run_dir
-set init [open $run_dir/.spiceinit w]
-puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10"
-close $init
-set body [split [inline $deck] \n]
-set out [open $run_dir/run.sp w]
-puts $out [lindex $body 0]
-puts $out ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
-puts $out ".temp $temp"
-puts $out ".options method=gear reltol=1e-4"
-puts $out ".param vdd=$vdd vref=1.0 iref=20e-6"
-puts $out ".include $cells"
+set preamble [list \
+    ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
+    ".temp $temp" \
+    ".options method=gear reltol=1e-4" \
+    ".param vdd=$vdd vref=1.0 iref=20e-6" \
+    ".include $cells"]
 foreach netlist $netlists {
     if {![file exists $netlist]} {
         puts stderr "run_deck: $netlist is missing; run make build extract"
         exit 1
     }
-    puts $out ".include [file normalize $netlist]"
+    lappend preamble ".include [file normalize $netlist]"
 }
-puts $out [join [lrange $body 1 end] \n]
-close $out
-
-set here [pwd]
-cd $run_dir
-set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-cd $here
-set log [read_file $run_dir/run.log]
-if {$status || [regexp -line {^(Error|.*[Ee]rror:)} $log]} {
-    puts stderr "run_deck: ngspice failed on $deck, see $run_dir/run.log"
+::chancopier::deck::write_run $deck . $run_dir $preamble
+if {[catch {::chancopier::deck::run $run_dir} log]} {
+    puts stderr "run_deck: $log"
     exit 1
 }
 foreach line [split $log \n] {

@@ -5,7 +5,8 @@ package require Tcl 8.6
 namespace eval ::chancopier::measure {
     namespace export read_sweep validate_sweep fit_sweep fit_cubic nl_pct thd_db \
         endpoint_deviation_pct settling_error_pct droop_na droop_signed_na offset_na \
-        held_error_pct worst_max worst_min worst_abs
+        held_error_pct worst_max worst_min worst_abs read_record record_spectrum \
+        record_figures
 
     # Sweep limits, in amperes
     variable full_scale 10e-6
@@ -416,6 +417,139 @@ proc ::chancopier::measure::held_error_pct {output reference resistance current}
     RequirePositive "transimpedance" $resistance
     set ideal [expr {$reference + $resistance * $current}]
     return [expr {100.0 * abs($output - $ideal) / (2.0 * $resistance * $full_scale)}]
+}
+
+# Coherent record
+
+proc ::chancopier::measure::read_record {path} {
+    if {![file isfile $path]} {
+        return -code error "record $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set samples {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set value [lindex $fields end]
+        if {![IsFinite $value]} {
+            return -code error "record $path line $number is not a finite number: \"$line\""
+        }
+        lappend samples [expr {double($value)}]
+    }
+    if {[llength $samples] == 0} {
+        return -code error "record $path holds no samples"
+    }
+    return $samples
+}
+
+# single-sided amplitude of bins 0 to N/2, by a radix-2 FFT
+proc ::chancopier::measure::record_spectrum {samples} {
+    set count [llength $samples]
+    if {$count < 64 || ($count & ($count - 1)) != 0} {
+        return -code error "a record needs a power of two of at least 64 samples, got $count"
+    }
+    RequireFinite "record sample" {*}$samples
+
+    # bit-reversed order
+    set bits [expr {int(round(log($count) / log(2)))}]
+    set real [lrepeat $count 0.0]
+    set imaginary [lrepeat $count 0.0]
+    for {set index 0} {$index < $count} {incr index} {
+        set reversed 0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set reversed [expr {($reversed << 1) | (($index >> $bit) & 1)}]
+        }
+        lset real $reversed [lindex $samples $index]
+    }
+
+    # butterflies
+    set pi [expr {acos(-1.0)}]
+    for {set size 2} {$size <= $count} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        set angle [expr {-2.0 * $pi / $size}]
+        for {set offset 0} {$offset < $half} {incr offset} {
+            set wr [expr {cos($angle * $offset)}]
+            set wi [expr {sin($angle * $offset)}]
+            for {set start $offset} {$start < $count} {incr start $size} {
+                set other [expr {$start + $half}]
+                set xr [lindex $real $other]
+                set xi [lindex $imaginary $other]
+                set tr [expr {$wr * $xr - $wi * $xi}]
+                set ti [expr {$wr * $xi + $wi * $xr}]
+                set ur [lindex $real $start]
+                set ui [lindex $imaginary $start]
+                lset real $start [expr {$ur + $tr}]
+                lset imaginary $start [expr {$ui + $ti}]
+                lset real $other [expr {$ur - $tr}]
+                lset imaginary $other [expr {$ui - $ti}]
+            }
+        }
+    }
+
+    set amplitudes {}
+    for {set bin 0} {$bin <= $count / 2} {incr bin} {
+        set magnitude [expr {hypot([lindex $real $bin], [lindex $imaginary $bin]) / $count}]
+        lappend amplitudes [expr {($bin == 0 || $bin == $count / 2) ? $magnitude : 2.0 * $magnitude}]
+    }
+    return $amplitudes
+}
+
+# THD over harmonics 2 to HIGHEST, folded into the first Nyquist zone, and SFDR, both
+# against the fundamental in bin CYCLES
+proc ::chancopier::measure::record_figures {samples cycles {highest 10}} {
+    set count [llength $samples]
+    if {![string is integer -strict $cycles] || $cycles < 1 || 2 * $cycles >= $count} {
+        return -code error "the fundamental's bin must be an integer between 1 and N/2, got $cycles"
+    }
+    if {$cycles % 2 == 0} {
+        return -code error "$cycles cycles in a record of $count: the record is not coherent"
+    }
+    set amplitudes [record_spectrum $samples]
+    set fundamental [lindex $amplitudes $cycles]
+    set largest_other 0.0
+    set bins [llength $amplitudes]
+    for {set bin 1} {$bin < $bins} {incr bin} {
+        if {$bin != $cycles} {
+            set largest_other [expr {max($largest_other, [lindex $amplitudes $bin])}]
+        }
+    }
+    if {$fundamental <= $largest_other} {
+        return -code error "bin $cycles is not the record's largest, so it holds no fundamental"
+    }
+
+    set power 0.0
+    set harmonics {}
+    for {set order 2} {$order <= $highest} {incr order} {
+        set bin [expr {($order * $cycles) % $count}]
+        if {$bin > $count / 2} {
+            set bin [expr {$count - $bin}]
+        }
+        set amplitude [lindex $amplitudes $bin]
+        set power [expr {$power + $amplitude * $amplitude}]
+        lappend harmonics [expr {$amplitude > 0.0 ? 20.0 * log10($amplitude / $fundamental) : -400.0}]
+    }
+    if {$power == 0.0} {
+        return -code error "no harmonic power at all, THD in dB is undefined"
+    }
+
+    set levels {}
+    foreach amplitude $amplitudes {
+        lappend levels [expr {$amplitude > 0.0 ? 20.0 * log10($amplitude / $fundamental) : -400.0}]
+    }
+    return [dict create \
+        fundamental $fundamental \
+        thd_db [expr {10.0 * log10($power) - 20.0 * log10($fundamental)}] \
+        sfdr_db [expr {20.0 * log10($fundamental / max($largest_other, 1e-300))}] \
+        harmonics_db $harmonics \
+        spectrum_db $levels]
 }
 
 # Worst of several figures
