@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build extract bench nl test tcltest signoff pending sim crossings core png clean
+.PHONY: all build extract bench nl test tcltest signoff pending sim crossings core png model thd clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -77,6 +77,21 @@ nl: build extract
 BENCH ?= func
 sim: build
 	signoff sim signoff/chancopier.toml $(BENCH) --corner $(CORNER)
+
+# the channel model at a corner of signoff/chancopier.toml (tt, ss_cold, ff_hot): its block
+# runs, parameters, own transistor sweep and THD record, through signoff
+MODEL_DIR = build/model/$(CORNER)
+model: build
+	@case "$(CORNER)" in tt|ss_cold|ff_hot) ;; \
+		*) echo "make model: CORNER is one of tt ss_cold ff_hot, not $(CORNER)"; exit 1 ;; esac
+	rm -rf $(MODEL_DIR)
+	signoff sim signoff/chancopier.toml model --corner $(CORNER) --out $(MODEL_DIR)/signoff
+	cp $(MODEL_DIR)/signoff/spec/model/$(CORNER)/parameters.txt $(MODEL_DIR)/parameters.txt
+
+# the coherent 4096-read THD record on the parameters that make model wrote
+thd:
+	@test -s $(MODEL_DIR)/parameters.txt || { echo "make thd: no $(MODEL_DIR)/parameters.txt, run make model CORNER=$(CORNER)"; exit 1; }
+	tclsh scripts/model_bench.tcl thd $(MODEL_DIR)/parameters.txt $(MODEL_DIR)
 
 # the drawn core: drawing, DRC, LVS, extraction and the extracted benches of both configurations
 core: build

@@ -25,22 +25,17 @@ let vout_v = v(vout) - v(vref)
 set wr_singlescale
 wrdata ota_transfer.txt vout_v
 
-* tau from the last 1 % and 0.1 % crossings of each step's tail, the slower of the two;
-* pushing current into y pulls vout down, so the first step rises
+* tau from the error 0.3 us and 0.6 us after each step, against the end of that step; the slower
+* step sets it. Pushing current into y pulls vout down, so the first step rises.
 tran 1n 11u
 meas tran up_final find v(vout) at=5.9u
+meas tran up_early find v(vout) at=1.3u
+meas tran up_late find v(vout) at=1.6u
 meas tran down_final find v(vout) at=10.9u
-let span = abs(up_final - down_final)
-let up_one = up_final - 0.01 * span
-let up_tenth = up_final - 0.001 * span
-let down_one = down_final + 0.01 * span
-let down_tenth = down_final + 0.001 * span
-meas tran up_one_at when v(vout)=$&up_one cross=last from=1u to=5.9u
-meas tran up_tenth_at when v(vout)=$&up_tenth cross=last from=1u to=5.9u
-meas tran down_one_at when v(vout)=$&down_one cross=last from=6u to=10.9u
-meas tran down_tenth_at when v(vout)=$&down_tenth cross=last from=6u to=10.9u
-let up_tau = (up_tenth_at - up_one_at) / ln(10)
-let down_tau = (down_tenth_at - down_one_at) / ln(10)
+meas tran down_early find v(vout) at=6.3u
+meas tran down_late find v(vout) at=6.6u
+let up_tau = 0.3u / ln(abs(up_early - up_final) / abs(up_late - up_final))
+let down_tau = 0.3u / ln(abs(down_early - down_final) / abs(down_late - down_final))
 let settle_tau_s = up_tau
 if down_tau gt up_tau
   let settle_tau_s = down_tau
