@@ -271,3 +271,40 @@ I_B sources then sat at 0.44 V, which left the cascode 0.13 V at 1.05 V, under i
 0.17 V, and I_B moved by -20.02 nA, outside the ±20 nA row. The resistor is now 64 um. The sources
 sit at 0.22 to 0.37 V at every corner, the cascode keeps 0.20 V, and the worst step is -10.0 nA
 at that crossing and -4.4 nA at ff_hot.
+
+C_mem's bottom plate left floating does not fail thd_model
+----------------------------------------------------------
+(core_nl on the extracted core of a patched copy of ``layout/chancopier_core.tcl``, at tt,
+ss_cold and ff_hot, and the model bench at tt)
+
+The plan's fault for thd_model was C_mem's bottom plate left floating. With the stacks that tie
+the plate to the guard ring removed, the core still copied the input, and the core's own cubic
+gave these figures, where the THD is that of a 9 uA sine from a2 and a3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - NL tt / ss_cold / ff_hot
+     - THD at ss_cold, the worst corner
+   * - C_mem's bottom plate floating
+     - 0.050 / 0.123 / 0.036 %
+     - -59.2 dBc
+   * - Mc drawn as nfet_01v8, not the native device
+     - 0.052 / 0.061 / 0.001 %
+     - -65.7 dBc
+   * - S_s drawn without its lvt implant
+     - 0.0005 / 0.107 / 0.0005 %
+     - -60.8 dBc
+
+G then holds only T_mem's gate, its wiring and C_mem in series with the floating plate's own
+capacitance. The charge that S_s leaves on G grows several times over, but most of it does not
+depend on the signal, and the regulated drain keeps the read path linear, so none of these
+slips reaches -54 dBc. The second and third slips were tried as the next candidates and fell
+short in the same way, although the native-device slip fails core_held at ss_cold (2.14 %).
+
+The fault that thd_model catches is therefore the OTA's output sink (Msink, 14/2 on vbn) drawn
+1.4 um wide, a decimal slip in its width (``tests/faults/sink_narrow.patch``). It sinks 3.5 uA
+in place of 35 uA, so vout cannot follow a read below about -3.5 uA and the negative half of the
+sine is clipped. The model bench read thd_model at -3.57 dBc at tt with it, and the model's NL at
+32.7 % against the transistors' 72.1 %.
