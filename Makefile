@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build extract bench nl test tcltest signoff pending sim crossings core png clean
+.PHONY: all build extract bench nl test tcltest signoff pending sim crossings core png flow clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -92,6 +92,10 @@ crossings: build
 		> build/crossings/table.rst || status=1; \
 	cat build/crossings/table.rst; \
 	exit $$status
+
+# the sequencer through ORFS, as signoff's flow bench runs it
+flow: build/netlist/chancopier_sequencer.spice
+	tclsh scripts/flow.tcl build/flow
 
 tcltest:
 	tclsh tests/all.tcl
