@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build extract bench nl test tcltest signoff pending sim crossings core png clean
+.PHONY: all build extract bench nl logic test tcltest signoff pending sim crossings core png clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -72,6 +72,10 @@ bench: build extract
 nl: build extract
 	tclsh scripts/run_deck.tcl benches/nl.sp $(CORNER) $(VDD) $(TEMP) build/run/nl_$(CORNER)_$(VDD)_$(TEMP)
 	tclsh benches/post.tcl nl build/run/nl_$(CORNER)_$(VDD)_$(TEMP)/nl_levels.txt
+
+# sequencer RTL inside the channel model in Icarus: the self-checking bench and the reset test
+logic:
+	tclsh scripts/logic_bench.tcl build/logic
 
 # one bench at one corner through signoff, while designing
 BENCH ?= func
