@@ -21,8 +21,11 @@ let supply = v(vdd)
 set supply_level = "$&supply"
 set margin = 360
 set measured = 0
+set wr_singlescale
+set phase_name = read
 foreach phase 0 1
   if $phase = 1
+    set phase_name = write
     alter vsample dc=$supply_level
     alter vsample_n dc=0
     alter vwrite dc=$supply_level
@@ -44,6 +47,7 @@ foreach phase 0 1
     let loop_gain = -1 / (1 - 1 / (2 * (i1 * v(r_cell) - v1 * i(vtian)) + v1 + i(vtian)))
     let gain_db = db(loop_gain)
     let phase_deg = 180 / pi * cph(loop_gain)
+    wrdata loop_gain_{$phase_name}_{$current}.txt gain_db phase_deg
     let crossing = -1
     meas ac crossing when gain_db=0 cross=last
     if crossing gt 0

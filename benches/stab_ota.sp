@@ -21,6 +21,7 @@ let supply = v(vdd)
 set supply_level = "$&supply"
 set margin = 360
 set measured = 0
+set wr_singlescale
 foreach current -10e-6 0 10e-6
   alter iin dc=$current
   let gate_current = 20e-6 + $current
@@ -37,6 +38,7 @@ foreach current -10e-6 0 10e-6
   let loop_gain = -1 / (1 - 1 / (2 * (i1 * v(fb) - v1 * i(vtian)) + v1 + i(vtian)))
   let gain_db = db(loop_gain)
   let phase_deg = 180 / pi * cph(loop_gain)
+  wrdata loop_gain_{$current}.txt gain_db phase_deg
   let crossing = -1
   meas ac crossing when gain_db=0 cross=last
   if crossing gt 0
