@@ -72,9 +72,8 @@ foreach current -10e-6 0 10e-6
   set level = "$&next"
 end
 
-echo "band $band_low Hz to $band_high Hz at vout, referred to the input by the transimpedance at $probe_frequency Hz"
 let noise_band_low_hz = $band_low
-let noise_band_high_hz = $band_high
-print noise_band_low_hz noise_band_high_hz
+let noise_band_hz = $band_high
+print noise_band_low_hz noise_band_hz > band.txt
 .endc
 .end

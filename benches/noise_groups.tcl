@@ -171,6 +171,8 @@ if {[llength $tmem] == 0 || [llength $rf] == 0 || [llength $mc] < 2} {
 }
 
 set groups {tmem mc bias ota rf other}
+set band_path [file join $folder band.txt]
+set band [ReadValues $band_path]
 puts "noise: an estimate from .noise on the read configuration held static, not a periodic noise analysis"
 
 foreach level {0 1 2} suffix {_n10 "" _p10} {
@@ -222,6 +224,9 @@ foreach level {0 1 2} suffix {_n10 "" _p10} {
         foreach group {fixture_gate fixture_other} {
             puts [format "%s_na = %.4g" $group \
                 [expr {sqrt([dict get $squares $group]) / $transimpedance * 1e9}]]
+        }
+        foreach name {noise_band_low_hz noise_band_hz} {
+            puts [format "%s = %.4g" $name [Value $band $name $band_path]]
         }
         puts [format "transimpedance_kohm = %.5g" [expr {$transimpedance / 1e3}]]
         puts [format "read_bw_mhz = %.4g" [expr {[Value $figures bandwidth_hz $level_path] / 1e6}]]
