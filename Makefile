@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build extract bench nl test tcltest signoff pending sim crossings core png clean
+.PHONY: all build extract bench nl test tcltest signoff pending sim noise plots datasheet crossings core png clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -77,6 +77,17 @@ nl: build extract
 BENCH ?= func
 sim: build
 	signoff sim signoff/chancopier.toml $(BENCH) --corner $(CORNER)
+
+# noise estimate at the signoff corners. signoff run leaves out a bench that feeds no row, so
+# each corner is a signoff sim, kept in build/noise/CORNER
+NOISE_CORNERS := tt ss_cold ff_hot
+noise: build
+	@mkdir -p build/noise
+	@for corner in $(NOISE_CORNERS); do \
+		signoff sim signoff/chancopier.toml noise --corner $$corner || exit 1; \
+		rm -rf build/noise/$$corner; \
+		cp -rp build/signoff/chancopier.sim.noise/spec/noise/$$corner build/noise/$$corner || exit 1; \
+	done
 
 # the drawn core: drawing, DRC, LVS, extraction and the extracted benches of both configurations
 core: build
