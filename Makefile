@@ -89,6 +89,10 @@ noise: build
 		cp -rp build/signoff/chancopier.sim.noise/spec/noise/$$corner build/noise/$$corner || exit 1; \
 	done
 
+# datasheet plots into doc/, from the last signoff run; a plot whose input is missing fails
+plots:
+	tclsh scripts/plots.tcl
+
 # the drawn core: drawing, DRC, LVS, extraction and the extracted benches of both configurations
 core: build
 	signoff run signoff/chancopier_core.toml
