@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build extract bench nl logic test tcltest signoff pending sim crossings core png model thd flow clean
+.PHONY: all build extract bench nl logic test tcltest signoff pending sim noise plots datasheet crossings core png model thd flow clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -96,6 +96,21 @@ model: build
 thd:
 	@test -s $(MODEL_DIR)/parameters.txt || { echo "make thd: no $(MODEL_DIR)/parameters.txt, run make model CORNER=$(CORNER)"; exit 1; }
 	tclsh scripts/model_bench.tcl thd $(MODEL_DIR)/parameters.txt $(MODEL_DIR)
+
+# noise estimate at the signoff corners. signoff run leaves out a bench that feeds no row, so
+# each corner is a signoff sim, kept in build/noise/CORNER
+NOISE_CORNERS := tt ss_cold ff_hot
+noise: build
+	@mkdir -p build/noise
+	@for corner in $(NOISE_CORNERS); do \
+		signoff sim signoff/chancopier.toml noise --corner $$corner || exit 1; \
+		rm -rf build/noise/$$corner; \
+		cp -rp build/signoff/chancopier.sim.noise/spec/noise/$$corner build/noise/$$corner || exit 1; \
+	done
+
+# datasheet plots into doc/, from the last signoff run; a plot whose input is missing fails
+plots:
+	tclsh scripts/plots.tcl
 
 # the drawn core: drawing, DRC, LVS, extraction and the extracted benches of both configurations
 core: build
