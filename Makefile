@@ -92,10 +92,12 @@ model: build
 	signoff sim signoff/chancopier.toml model --corner $(CORNER) --out $(MODEL_DIR)/signoff
 	cp $(MODEL_DIR)/signoff/spec/model/$(CORNER)/parameters.txt $(MODEL_DIR)/parameters.txt
 
-# the coherent 4096-read THD record on the parameters that make model wrote
+# the coherent 4096-read THD record on the parameters that make model wrote, with its spectrum
+# in $(MODEL_DIR)/spectrum.png
 thd:
 	@test -s $(MODEL_DIR)/parameters.txt || { echo "make thd: no $(MODEL_DIR)/parameters.txt, run make model CORNER=$(CORNER)"; exit 1; }
 	tclsh scripts/model_bench.tcl thd $(MODEL_DIR)/parameters.txt $(MODEL_DIR)
+	tclsh scripts/plots.tcl thd $(MODEL_DIR)/spectrum.txt $(MODEL_DIR)/spectrum.png
 
 # noise estimate at the signoff corners. signoff run leaves out a bench that feeds no row, so
 # each corner is a signoff sim, kept in build/noise/CORNER

@@ -82,9 +82,15 @@ model runs a coherent record of 4096 reads of a 9 uA sine at 21 cycles, 1025.39 
 taken 2 us into each read. THD is summed over harmonics 2 to 10, folded into the first Nyquist
 zone (``thd_dbc``, row thd_model).
 
+The record's figures hold at a finer step. With the model stepping every 2 ns, THD at tt read
+-82.37 dBc against -82.86 dBc at 10 ns. With every transient block deck of the bench at a fifth
+of its time step (``signoff sim`` of the model bench at tt, extracted core, 2026-12-23), THD read
+-82.87 dBc, the model's NL 0.00458 % against 0.00460 %, and the transistors' NL 0.00456 %
+against 0.00457 %.
+
 ``make model CORNER=ss_cold`` runs the bench through ``signoff sim`` and keeps the parameters in
 ``build/model/ss_cold``. ``make thd CORNER=ss_cold`` then runs the record on them and prints
-THD, SFDR and each harmonic. The figures of the signoff run are in the datasheet.
+THD, SFDR and each harmonic, and draws the spectrum in ``build/model/ss_cold/spectrum.png``. The figures of the signoff run are in the datasheet.
 
 Limits of the model
 -------------------

@@ -1,16 +1,25 @@
 #!/usr/bin/env tclsh
-# Datasheet plots from the last signoff run: tclsh scripts/plots.tcl ?SPEC_FOLDER? ?MODEL_FOLDER?
+# Datasheet plots from the last signoff run: tclsh scripts/plots.tcl ?SPEC_FOLDER?
+# The spectrum of one make thd record: tclsh scripts/plots.tcl thd SPECTRUM PNG
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require chancopier::measure 1.0
 
-lassign $argv spec_folder model_folder
-if {$spec_folder eq ""} {
-    set spec_folder [file join $root build signoff chancopier spec]
-}
-if {$model_folder eq ""} {
-    set model_folder [file join $root build model]
+set mode datasheet
+if {[lindex $argv 0] eq "thd"} {
+    set mode thd
+    lassign $argv -> thd_spectrum thd_png
+    if {$thd_png eq ""} {
+        puts stderr "usage: tclsh scripts/plots.tcl thd SPECTRUM PNG"
+        exit 1
+    }
+    set spec_folder ""
+} else {
+    lassign $argv spec_folder
+    if {$spec_folder eq ""} {
+        set spec_folder [file join $root build signoff chancopier spec]
+    }
 }
 set work [file join $root build plots]
 set doc [file join $root doc]
@@ -34,7 +43,7 @@ proc ReadColumns {path count} {
     set rows {}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
             continue
         }
         if {[llength $fields] != $count} {
@@ -94,8 +103,10 @@ proc RunDate {path} {
 }
 
 # one gnuplot script a plot, with the run named under the plot
-proc Draw {name source lines {height 460}} {
-    set png [file join $::doc chancopier_$name.png]
+proc Draw {name source lines {height 460} {png ""}} {
+    if {$png eq ""} {
+        set png [file join $::doc chancopier_$name.png]
+    }
     set script [file join $::work $name.gp]
     set handle [open $script w]
     puts $handle "set terminal pngcairo size 720,$height font 'DejaVu Sans,9'"
@@ -116,7 +127,7 @@ proc Draw {name source lines {height 460}} {
     if {[file size $png] >= $::largest_png} {
         error "$png is [file size $png] bytes, over $::largest_png"
     }
-    puts "plots: $name: doc/[file tail $png], [file size $png] bytes"
+    puts "plots: $name: [Relative $png], [file size $png] bytes"
 }
 
 # NL: each measured level and the fitted cubic against the cubic's end-point line, in % of
@@ -242,29 +253,49 @@ proc PlotLoop {name bench configurations} {
     Draw loop_$name "Extracted core, signoff run of signoff/chancopier.toml, [RunDate $first]" $lines 600
 }
 
-# THD spectrum of the real-number model
+# THD spectrum of the real-number model, from the model bench's record at each corner
+proc SpectrumLines {title commands} {
+    return [list \
+        "set xlabel 'Frequency (kHz)'" \
+        "set ylabel 'Level (dBc)'" \
+        "set title '$title'" \
+        "set key top right" \
+        "set xrange \[0:100\]" \
+        "set yrange \[-180:10\]" \
+        "plot [join $commands {, }]"]
+}
+
 proc PlotThd {} {
     set commands {}
     foreach corner $::corners {
-        set path [file join $::model_folder $corner spectrum.txt]
-        if {![file readable $path]} {
-            error "[Relative $path] is missing (the model's THD bench writes it)"
-        }
+        set path [Inputs model $corner [file join model spectrum.txt]]
         ReadColumns $path 2
-        lappend commands "'$path' using 1:2 with linespoints pt 7 ps 0.4 lc rgb '[dict get $::colours $corner]' title '$corner' noenhanced"
+        lappend commands "'$path' using (\$1/1e3):2 with impulses lw 1 lc rgb '[dict get $::colours $corner]' title '$corner' noenhanced"
     }
-    set first [file join $::model_folder tt spectrum.txt]
-    Draw thd_model "Model, [Relative $first], [RunDate $first]" [list \
-        "set xlabel 'Frequency (Hz)'" \
-        "set ylabel 'Level (dBc)'" \
-        "set title 'Spectrum of a 9 uA sine on the model'" \
-        "set key top right" \
-        "plot [join $commands {, }]"]
+    set first [Inputs model tt [file join model spectrum.txt]]
+    Draw thd_model "Model with parameters from extracted-core block runs, signoff run of signoff/chancopier.toml, [RunDate $first]" \
+        [SpectrumLines "Model: 4096 reads of a 9 uA sine at 200 kS/s" $commands]
+}
+
+# make thd: one record's spectrum, outside doc/
+proc PlotThdRecord {spectrum png} {
+    ReadColumns $spectrum 2
+    set commands [list "'$spectrum' using (\$1/1e3):2 with impulses lw 1 lc rgb '#1f5fa8' notitle"]
+    Draw thd_record "Model, [Relative $spectrum], [RunDate $spectrum]" \
+        [SpectrumLines "Model: 4096 reads of a 9 uA sine at 200 kS/s" $commands] 460 $png
 }
 
 if {[auto_execok gnuplot] eq ""} {
     puts stderr "plots: gnuplot is not installed (apt-get install gnuplot-nox)"
     exit 1
+}
+
+if {$mode eq "thd"} {
+    if {[catch {PlotThdRecord [file normalize $thd_spectrum] [file normalize $thd_png]} message]} {
+        puts stderr "plots: thd: $message"
+        exit 1
+    }
+    exit 0
 }
 
 set failed {}
