@@ -73,8 +73,9 @@ nl: build extract
 	tclsh scripts/run_deck.tcl benches/nl.sp $(CORNER) $(VDD) $(TEMP) build/run/nl_$(CORNER)_$(VDD)_$(TEMP)
 	tclsh benches/post.tcl nl build/run/nl_$(CORNER)_$(VDD)_$(TEMP)/nl_levels.txt
 
-# sequencer RTL inside the channel model in Icarus: the self-checking bench and the reset test
-logic:
+# the sequencer inside the channel model in Icarus, as RTL and as synthesised cells: the
+# self-checking bench and the reset test
+logic: build/netlist/chancopier_sequencer.spice
 	tclsh scripts/logic_bench.tcl build/logic
 
 # one bench at one corner through signoff, while designing

@@ -9,8 +9,9 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/chancopier_sequencer.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
-# These two modules hold sample's fall ahead of write's, as in the RTL.
-export SYNTH_KEEP_MODULES = chancopier_sample_gate chancopier_dummy_driver
+# The gate and the driver hold sample's fall ahead of write's, and the set latches keep the
+# kit's reset latch.
+export SYNTH_KEEP_MODULES = chancopier_sample_gate chancopier_dummy_driver chancopier_set_latch
 
 # The platform's met4 and met5 straps repeat every 27 um, so the die is made to hold two of each.
 export DIE_AREA = 0 0 60 60

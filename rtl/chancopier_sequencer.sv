@@ -17,14 +17,13 @@ module chancopier_sequencer (
     logic armed;
     logic clear;
 
-    // Latches, not an edge flip-flop: the kit's reset flip-flop stored the wrong value on
-    // some phi1 edges that followed its reset, so nothing here waits on a reset-then-clock race.
-    always_latch begin
-        if (!enable || phi2)
-            armed <= 1'b0;
-        else if (!phi1)
-            armed <= 1'b1;
-    end
+    // Both latches are set-reset latches. With plain D latches the gate-level netlist raised
+    // write at phi2 falling and armed at enable rising in mid-Phi1.
+    chancopier_set_latch arm_latch (
+        .set  (~phi1),
+        .reset(phi2 | ~enable),
+        .q    (armed)
+    );
 
     chancopier_sample_gate gate (
         .phi1  (phi1),
@@ -45,14 +44,45 @@ module chancopier_sequencer (
     // race sample on one edge. The gate is kept as its own module to hold the order.
     assign clear = (phi2 | ~enable) & ~sample;
 
-    always_latch begin
-        if (clear)
-            write <= 1'b0;
-        else if (phi1 & armed)
-            write <= 1'b1;
-    end
+    chancopier_set_latch write_latch (
+        .set  (phi1 & armed),
+        .reset(clear),
+        .q    (write)
+    );
 
     assign write_n = ~write;
+
+endmodule
+
+// Reset wins over set. Synthesis maps this to a D latch whose data and gate both follow
+// reset, which races them when reset falls, so the kit's reset latch is placed by hand with
+// its data on reset_n.
+(* keep_hierarchy *)
+module chancopier_set_latch (
+    input  logic set,
+    input  logic reset,
+    output logic q
+);
+
+`ifdef SYNTHESIS
+    logic reset_n;
+
+    assign reset_n = ~reset;
+
+    sky130_fd_sc_hd__dlrtp_1 latch (
+        .D      (reset_n),
+        .GATE   (set),
+        .RESET_B(reset_n),
+        .Q      (q)
+    );
+`else
+    always_latch begin
+        if (reset)
+            q <= 1'b0;
+        else if (set)
+            q <= 1'b1;
+    end
+`endif
 
 endmodule
 

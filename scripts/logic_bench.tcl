@@ -40,21 +40,22 @@ proc Count {log name} {
     return [scan $value %d]
 }
 
-# compile and run one bench in the run folder; its output is BENCH.txt
-proc Run {bench} {
-    global root run_dir
-    set binary [file join $run_dir $bench.vvp]
+# compile and run one bench on one view of the sequencer; its output is BENCH_VIEW.txt
+proc Run {bench view} {
+    global root run_dir sequencer
+    set binary [file join $run_dir ${bench}_$view.vvp]
     set sources [list [file join $root benches $bench.sv] [file join $root model chancopier.sv] \
-        [file join $root rtl chancopier_sequencer.sv]]
-    if {[catch {exec iverilog -g2012 -s $bench -o $binary {*}$sources 2>@1} message]} {
-        Fail "iverilog $bench: $message"
+        {*}[dict get $sequencer $view sources]]
+    if {[catch {exec iverilog -g2012 {*}[dict get $sequencer $view defines] -s $bench \
+            -o $binary {*}$sources 2>@1} message]} {
+        Fail "iverilog $bench on the $view: $message"
     }
     set status [catch {exec vvp -n $binary 2>@1} log]
-    set out [open [file join $run_dir $bench.txt] w]
+    set out [open [file join $run_dir ${bench}_$view.txt] w]
     puts $out $log
     close $out
     if {$status} {
-        Fail "vvp $bench failed, see [file join $run_dir $bench.txt]"
+        Fail "vvp $bench on the $view failed, see [file join $run_dir ${bench}_$view.txt]"
     }
     return $log
 }
@@ -72,29 +73,57 @@ if {[lindex $argv 0] eq "count"} {
     exit 0
 }
 
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    Fail "PDK_ROOT is not set"
+}
+
+# The synthesised netlist that signoff simulates is run as well, through the kit's own
+# functional cell models with zero delay, so the benches judge the cells that the channel
+# holds and not only the RTL.
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set run_dir $env(SIGNOFF_DIR)
+    if {![info exists env(SIGNOFF_NETLIST)] || $env(SIGNOFF_NETLIST) eq ""} {
+        Fail "SIGNOFF_NETLIST is not set"
+    }
+    set netlists [list $env(SIGNOFF_NETLIST)]
 } elseif {[llength $argv] == 1} {
     set run_dir [lindex $argv 0]
+    set netlists [list [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
+        [file join $root build netlist chancopier_sequencer.spice]]
 } else {
     Fail "usage: tclsh scripts/logic_bench.tcl FOLDER, or run through signoff"
 }
 file mkdir $run_dir
 
-set counts {}
+set gates [file join $run_dir chancopier_sequencer_cells.v]
+if {[catch {exec tclsh [file join $root scripts cells_to_verilog.tcl] chancopier_sequencer $gates \
+        {*}$netlists 2>@1} message]} {
+    Fail $message
+}
+set cell_models [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+set sequencer [dict create \
+    rtl [dict create sources [list [file join $root rtl chancopier_sequencer.sv]] defines {}] \
+    cells [dict create \
+        sources [list $gates [file join $cell_models primitives.v] [file join $cell_models sky130_fd_sc_hd.v]] \
+        defines {-DUSE_POWER_PINS -DFUNCTIONAL}]]
+
+set totals {failures 0 unknown_outputs 0}
 foreach {bench name} {logic_bench failures logic_reset unknown_outputs} {
-    set log [Run $bench]
-    foreach line [split $log \n] {
-        if {[regexp {^(FAIL|UNKNOWN) } $line]} {
-            puts $line
+    foreach view {rtl cells} {
+        set log [Run $bench $view]
+        foreach line [split $log \n] {
+            if {[regexp {^(FAIL|UNKNOWN) } $line]} {
+                puts "$view: $line"
+            }
         }
+        if {[catch {Count $log $name} value]} {
+            Fail "$bench on the $view: $value"
+        }
+        puts "$bench on the $view: $name $value"
+        dict incr totals $name $value
     }
-    if {[catch {Count $log $name} value]} {
-        Fail "$bench: $value"
-    }
-    lappend counts $name $value
 }
 
-foreach {name value} $counts {
+dict for {name value} $totals {
     puts "$name = $value"
 }
