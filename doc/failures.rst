@@ -180,6 +180,19 @@ We ran the flip-flop sequencer again under Gear, with the rest of the channel as
 The 30 mismatch samples of offset at tt all stored correctly under Gear (-77 to +50 nA), so the
 two failing samples at tt came from the trapezoidal integrator.
 
+Sequencer latches racing in the gate-level netlist
+--------------------------------------------------
+(logic bench on the synthesised cells, Icarus with the kit's functional cell models at zero delay)
+
+Yosys maps an RTL latch with a clear and a set to a D latch whose gate opens for either and
+whose data is the inverse of the clear. When the clear falls with the set low, the data rises on
+the same edge as the gate closes. The logic bench on that netlist counted 36 failed checks:
+write rose at phi2 falling, 100 ns before phi1, and armed was caught at enable rising in
+mid-Phi1, which restarted one sample and changed two held reads. The RTL alone passed. armed and
+write are now set-reset latches, each a sky130_fd_sc_hd__dlrtp_1 placed in the RTL under
+``SYNTHESIS``, with its data tied to its reset input, so no edge moves data and gate together.
+The logic bench runs the RTL and the synthesised cells, and both pass.
+
 Signal switches short of overdrive at ss_cold
 ---------------------------------------------
 (func at ss_cold)

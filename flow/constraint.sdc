@@ -28,13 +28,8 @@ set_load 0.125 [get_ports write]
 set_load 0.075 [get_ports write_n]
 
 # latch exceptions
-# write reaches its own D through sample. While the latch is open to set, D is already held high
-# by enable and not phi2, so the loop carries no requirement. The timer cuts the other loop,
-# sample into the write latch's gate, at that gate's sample input.
-set write_latch {write$_DLATCH_N_}
-set_false_path -through [get_pins $write_latch/Q] -to [get_pins $write_latch/D]
-
-# phi2 reaches the armed latch's gate only through the AND with phi1, and phi1 is low whenever
-# phi2 moves, so phi2 never closes that latch.
-set armed_latch {armed$_DLATCH_N_}
-set_false_path -to [get_clocks phi2] -through [get_pins $armed_latch/D]
+# write reaches its own reset through sample and the clear. sample can move only while enable is
+# high and phi2 low, and then the clear is held low whatever sample does, so the loop carries no
+# requirement. The latch's D is its reset input's net.
+set_false_path -through [get_pins write_latch/latch/Q] \
+    -to [get_pins {write_latch/latch/RESET_B write_latch/latch/D}]
