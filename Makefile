@@ -115,6 +115,18 @@ noise: build
 plots:
 	tclsh scripts/plots.tcl
 
+# the datasheet and the README's results from the last signoff runs, with the noise and crossings
+# runs made when they are missing. A failed crossings run still goes in, with its verdict.
+datasheet:
+	@test -s build/signoff/chancopier/report.json -a -s build/signoff/chancopier_core/report.json || \
+		{ echo "make datasheet: no signoff runs in build/signoff, run make test first"; exit 1; }
+	@test -s build/noise/ff_hot/post.log || $(MAKE) noise
+	@test -s build/crossings/signoff/report.json || $(MAKE) crossings || \
+		echo "make datasheet: the crossings run failed, and the datasheet gives its verdict"
+	$(MAKE) png
+	tclsh scripts/plots.tcl
+	tclsh scripts/datasheet.tcl
+
 # the drawn core: drawing, DRC, LVS, extraction and the extracted benches of both configurations
 core: build
 	signoff run signoff/chancopier_core.toml

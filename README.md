@@ -31,45 +31,11 @@ the copier's own bias cancels without a second matched source.
 
 ## Results
 
-Every figure below comes from `signoff run` of the two configurations on 2026-12-23, with the
-core drawn and extracted (capacitance only) and the bias, OTA and sequencer as schematics. The
-same runs are made by `.ci/run`. The worst corner is given. Note that signoff's own table marks
-these rows "on the schematic", because three of the four blocks are schematics. The model and
-sequencer rows have no bench yet and stand in `signoff/pending`.
+<!-- results: written by scripts/datasheet.tcl (make datasheet) -->
+<!-- end of results -->
 
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| Held output against input (function) | 1 % | 0.106 % | ss_cold | extracted core, func |
-| Non-linearity over ±10 µA (nl) | 0.19 % | 0.0072 % | ss_cold | extracted core, nl |
-| Non-linearity, stretch (nl_stretch) | 0.097 % | 0.0046 % | tt | extracted core, nl |
-| Input-referred offset, mean ± 3σ of 30 samples | ±300 nA | -89.5 nA | ss_cold | extracted core, offset |
-| Hold droop across Phi2 | 40 nA | 1.43 nA | ff_hot | extracted core, droop |
-| Settling error 2 µs into Phi2, full-scale step | 0.1 % | 0.018 % | ff_hot | extracted core, settle |
-| OTA phase margin, 2 pF load | 55° | 65.3° | ff_hot | extracted core, stab_ota |
-| Regulated cascode phase margin, read and write | 55° | 69.6° | ss_cold | extracted core, stab_cascode |
-| Bias start-up from power-up | 5 µs | 2.02 µs | ss_cold | extracted core, startup |
-| Supply current | 300 µA | 128 µA | tt | extracted core, supply |
-| Core NL, held current into its neighbours (core_nl) | 0.19 % | 0.0056 % | ss_cold | extracted core, core_nl |
-| THD, 9 µA sine on the model | -54 dBc | not built | | model |
-
-Project rows, from the same runs:
-
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| I_B at 1.05 V less I_B at 0.85 V (ib_compliance) | ±20 nA | -4.4 nA | ff_hot | schematic, bias |
-| Settled read against vref + R_F × level (settle_level) | 1 % | 0.117 % | ss_cold | extracted core, settle |
-| Measured NL points against their end-point line (nl_points) | 0.19 % | 0.0072 % | ss_cold | extracted core, nl |
-| Sensor pin at -40 µA (over_range_pin_low) | -0.3 V or more | -0.023 V | ss_cold | extracted core, over_range |
-| Sensor pin at +40 µA above vdd (over_range_pin_high) | 0.3 V or less | -0.59 V | ss_cold | extracted core, over_range |
-| First in-range sample after ±40 µA (over_range_recovery) | 1 % | 0.099 % | ss_cold | extracted core, over_range |
-| Core's held current against -iin (core_held) | 1 % | 0.080 % | ss_cold | extracted core, core_nl |
-| Core's held currents against their end-point line (core_nl_points) | 0.19 % | 0.0057 % | ss_cold | extracted core, core_nl |
-
-`signoff run signoff/chancopier_core.toml` ends in SIGNOFF PASS: no DRC error in the kit's
-KLayout deck or in Magic's rules, an LVS match, and core_nl met at every corner. `signoff run
-signoff/chancopier.toml` ends in SIGNOFF OPEN, with only the model and sequencer rows failing,
-all of them on `signoff/pending`. Both planted faults are caught. The crossings outside CI are in
-`doc/crossings.rst`, and the drawn core, its parasitics and a comparison with its schematic are
+The full datasheet, with the crossings, noise, power, area and the main curves, is
+`doc/datasheet.md`. The crossings outside CI are in `doc/crossings.rst`, and the drawn core, its parasitics and a comparison with its schematic are
 in `doc/core_layout.rst`.
 
 ![Drawn core](doc/chancopier_core_layout.png)
@@ -86,14 +52,29 @@ temperature, with typical resistors and capacitors. `make nl CORNER=ff` runs the
 and prints NL and THD at A = 0.9 (the 9 µA sine) and A = 1. Both use the extracted core, which
 `make extract` writes. `make sim BENCH=offset CORNER=ss_cold` runs one signoff bench at one corner
 while designing. `make core` draws the core and runs DRC, LVS, extraction and the extracted
-benches of both configurations through signoff. `make crossings` runs the channel at the seven
-crossings of `doc/crossings.rst`, outside CI, and `make png` redraws the layout picture.
+benches of both configurations through signoff.
+
+| Command | What it does |
+|---|---|
+| `make model CORNER=ss_cold` | The model bench at one signoff corner (tt, ss_cold or ff_hot): block runs, parameters in `build/model/ss_cold/parameters.txt`, the model against its own transistor sweep |
+| `make thd CORNER=ss_cold` | The coherent 4096-read record on those parameters: THD, SFDR, each harmonic, and `build/model/ss_cold/spectrum.png` |
+| `make logic` | The sequencer's logic bench and reset test in Icarus, on the RTL and on the synthesised cells |
+| `make flow` | The sequencer through the stock OpenROAD flow, with timing at the slow and fast corners |
+| `make noise` | The `.noise` estimate at the three corners, in `build/noise` |
+| `make crossings` | The channel at the seven crossings of `doc/crossings.rst`, outside CI |
+| `make datasheet` | `doc/datasheet.md`, its plots and the results above, from the last `make test` |
+| `make png` | The layout picture |
+
+On a fresh clone, `.ci/run` (or `make test` once the tools are in place) makes the signoff runs
+that `make datasheet` reads. `make model` and `make thd` need only the build.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
-`signoff/pending`. It also needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, tclsh and the
-SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), and the picture needs KLayout's Python module
-under `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and checks for the rest.
+`signoff/pending`. It also needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), tclsh with
+tcllib, gnuplot and the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`). The layout picture needs
+KLayout's Python module under `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses
+(tcl, tcllib, make and gnuplot-nox) and checks for the rest.
 
 ## Ports
 
