@@ -253,36 +253,41 @@ proc PlotLoop {name bench configurations} {
     Draw loop_$name "Extracted core, signoff run of signoff/chancopier.toml, [RunDate $first]" $lines 600
 }
 
-# THD spectrum of the real-number model, from the model bench's record at each corner
-proc SpectrumLines {title commands} {
+# THD spectrum of the real-number model. The model has no noise, so its floor is numerical,
+# and bins below -160 dBc are drawn at the axis. The tenth harmonic is at 10.3 kHz, and the
+# record has nothing above the noise floor beyond it.
+proc SpectrumPanel {title path colour} {
     return [list \
-        "set xlabel 'Frequency (kHz)'" \
+        "set label 1 '$title' at graph 0.98, graph 0.9 right noenhanced" \
+        "set xrange \[0:12\]" \
+        "set yrange \[-160:10\]" \
         "set ylabel 'Level (dBc)'" \
-        "set title '$title'" \
-        "set key top right" \
-        "set xrange \[0:100\]" \
-        "set yrange \[-180:10\]" \
-        "plot [join $commands {, }]"]
+        "plot '$path' using (\$1/1e3):(-160):(0):(\$2 < -160 ? 0 : \$2 + 160) with vectors nohead lw 1.2 lc rgb '$colour' notitle"]
 }
 
 proc PlotThd {} {
-    set commands {}
+    set lines [list \
+        "set multiplot layout 3,1 title 'Model: 4096 reads of a 9 uA sine at 200 kS/s' margins 0.1,0.97,0.1,0.92 spacing 0,0.04" \
+        "unset xlabel" "set format x ''"]
     foreach corner $::corners {
         set path [Inputs model $corner [file join model spectrum.txt]]
         ReadColumns $path 2
-        lappend commands "'$path' using (\$1/1e3):2 with impulses lw 1 lc rgb '[dict get $::colours $corner]' title '$corner' noenhanced"
+        if {$corner eq [lindex $::corners end]} {
+            lappend lines "set xlabel 'Frequency (kHz)'" "set format x '%g'"
+        }
+        lappend lines {*}[SpectrumPanel $corner $path [dict get $::colours $corner]]
     }
+    lappend lines "unset multiplot"
     set first [Inputs model tt [file join model spectrum.txt]]
-    Draw thd_model "Model with parameters from extracted-core block runs, signoff run of signoff/chancopier.toml, [RunDate $first]" \
-        [SpectrumLines "Model: 4096 reads of a 9 uA sine at 200 kS/s" $commands]
+    Draw thd_model "Model with parameters from extracted-core block runs, signoff run of signoff/chancopier.toml, [RunDate $first]" $lines 700
 }
 
 # make thd: one record's spectrum, outside doc/
 proc PlotThdRecord {spectrum png} {
     ReadColumns $spectrum 2
-    set commands [list "'$spectrum' using (\$1/1e3):2 with impulses lw 1 lc rgb '#1f5fa8' notitle"]
-    Draw thd_record "Model, [Relative $spectrum], [RunDate $spectrum]" \
-        [SpectrumLines "Model: 4096 reads of a 9 uA sine at 200 kS/s" $commands] 460 $png
+    set lines [list "set xlabel 'Frequency (kHz)'" \
+        {*}[SpectrumPanel "Model: 4096 reads of a 9 uA sine at 200 kS/s" $spectrum "#1f5fa8"]]
+    Draw thd_record "Model, [Relative $spectrum], [RunDate $spectrum]" $lines 460 $png
 }
 
 if {[auto_execok gnuplot] eq ""} {
