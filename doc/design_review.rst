@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan. Each finding below is a case that failed on the plan, with its severity, the fix, and the
 run that covers it. A second reading of the plan added the cases R1 to R3, and the review of the
-first cut of the circuit added D1 to D8. Open means the covering test is not built yet.
+first cut of the circuit added D1 to D8, and the gate-level run of the sequencer added D9. Every
+row is closed by the test or run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -33,14 +34,18 @@ first cut of the circuit added D1 to D8. Open means the covering test is not bui
        leaves saturation (about 0.4 % NL).
      - Blocks nl at ss_cold
      - R_F is 36 kOhm, and the output PMOS is sized for V_dsat of 0.15 V or less at ss_cold.
-     - nl and stab_ota at ss_cold. The crossing of res high, 85 C and 1.62 V is open.
+     - nl and stab_ota at ss_cold, and the crossing ff_hot_low_vdd_rc_high (res high, 85 C,
+       1.62 V) of ``make crossings`` in doc/crossings.rst
    * - 4
      - S_s could close with write low (enable rising in mid-Phi1, overlap, power-up in Phi1),
        storing a current set by the read path. Sample and write could fall on one edge.
      - Wrong held value after a phase or enable fault
      - sample needs phi1, write and enable and is blocked by phi2. write is cleared only after
        sample has fallen, and is armed only by a phi1 that rose with enable high.
-     - The enable-toggle run (benches/enable_toggle.sp). The logic bench is open.
+     - logic_bench row, on the RTL and on the synthesised cells: overlapping phases, a lone
+       phi1 or phi2, enable rising and falling in mid-Phi1 and mid-Phi2, power-up inside Phi1.
+       The planted fault write_early (write cleared at phi1 falling) must fail it. The
+       enable-toggle run (benches/enable_toggle.sp) shows a cut sample on transistors.
    * - 5
      - The I_B source lost its cascode through S_by at ss_cold, moving I_B by up to 240 nA
        between the phases.
@@ -50,8 +55,13 @@ first cut of the circuit added D1 to D8. Open means the covering test is not bui
    * - 6
      - A planted fault of a minimum read switch could escape thd_model.
      - A fault that escapes
-     - Faults are slips with a miss well beyond their row, each shown to fail first.
-     - Open, the faults come with the model and layout
+     - Faults are slips with a miss well beyond their row, each shown to fail first. C_mem's
+       bottom plate left floating, the plan's candidate for thd_model, moved THD only to
+       -59.2 dBc at ss_cold, and two other slips stayed under -54 dBc as well
+       (doc/failures.rst). The OTA's output sink drawn a tenth of its width took its place.
+     - The four [[fault]] entries: miller_missing fails ota_phase_margin, sink_narrow fails
+       thd_model and write_early fails logic_bench (signoff/chancopier.toml), and
+       cmem_via_dropped fails LVS (signoff/chancopier_core.toml)
    * - 7
      - stab_cascode at mid-scale alone could pass while the loop failed at -10 uA, and G was
        set by gmin in an operating point.
@@ -83,7 +93,8 @@ first cut of the circuit added D1 to D8. Open means the covering test is not bui
      - Wrong value handed to the ADC
      - vout is valid only when enable was high from before phi1 rose until phi2 rose. A cut
        sample is stored, not skipped, so the plan's "never store" claim was wrong.
-     - The enable-toggle run shows the cut sample. The logic bench cases are open.
+     - logic_bench row, with a read after four periods of enable low and enable dropping and
+       returning within one Phi1. The enable-toggle run shows the cut sample on transistors.
    * - D1
      - Under the default trapezoidal integration at tran 5n, D and R alternated by about 4 mV
        from step to step in the read, and at ss, 1.98 V, -40 C the sequencer's armed latch
@@ -139,3 +150,13 @@ first cut of the circuit added D1 to D8. Open means the covering test is not bui
      - The README gives the span at the resistor corners and the first-read exception, and
        doc/failures.rst the D to G offset measured at three corners.
      - The figures in the README and doc/failures.rst name their runs
+   * - D9
+     - Synthesis turned each latch with a clear and a set into a D latch whose data and gate
+       both followed the clear. On the synthesised cells write rose at phi2 falling and armed
+       was caught at enable rising in mid-Phi1, which restarted a sample (36 failed checks of
+       the logic bench, with the RTL passing).
+     - Wrong held value after an enable change
+     - armed and write are set-reset latches on the kit's reset latch, placed in the RTL, with
+       their data tied to the reset input.
+     - logic_bench row on the synthesised cells, and flow_slack with the latches' recovery
+       checks at the slow and fast corners
