@@ -21,8 +21,10 @@ meas tran vref_level find v(vref) at=24.6u
 let r_ohm = replica_drop / abs(replica_current)
 let span = 2 * r_ohm * 10u
 
-meas tran pin_min_v min v(iin)
-meas tran pin_max_v max v(iin)
+* From the first over-range level on. The latches may power up with write high and S_s open,
+* and I_B then lifts the idle pin in the operating point at t = 0.
+meas tran pin_min_v min v(iin) from=5u
+meas tran pin_max_v max v(iin) from=5u
 meas tran supply_level find v(vdd) at=24.6u
 let pin_over_vdd_v = pin_max_v - supply_level
 

@@ -193,6 +193,16 @@ write are now set-reset latches, each a sky130_fd_sc_hd__dlrtp_1 placed in the R
 ``SYNTHESIS``, with its data tied to its reset input, so no edge moves data and gate together.
 The logic bench runs the RTL and the synthesised cells, and both pass.
 
+Power-up state in the over-range figure
+--------------------------------------
+(over_range at ff_hot)
+
+With the set-reset latches, the operating point at t = 0 came out with write high and S_s open,
+so I_B lifted the idle pin to 1.67 V and over_range_pin_high read -0.31 V, where the +40 uA
+sample itself peaks at -1.13 V. The pin figures are now taken from the first over-range level
+on, and read -1.13 V again. A channel that powers up this way stays within the rails, and its
+first read is not valid in any case.
+
 Signal switches short of overdrive at ss_cold
 ---------------------------------------------
 (func at ss_cold)

@@ -78,8 +78,8 @@ proc Number {value {digits 4}} {
 
 # The spec rows of one run: the report's items in order, with signoff's own table beside them.
 # The two must agree row for row.
-proc ReadRun {name} {
-    set folder [file join $::build signoff $name]
+proc ReadRun {run_name} {
+    set folder [file join $::build signoff $run_name]
     set report_path [file join $folder report.json]
     set report [json::json2dict [ReadText $report_path]]
     set table_path [file join $folder spec table.md]
@@ -94,32 +94,40 @@ proc ReadRun {name} {
         }
         lappend table $cells
     }
-    if {![dict exists $report checks spec items]} {
-        Fail "[Relative $report_path] has no spec items"
-    }
-    set items [dict get $report checks spec items]
-    if {[llength $items] != [llength $table]} {
-        Fail "[Relative $report_path] has [llength $items] spec items and [Relative $table_path] [llength $table] rows"
+    # The report's spec figures name the measured rows in the table's order.
+    set names {}
+    dict for {key value} [dict get $report figures] {
+        if {[regexp {^spec\.(.+)$} $key -> name]} {
+            lappend names $name $value
+        }
     }
     set rows {}
-    foreach item $items cells $table {
+    foreach cells $table {
         lassign $cells about limit worst unit where least greatest status
-        set name [dict get $item name]
-        set reported [lindex [dict get $item text] 0]
-        if {$worst ne "" && (![string is double -strict $reported] || ![string is double -strict $worst]
-                || abs($reported - $worst) > 1e-3 * max(abs($reported), abs($worst)) + 1e-12)} {
-            Fail "row $name: the report reads '[dict get $item text]', the table $worst"
+        if {$worst eq ""} {
+            Fail "[Relative $table_path]: '$about' has no value ($status)"
+        }
+        if {[llength $names] == 0} {
+            Fail "[Relative $report_path] has fewer spec figures than [Relative $table_path] has rows"
+        }
+        set names [lassign $names name reported]
+        if {![string is double -strict $worst]
+                || abs($reported - $worst) > 1e-3 * max(abs($reported), abs($worst)) + 1e-12} {
+            Fail "row $name: the report reads $reported, the table $worst"
         }
         lappend rows [dict create name $name about $about limit $limit worst $worst unit $unit \
             where $where least $least greatest $greatest status $status]
+    }
+    if {[llength $names] > 0} {
+        Fail "[Relative $report_path] has more spec figures than [Relative $table_path] has rows"
     }
     set faults {}
     if {[dict exists $report checks faults items]} {
         set faults [dict get $report checks faults items]
     }
-    return [dict create name $name rows $rows verdict [dict get $report verdict] \
+    return [dict create name $run_name rows $rows verdict [dict get $report verdict] \
         figures [dict get $report figures] faults $faults date [RunDate $report_path] \
-        config signoff/$name.toml]
+        config signoff/$run_name.toml]
 }
 
 # margin to the nearest bound, from the least and greatest values
@@ -202,9 +210,11 @@ proc FaultList {runs} {
     set lines {}
     foreach run $runs {
         foreach fault [dict get $run faults] {
-            lappend lines [format "- %s (%s): %s, %s" [dict get $fault name] [dict get $run config] \
-                [expr {[dict get $fault status] eq "pass" ? "caught" : "not caught"}] \
-                [dict get $fault text]]
+            set text [dict get $fault text]
+            if {[dict get $fault status] ne "pass"} {
+                set text "NOT CAUGHT: $text"
+            }
+            lappend lines [format "- %s (%s): %s" [dict get $fault name] [dict get $run config] $text]
         }
     }
     return [join $lines \n]
@@ -459,18 +469,18 @@ Put "The drawn core (copier, switches, C_mem and the regulated cascode) covers" 
     "[Number [Figure $core chancopier_core.area_um2]] µm², with" \
     "[Number [Figure $core chancopier_core.wiring_fF] 3] fF of extracted wiring capacitance (run B)." \
     "The bias, the OTA and the sequencer are not drawn." ""
-Put "![Drawn core](chancopier_core_layout.png)" ""
+Put "!\[Drawn core\](chancopier_core_layout.png)" ""
 
 Put "## Curves" ""
 Put "Drawn by \`scripts/plots.tcl\` from run A. NL against input at the three corners (extracted):" ""
-Put "![NL against input](chancopier_nl.png)" ""
+Put "!\[NL against input\](chancopier_nl.png)" ""
 Put "Settling of full-scale steps (extracted):" ""
-Put "![Settling](chancopier_settle.png)" ""
+Put "!\[Settling\](chancopier_settle.png)" ""
 Put "Loop gain of the OTA and of the regulated cascode (extracted):" ""
-Put "![OTA loop gain](chancopier_loop_ota.png)" ""
-Put "![Regulated cascode loop gain](chancopier_loop_cascode.png)" ""
+Put "!\[OTA loop gain\](chancopier_loop_ota.png)" ""
+Put "!\[Regulated cascode loop gain\](chancopier_loop_cascode.png)" ""
 Put "Spectrum of the 4096-read record of a 9 µA sine on the model:" ""
-Put "![Model spectrum](chancopier_thd_model.png)"
+Put "!\[Model spectrum\](chancopier_thd_model.png)"
 
 WriteText [file join $root doc datasheet.md] $out
 puts "datasheet: doc/datasheet.md"
@@ -489,6 +499,8 @@ if {$first < 0 || $last < $first} {
 set results [join [list $begin \
     "Every figure below comes from the runs of \`doc/datasheet.md\`: the $channel_run and the" \
     "$core_run. The worst corner is given, with the margin to the limit and the source of each figure." \
+    "signoff's status says \"on the schematic\" for the channel because three of its four blocks are" \
+    "schematics." \
     "" \
     [SpecTable $runs] \
     "" \
