@@ -160,8 +160,10 @@ During Phi1, vout sits near `vref + R_F × I_idle`.
 | write | armed by a phi1 that rose with enable high and phi2 low; cleared while phi2 is high or enable is low, once sample has fallen | S_wr, S_bd, S_kR, S_idle (S_by and S_dump's PMOS open) |
 | write_n | not write | S_rd, S_dump, S_kD (S_wr's PMOS opens) |
 
-The sequencer is built from latches. An edge flip-flop with an asynchronous reset stored the
-wrong value on some phi1 edges that followed its reset (see `doc/failures.rst`).
+armed and write are set-reset latches, each the kit's reset latch (sky130_fd_sc_hd__dlrtp_1)
+with its data tied to its reset input, placed in the RTL for synthesis. An edge flip-flop with an
+asynchronous reset stored the wrong value on some phi1 edges that followed its reset, and plain D
+latches from synthesis raced their data against their gate (see `doc/failures.rst`).
 
 ## Benches
 
@@ -184,6 +186,10 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 | bias | ib_delta_na | The bias block alone, I_B at 0.85 V and at 1.05 V | 0.8 s |
 | over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs | 6.9 s |
 | core_nl | nl_pct, endpoint_dev_pct, held_error_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 22.2 s |
+| model | nl_model_pct, nl_transistor_pct, nl_match_pp, thd_dbc | Block runs of the core and the OTA for the model's parameters, its own 21-level transistor sweep, the model on the same levels and the 4096-read record (`scripts/model_bench.tcl`, `doc/model.rst`) | 62 s |
+| logic | failures, unknown_outputs | The sequencer's logic bench and reset test in Icarus, on the RTL and on the synthesised cells (`scripts/logic_bench.tcl`) | 16 s |
+| flow | violations, worst_slack_ns | The sequencer through ORFS on sky130hd, then timed at the slow and fast Liberty corners with 5 % derates (`scripts/flow.tcl`) | 116 s |
+| noise | the datasheet's noise table | `.noise` of the static read configuration, by block, and the sampled kT/C. No row, so `make noise` runs it | 3 s |
 
 Every transient runs under Gear at reltol 1e-4 (see `doc/failures.rst`). The times are wall
 seconds of `signoff sim` at tt on one thread with the extracted core, including about 1 s of
@@ -209,10 +215,12 @@ and its table and the cases it found are in `doc/crossings.rst`.
 | xschem/ | Leaf schematics and symbols, and the xschemrc that adds them to the kit's |
 | spice/ | The hand-written top level |
 | rtl/ | The sequencer |
+| model/ | The real-number model of the channel |
+| flow/ | The sequencer's ORFS configuration and constraints |
 | benches/ | Signoff decks, their fixtures and post scripts |
 | tcl/measure/ | The measurement package (cubic fit, NL, THD, settling, droop, offset) |
 | layout/ | The Magic script that draws the core |
 | tests/ | tcltest suites, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| scripts/ | Synthesis, the Verilog-to-SPICE writer, the plain ngspice runner, the crossings table and the layout picture |
+| scripts/ | Synthesis, the Verilog-to-SPICE and SPICE-to-Verilog writers, the plain ngspice runner, the model, logic and flow benches, the crossings table, the plots, the datasheet and the layout picture |
 | signoff/ | The two configurations (the channel, and the drawn core alone), the locked limits, the pending list and the crossings configuration (crossings/) |
-| doc/ | The design review table, the design failures, the crossings and the core layout |
+| doc/ | The datasheet and its plots, the design review table, the design failures, the crossings, the model and the core layout |
