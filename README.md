@@ -34,6 +34,8 @@ the copier's own bias cancels without a second matched source.
 <!-- results: written by scripts/datasheet.tcl (make datasheet) -->
 Every figure below comes from the runs of `doc/datasheet.md`: the signoff run of signoff/chancopier.toml on 2026-12-23 and the
 signoff run of signoff/chancopier_core.toml on 2026-12-23. The worst corner is given, with the margin to the limit and the source of each figure.
+signoff's status says "on the schematic" for the channel because three of its four blocks are
+schematics.
 
 | Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -56,7 +58,7 @@ signoff run of signoff/chancopier_core.toml on 2026-12-23. The worst corner is g
 | Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | tt | 0 | extracted (routed sequencer) | flow | met on the schematic |
 | I_B at 1.05 V less I_B at 0.85 V (ib_compliance) | at least -20, at most 20 | -4.371 | nA | ff_hot | 15.6 | schematic | bias | met on the schematic |
 | Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0234 | V | ss_cold | 0.277 | extracted | over_range | met on the schematic |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.309 | V | ff_hot | 0.609 | extracted | over_range | met on the schematic |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5863 | V | ss_cold | 0.886 | extracted | over_range | met on the schematic |
 | First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09893 | % | ss_cold | 0.901 | extracted | over_range | met on the schematic |
 | End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1171 | % | ss_cold | 0.883 | extracted | settle | met on the schematic |
 | Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007178 | % | ss_cold | 0.183 | extracted | nl | met on the schematic |
@@ -64,7 +66,7 @@ signoff run of signoff/chancopier_core.toml on 2026-12-23. The worst corner is g
 | Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08017 | % | ss_cold | 0.92 | extracted | core_nl | met |
 | Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005657 | % | ss_cold | 0.184 | extracted | core_nl | met |
 
-- `signoff run signoff/chancopier.toml` on 2026-12-23: SIGNOFF FAIL
+- `signoff run signoff/chancopier.toml` on 2026-12-23: SIGNOFF PASS
 - `signoff run signoff/chancopier_core.toml` on 2026-12-23: SIGNOFF PASS
 
 Planted faults:

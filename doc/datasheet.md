@@ -14,7 +14,7 @@ and the sequencer as schematics. *Schematic* means no drawn part, and *model* me
 real-number model `model/chancopier.sv` with its parameters from block runs of the extracted
 core. The runs are:
 
-- A: signoff run of signoff/chancopier.toml on 2026-12-23, SIGNOFF FAIL
+- A: signoff run of signoff/chancopier.toml on 2026-12-23, SIGNOFF PASS
 - B: signoff run of signoff/chancopier_core.toml on 2026-12-23, SIGNOFF PASS
 - C: `make crossings`, signoff run of signoff/crossings/chancopier_crossings.toml on 2026-12-23, SIGNOFF PASS
 - D: `make noise`, `signoff sim` of the noise bench at each corner on 2026-12-23
@@ -95,7 +95,7 @@ schematics.
 | Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | tt | 0 | extracted (routed sequencer) | flow | met on the schematic |
 | I_B at 1.05 V less I_B at 0.85 V (ib_compliance) | at least -20, at most 20 | -4.371 | nA | ff_hot | 15.6 | schematic | bias | met on the schematic |
 | Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0234 | V | ss_cold | 0.277 | extracted | over_range | met on the schematic |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.309 | V | ff_hot | 0.609 | extracted | over_range | met on the schematic |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5863 | V | ss_cold | 0.886 | extracted | over_range | met on the schematic |
 | First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09893 | % | ss_cold | 0.901 | extracted | over_range | met on the schematic |
 | End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1171 | % | ss_cold | 0.883 | extracted | settle | met on the schematic |
 | Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007178 | % | ss_cold | 0.183 | extracted | nl | met on the schematic |
