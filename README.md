@@ -86,9 +86,12 @@ in `doc/core_layout.rst`.
 ## Getting started
 
 ```
+.ci/run       # Debian packages, then make test: build, tcltest suite, signoff run of every configuration
 make bench    # the whole channel in ngspice at tt, 1.8 V, 27 C: held levels against the input
-make test     # build from source, tcltest suite, signoff run on every configuration, pending list
 ```
+
+These two commands set up a fresh machine. Once `.ci/run` has installed the packages, `make test`
+alone repeats its checks.
 
 `make bench CORNER=ss VDD=1.62 TEMP=-40` runs the same bench at any process, supply and
 temperature, with typical resistors and capacitors. `make nl CORNER=ff` runs the 21-level sweep
@@ -108,8 +111,8 @@ benches of both configurations through signoff.
 | `make datasheet` | `doc/datasheet.md`, its plots and the results above, from the last `make test` |
 | `make png` | The layout picture |
 
-On a fresh clone, `.ci/run` (or `make test` once the tools are in place) makes the signoff runs
-that `make datasheet` reads. `make model` and `make thd` need only the build.
+`make datasheet` reads the signoff runs that `.ci/run` or `make test` leaves in `build/signoff`.
+`make model` and `make thd` need only the build.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
@@ -197,9 +200,10 @@ Every transient runs under Gear at reltol 1e-4 (see `doc/failures.rst`). The tim
 seconds of `signoff sim` at tt on one thread with the extracted core, including about 1 s of
 set-up, taken while a crossings run used three other cores. The whole-channel transient runs at
 about 0.25 CPU-seconds per simulated microsecond (func and nl), against a budget of 4
-CPU-seconds. The whole `.ci/run` took 101 s of wall time on 8 cores in a fresh clone on
-2026-12-23: 66 s for the spec rows of signoff/chancopier.toml and 23 s for core_nl, with DRC,
-LVS, extraction and both faults taking under 15 s.
+CPU-seconds. The whole `.ci/run` took 291 s of wall time on 8 cores in a fresh clone on
+2026-12-23: 118 s for the spec rows of signoff/chancopier.toml (the model and flow benches are
+the longest) and 140 s for its three faults, then 24 s for core_nl, with DRC, LVS, extraction and
+the core's fault taking under 10 s.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
