@@ -57,25 +57,32 @@ proc ::chancopier::measure::Coefficients {coefficients} {
 
 # Sweep file
 
-proc ::chancopier::measure::read_sweep {path} {
+# line numbers and text of a data file's lines, blank and comment lines left out
+proc ::chancopier::measure::DataLines {path what} {
     if {![file isfile $path]} {
-        return -code error "sweep file $path is missing"
+        return -code error "$what $path is missing"
     }
     if {[catch {open $path r} channel]} {
-        return -code error "sweep file $path cannot be read: $channel"
+        return -code error "$what $path cannot be read: $channel"
     }
     set text [read $channel]
     close $channel
 
-    set points {}
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $number $line
         }
+    }
+    return $lines
+}
 
+proc ::chancopier::measure::read_sweep {path} {
+    set points {}
+    foreach {number line} [DataLines $path "sweep file"] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] < 2} {
             return -code error "sweep file $path line $number has fewer than two\
@@ -422,21 +429,8 @@ proc ::chancopier::measure::held_error_pct {output reference resistance current}
 # Coherent record
 
 proc ::chancopier::measure::read_record {path} {
-    if {![file isfile $path]} {
-        return -code error "record $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set samples {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [DataLines $path record] {
         set fields [regexp -all -inline {\S+} $line]
         set value [lindex $fields end]
         if {![IsFinite $value]} {
