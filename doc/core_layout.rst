@@ -48,8 +48,8 @@ capacitance only) gives:
      - 84.0 fF
      - 80.4 fF to vss, 1.18 fF to d, 0.74 fF to the amplifier tail
    * - d
-     - 21.5 fF
-     - 5.2 fF to vss, 4.0 fF to iin, 3.3 fF to rs
+     - 22.0 fF
+     - 5.4 fF to vss, 4.0 fF to iin, 3.3 fF to rs
    * - r
      - 5.9 fF
      - 2.6 fF to vss, 2.0 fF to y

@@ -339,8 +339,8 @@ placeRow2 XSwrp pfet_01v8_lvt 1.21 0 w 5 l 0.35 nf 2
 placeRow2 XSwr nfet_01v8_lvt 1.05 0.8 w 5 l 0.15 nf 2
 placeRow2 XSbd nfet_01v8_lvt 1.05 0.8 w 5 l 0.15 nf 2
 placeRow2 XSrd nfet_01v8_lvt 1.53 0.8 w 4 l 0.15 nf 4
-placeRow2 XSkD nfet_01v8_lvt 0.79 0.8 w 0.5 l 0.15 nf 1
-placeRow2 XSkR nfet_01v8_lvt 0.79 0.8 w 0.5 l 0.15 nf 1
+placeRow2 XSkD nfet_01v8_lvt 0.79 0.8 w 2 l 0.15 nf 1
+placeRow2 XSkR nfet_01v8_lvt 0.79 0.8 w 2 l 0.15 nf 1
 set x 43.4
 placeRow2 XSidle nfet_01v8_lvt 0.79 0.8 w 1 l 0.15 nf 1
 placeRow2 XSby pfet_01v8_lvt 1.85 1.6 w 5 l 0.35 nf 4

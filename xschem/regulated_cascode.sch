@@ -74,24 +74,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=Ca model=cap_mim_m3_1 W=20 L=2
 C {lab_pin.sym} 600 -30 0 1 {name=l36 lab=a}
 C {lab_pin.sym} 600 30 0 1 {name=l37 lab=vss}
 T {C_A 0.8 pF: dominant pole at A, set by the write phase at ss_cold} 630 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=SkR L=0.15 W=0.5 nf=1 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=SkR L=0.15 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l38 lab=rs}
 C {lab_pin.sym} -20 400 0 0 {name=l39 lab=write}
 C {lab_pin.sym} 20 430 0 1 {name=l40 lab=k}
 C {lab_pin.sym} 20 400 0 1 {name=l41 lab=vss}
-T {S_kR: sense only, no current} 45 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=SkD L=0.15 W=0.5 nf=1 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
+T {S_kR: sense only, no current; 2 um keeps it above threshold at fs, 1.62 V, -40 C} 45 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=SkD L=0.15 W=2 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l42 lab=d}
 C {lab_pin.sym} 180 400 0 0 {name=l43 lab=write_n}
 C {lab_pin.sym} 220 430 0 1 {name=l44 lab=k}
 C {lab_pin.sym} 220 400 0 1 {name=l45 lab=vss}
-T {S_kD: sense only, no current} 245 420 0 0 0.2 0.2 {}
+T {S_kD: as S_kR} 245 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=Sidle L=0.15 W=1 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
