@@ -1,4 +1,4 @@
-* noise: read path held in Phi2, output noise from .noise referred to the held current, and the sampled kT/C
+* noise: read path held in Phi2, output noise from .noise referred to the held current, and the noise sampled on G in Phi1
 .include benches/fixture/static.sp
 
 xbias vdd 0 iref ib dump iidle vbn chancopier_bias
@@ -27,6 +27,8 @@ set probe_frequency = 10e3
 echo "noise: an estimate from .noise on the static read configuration, not a periodic noise analysis"
 listing expand > netlist.txt
 op
+let supply = v(vdd)
+set supply_level = "$&supply"
 let absolute_temperature = v(temperature) + 273.15
 set temperature_k = "$&absolute_temperature"
 
@@ -72,8 +74,33 @@ foreach current -10e-6 0 10e-6
   set level = "$&next"
 end
 
+* Sampled noise: the write configuration, S_s closed and T_mem a diode carrying I_B + i. Every
+* source's noise on G is integrated over G's own bandwidth (tens of MHz, so up to 10 GHz), and
+* T_mem's gm refers it to the held current. I_B's channel noise flows into the same diode and
+* is frozen on G with T_mem's own. Below 100 kHz the noise is common to the write and the read
+* that follows it 2.5 us later, and the read path's figures count it already.
+set sampled_low = 100e3
+set sampled_high = 10e9
+alter vsample dc=$supply_level
+alter vsample_n dc=0
+alter vwrite dc=$supply_level
+alter vwrite_n dc=0
+alter itest acmag=1
+set level = 0
+foreach current -10e-6 0 10e-6
+  alter iin dc=$current
+  let gate_current = 20e-6 + $current
+  alter igset dc=$&gate_current
+  noise v(xcore.g) itest dec 20 $sampled_low $sampled_high 1
+  print all > sampled_{$level}.txt
+  let next = $level + 1
+  set level = "$&next"
+end
+
 let noise_band_low_hz = $band_low
 let noise_band_hz = $band_high
-print noise_band_low_hz noise_band_hz > band.txt
+let sampled_band_low_hz = $sampled_low
+let sampled_band_hz = $sampled_high
+print noise_band_low_hz noise_band_hz sampled_band_low_hz sampled_band_hz > band.txt
 .endc
 .end

@@ -173,17 +173,11 @@ if {[llength $tmem] == 0 || [llength $rf] == 0 || [llength $mc] < 2} {
 set groups {tmem mc bias ota rf other}
 set band_path [file join $folder band.txt]
 set band [ReadValues $band_path]
-puts "noise: an estimate from .noise on the read configuration held static, not a periodic noise analysis"
 
-foreach level {0 1 2} suffix {_n10 "" _p10} {
-    set level_path [file join $folder level_$level.txt]
-    set figures [ReadValues $level_path]
-    set transimpedance [Value $figures transimpedance_ohm $level_path]
-    set ktc [Value $figures ktc_na $level_path]
-    set noise_path [file join $folder devices_$level.txt]
-    set noise [ReadValues $noise_path]
-
-    # squares add, because the sources are uncorrelated
+# each group's sum of squares in one noise file, since the sources are uncorrelated
+proc GroupSquares {path} {
+    global devices groups
+    set noise [ReadValues $path]
     set squares [dict create]
     foreach group [concat $groups fixture_gate fixture_other] {
         dict set squares $group 0.0
@@ -195,26 +189,50 @@ foreach level {0 1 2} suffix {_n10 "" _p10} {
         } elseif {[dict exists $noise onoise_total_$name]} {
             set volts [dict get $noise onoise_total_$name]
         } else {
-            Fail "$noise_path has no output noise for $name"
+            Fail "$path has no output noise for $name"
         }
         dict set squares [Group $name] [expr {[dict get $squares [Group $name]] + $volts ** 2}]
         set summed [expr {$summed + $volts ** 2}]
     }
-    set total [Value $noise onoise_total $noise_path]
+    set total [Value $noise onoise_total $path]
     if {abs($summed - $total ** 2) > 1e-3 * $total ** 2} {
-        Fail [format "devices add up to %.4g V rms against onoise_total %.4g V rms" \
-            [expr {sqrt($summed)}] $total]
+        Fail [format "devices add up to %.4g V rms against onoise_total %.4g V rms in %s" \
+            [expr {sqrt($summed)}] $total $path]
     }
+    return $squares
+}
+
+proc InputRms {squares scale} {
+    set sum 0.0
+    foreach group $::groups {
+        set sum [expr {$sum + [dict get $squares $group]}]
+    }
+    return [expr {sqrt($sum) * $scale * 1e9}]
+}
+
+puts "noise: an estimate from .noise on the read and write configurations held static, not a periodic noise analysis"
+
+foreach level {0 1 2} suffix {_n10 "" _p10} {
+    set level_path [file join $folder level_$level.txt]
+    set figures [ReadValues $level_path]
+    set transimpedance [Value $figures transimpedance_ohm $level_path]
+    set gm [expr {[Value $figures gm_us $level_path] * 1e-6}]
+    set ktc [Value $figures ktc_na $level_path]
+
+    # read path at vout, over the transimpedance
+    set squares [GroupSquares [file join $folder devices_$level.txt]]
     if {[dict get $squares rf] <= 0.0} {
         Fail "the res_high_po segments of R_F make no noise"
     }
+    set read_na [InputRms $squares [expr {1.0 / $transimpedance}]]
 
-    set read 0.0
-    foreach group $groups {
-        set read [expr {$read + [dict get $squares $group]}]
+    # noise frozen on G, times T_mem's gm
+    set sampled [GroupSquares [file join $folder sampled_$level.txt]]
+    if {[dict get $sampled tmem] <= 0.0 || [dict get $sampled bias] <= 0.0} {
+        Fail "T_mem or the bias puts no noise on G in the write configuration"
     }
-    set read_na [expr {sqrt($read) / $transimpedance * 1e9}]
-    set total_na [expr {hypot($read_na, $ktc)}]
+    set sampled_na [InputRms $sampled $gm]
+    set total_na [expr {hypot($read_na, $sampled_na)}]
 
     if {$suffix eq ""} {
         foreach group $groups {
@@ -225,7 +243,12 @@ foreach level {0 1 2} suffix {_n10 "" _p10} {
             puts [format "%s_na = %.4g" $group \
                 [expr {sqrt([dict get $squares $group]) / $transimpedance * 1e9}]]
         }
-        foreach name {noise_band_low_hz noise_band_hz} {
+        foreach group $groups {
+            puts [format "sampled_%s_na = %.4g" $group [expr {sqrt([dict get $sampled $group]) * $gm * 1e9}]]
+        }
+        puts [format "sampled_fixture_na = %.4g" [expr {sqrt([dict get $sampled fixture_gate]
+            + [dict get $sampled fixture_other]) * $gm * 1e9}]]
+        foreach name {noise_band_low_hz noise_band_hz sampled_band_low_hz sampled_band_hz} {
             puts [format "%s = %.4g" $name [Value $band $name $band_path]]
         }
         puts [format "transimpedance_kohm = %.5g" [expr {$transimpedance / 1e3}]]
@@ -235,5 +258,6 @@ foreach level {0 1 2} suffix {_n10 "" _p10} {
     }
     puts [format "noise_read%s_na = %.4g" $suffix $read_na]
     puts [format "ktc%s_na = %.4g" $suffix $ktc]
+    puts [format "sampled%s_na = %.4g" $suffix $sampled_na]
     puts [format "noise_total%s_na = %.4g" $suffix $total_na]
 }
