@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan. Each finding below is a case that failed on the plan, with its severity, the fix, and the
 run that covers it. A second reading of the plan added the cases R1 to R3, and the review of the
-first cut of the circuit added D1 to D8, and the gate-level run of the sequencer added D9. Every
-row is closed by the test or run named beside it.
+first cut of the circuit added D1 to D8, and the gate-level run of the sequencer added D9. The
+review of the signed-off channel, with its crossings, netlists and extraction, added L1 to L6.
+Every row is closed by the test or run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -160,3 +161,48 @@ row is closed by the test or run named beside it.
        their data tied to the reset input.
      - logic_bench row on the synthesised cells, and flow_slack with the latches' recovery
        checks at the slow and fast corners
+   * - L1
+     - The note on D against G in the read gave the slow corner's figures as the fast corner's
+       and the other way round, and bounded the error with T_mem's g_ds at 20 uA, where +10 uA
+       puts about 30 uA through it.
+     - Wrong data in a document
+     - D - G and g_ds measured again at -10, 0 and +10 uA at the three signoff corners. The
+       worst held-current error is 14.7 nA at ff_hot and +10 uA.
+     - The table under "Regulating amplifier offset and margin" in doc/failures.rst, from the
+       static read configuration of stab_cascode
+   * - L2
+     - The drawn core's comparison of schematic and extraction gave offsets older than the run
+       of record (-76.4 to 80.9 nA against 101.6 nA at ff_hot).
+     - Wrong data in a document
+     - doc/core_layout.rst takes both columns from one pair of runs on one netlist and names
+       them, and points to the datasheet for the run of record.
+     - The datasheet generator, which writes every row from the signoff run
+   * - L3
+     - The sampled-noise estimate counted only T_mem's kT/C. I_B's channel noise also flows into
+       the diode-connected T_mem in Phi1 and is frozen on G.
+     - Noise understated by a third
+     - The noise bench also runs .noise on the write configuration and integrates every
+       source's noise on G from 100 kHz to 10 GHz, times T_mem's gm. The models' own noise
+       carries each device's gamma, and I_B's share is printed on its own.
+     - The noise bench (make noise) and the datasheet's noise table
+   * - L4
+     - Offset and over-range ran only at the three signoff corners.
+     - Untested crossings
+     - Both benches are in the crossings configuration, offset with its 30 samples at every
+       crossing.
+     - make crossings, doc/crossings.rst
+   * - L5
+     - The compliance bench stepped the I_B node from 0.85 V, while in Phi1 it sits at V_G,
+       0.64 V at ff_hot with -10 uA.
+     - ib_compliance too lenient
+     - The bench sweeps the node from 0.60 V to 1.05 V and prints the largest change of I_B
+       against its value at 1.05 V.
+     - ib_compliance at every corner and crossing
+   * - L6
+     - The regulating loop kept 54.2 degrees at fs, 1.62 V, -40 C with the passives high, and
+       48.9 degrees with them low, in the write configuration at +10 uA. S_kR (0.5/0.15) sat
+       below its threshold there, and its 330 kOhm made a pole at K near the crossover.
+     - Misses cascode_phase_margin at a crossing
+     - S_kR and S_kD are 2/0.15, in the schematic and the drawn core.
+     - cascode_phase_margin at every corner, and at the 16 skewed crossings (sf and fs at both
+       supply ends, both temperature ends and both passive corners) of make crossings

@@ -264,10 +264,55 @@ the write-phase margin fell to 35 degrees at ss_cold, where Mc carries only the 
 The loads are now 4/2 and C_A is 0.8 pF, which gives at least 70 degrees in both phases.
 
 The 5 mV figure above was the step at tt. Over the corners the settled read leaves D further from
-G: 4.3 and 6.4 mV at tt, 9.5 and 12.1 mV at ss, 1.62 V, -40 C, and -1.9 and 0.5 mV at ff,
-1.98 V, 85 C, for +10 and -10 uA (plain ngspice of func with D and G saved, typical resistors
-and capacitors, schematic). With g_ds of T_mem at 1.2 uS this is at most about 15 nA of offset,
-and the 2.6 mV spread between the two ends about 3 nA of gain error.
+G. The static read configuration of stab_cascode (G held by the fixture, extracted core, operating
+point only, ``signoff sim`` of 2026-12-23) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D - G at -10 / 0 / +10 uA
+     - g_ds of T_mem at -10 / +10 uA
+     - Held-current error at -10 / +10 uA
+   * - tt
+     - 6.5 / 5.2 / 4.4 mV
+     - 0.74 / 1.60 uS
+     - 4.8 / 7.0 nA
+   * - ss_cold
+     - 0.66 / -0.51 / -1.58 mV
+     - 0.83 / 1.76 uS
+     - 0.5 / -2.8 nA
+   * - ff_hot
+     - 12.2 / 10.6 / 9.6 mV
+     - 0.68 / 1.53 uS
+     - 8.3 / 14.7 nA
+
+T_mem carries I_B + i, so 28 to 30 uA at +10 uA, and its g_ds there is about twice the 0.7 to
+0.8 uS at -10 uA. The error is D - G times g_ds at each end. It is at most 14.7 nA at ff_hot,
+where most of it is offset, and the 6.4 nA between the two ends there is a gain error of 0.03 %
+of the span.
+
+Sense switch at its threshold at fs, 1.62 V, -40 C
+--------------------------------------------------
+(stab_cascode at the skewed crossings of ``make crossings``, extracted core)
+
+The regulating loop kept 48.9 degrees in the write configuration at +10 uA, at fs, 1.62 V and
+-40 C with the passives low, and 54.2 degrees with them high, under the 55 degrees of its row.
+The write phase at +10 uA puts G, and so R, at 0.82 V. S_kR, the 0.5/0.15 lvt switch that
+carries R to the amplifier's input K, then had 0.80 V of gate drive against a threshold of
+0.88 V, because a narrow lvt device at that corner has its threshold raised by both the narrow
+channel and the 0.82 V of back bias. It was in weak inversion, with g_ds of 3 uS, and its
+330 kOhm with the 80 fF at K (the 8/2 input device's gate) made a pole at about 6 MHz, next to
+the loop's 5.7 MHz crossover. Adding capacitance at R, Y or the I_B node, removing the sensor's
+10 pF, or doubling the idle sink each moved the margin by 2 degrees at most. Widening S_kR alone
+to 2 um gave 74.7 degrees.
+
+S_kR and S_kD are now 2/0.15. The wider device has a threshold of 0.83 V there, and its g_ds at
+the same point is 43 uS, so the pole at K moves to about 80 MHz. Both switches still carry no
+current. The least margin over the 23 crossings is 74.4 degrees (fs, 1.62 V,
+-40 C, passives low), and at the signoff corners it went from 69.6 to 78.3 degrees. The larger
+switches add junction and overlap capacitance only to K, D and R, none of which holds the
+sample. The drawn core follows the schematic.
 
 OTA loop gain at 1.62 V, 85 C with res high
 -------------------------------------------
