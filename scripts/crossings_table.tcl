@@ -2,6 +2,8 @@
 # RST table of a crossings run, one line a corner: tclsh scripts/crossings_table.tcl VALUES_CSV
 # signoff run judges the figures; this only lays out what it wrote in spec/values.csv.
 
+package require csv
+
 proc Fail {message} {
     puts stderr "crossings: $message"
     exit 1
@@ -21,19 +23,20 @@ if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     Fail "$values_path does not start with signoff's header"
 }
 
-# figures by row and corner, in the order signoff wrote them
+# figures by row and corner, in the order signoff wrote them. A sampled row's where is quoted,
+# "CORNER, 3sigma of 30 samples", and holds the two ends of its band.
 set rows {}
 set corners {}
-set netlists {}
 set values [dict create]
 foreach line [lrange $lines 1 end] {
-    if {[llength [split $line ,]] != 5} {
+    if {[regexp -all {"} $line] % 2 || [catch {csv::split $line} fields] || [llength $fields] != 5} {
         Fail "unreadable line in $values_path: '$line'"
     }
-    lassign [split $line ,] row corner value unit netlist
+    lassign $fields row where value unit netlist
     if {![string is double -strict $value]} {
-        Fail "$row at $corner has no value"
+        Fail "$row at $where has no value"
     }
+    set corner [lindex [split $where ,] 0]
     if {$row ni $rows} {
         lappend rows $row
         dict set units $row $unit
@@ -41,13 +44,37 @@ foreach line [lrange $lines 1 end] {
     if {$corner ni $corners} {
         lappend corners $corner
     }
-    if {$netlist ni $netlists} {
-        lappend netlists $netlist
+    set band {}
+    if {[dict exists $values $row $corner]} {
+        set band [dict get $values $row $corner]
     }
-    dict set values $row $corner $value
+    dict set values $row $corner [lappend band $value]
 }
 if {[llength $rows] == 0} {
     Fail "$values_path holds no figures"
+}
+
+# The netlist column reads "schematic" for every figure of a configuration with any block
+# from its schematic, so the blocks are read from the run's netlists instead.
+set run [file dirname [file dirname [file normalize $values_path]]]
+set extracted {}
+set schematic {}
+foreach path [lsort [glob -nocomplain -types f -directory [file join $run netlists] *.spice]] {
+    if {[regexp {^(.+)\.schematic\.spice$} [file tail $path] -> cell]} {
+        lappend schematic $cell
+    } else {
+        lappend extracted [file rootname [file tail $path]]
+    }
+}
+if {[llength $extracted] == 0} {
+    Fail "[file join $run netlists] holds no extracted netlist"
+}
+
+proc Phrase {names} {
+    if {[llength $names] <= 1} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
 set header [list Corner]
@@ -61,7 +88,12 @@ foreach corner $corners {
         if {![dict exists $values $row $corner]} {
             Fail "$row has no value at $corner"
         }
-        lappend cells [format %.4g [dict get $values $row $corner]]
+        set band [lsort -real [dict get $values $row $corner]]
+        set cell [format %.4g [lindex $band 0]]
+        if {[llength $band] > 1} {
+            append cell " to " [format %.4g [lindex $band end]]
+        }
+        lappend cells $cell
     }
     lappend table $cells
 }
@@ -88,4 +120,9 @@ foreach cells [lrange $table 1 end] {
 }
 puts $rule
 puts ""
-puts "netlists as signoff names them: [join $netlists {, }]"
+set note "[llength $corners] corners and [expr {[llength $lines] - 1}] figures. Extracted: [Phrase $extracted]\
+    drawn and extracted, with [expr {[llength $schematic] ? [Phrase $schematic] : "no other block"}] as schematics."
+if {[lsearch -exact [lmap row $rows {expr {[llength [dict get $values $row [lindex $corners 0]]] > 1}}] 1] >= 0} {
+    append note " A sampled row gives the two ends of its band."
+}
+puts $note

@@ -1,16 +1,15 @@
 #!/usr/bin/env tclsh
-# doc/datasheet.md and the README's results, from the last runs: tclsh scripts/datasheet.tcl
+# doc/datasheet.md and the README's results, from the last runs:
+#   tclsh scripts/datasheet.tcl ?-crossings RUN_FOLDER? ?-out FOLDER?
 # Non-ASCII text is written as \u escapes, so the script reads the same in any locale.
 
 package require json
+package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set build [file join $root build]
-set corners {tt ss_cold ff_hot}
 
 proc Fail {message} {
-    puts stderr "datasheet: $message"
-    exit 1
+    return -code error -errorcode DATASHEET $message
 }
 
 proc Relative {path} {
@@ -21,9 +20,9 @@ proc Relative {path} {
     return $path
 }
 
-proc ReadText {path} {
+proc ReadText {path {hint ""}} {
     if {[catch {open $path r} channel]} {
-        Fail "cannot read [Relative $path]; $::hint"
+        Fail "cannot read [Relative $path][expr {$hint eq "" ? "" : "; $hint"}]"
     }
     fconfigure $channel -encoding utf-8
     set text [read $channel]
@@ -33,7 +32,7 @@ proc ReadText {path} {
 
 proc WriteText {path text} {
     set channel [open $path w]
-    fconfigure $channel -encoding utf-8
+    fconfigure $channel -encoding utf-8 -translation lf
     puts -nonewline $channel $text
     close $channel
 }
@@ -43,9 +42,9 @@ proc RunDate {path} {
 }
 
 # "name = value" lines, each value a number
-proc ReadValues {path} {
+proc ReadValues {path {hint ""}} {
     set values [dict create]
-    foreach line [split [ReadText $path] \n] {
+    foreach line [split [ReadText $path $hint] \n] {
         if {[regexp {^\s*(#|$)} $line] || [regexp {^noise: } $line]} {
             continue
         }
@@ -67,7 +66,7 @@ proc Value {values name path} {
 
 proc Number {value {digits 4}} {
     if {![string is double -strict $value]} {
-        return $value
+        Fail "'$value' is not a number"
     }
     if {$value == 0} {
         return 0
@@ -75,17 +74,197 @@ proc Number {value {digits 4}} {
     return [format %.${digits}g $value]
 }
 
+# Corners of a configuration
+
+# [[corner]] tables of a configuration and of the files it includes, in their order
+proc ConfigCorners {config} {
+    set path [file join $::root $config]
+    set text [ReadText $path]
+    set corners {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line]} {
+            break
+        }
+        if {[regexp {^\s*include\s*=(.*)$} $line -> value]} {
+            set included [regexp -all -inline {"[^"]*"} $value]
+            if {[llength $included] == 0} {
+                Fail "[Relative $path]: unreadable include '$line'"
+            }
+            foreach name $included {
+                lappend corners {*}[ConfigCorners [string trim $name \"]]
+            }
+        }
+    }
+    lappend corners {*}[ReadCorners $path $text]
+    return $corners
+}
+
+proc ReadCorners {path text} {
+    set corners {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line]} {
+            if {$inside} {
+                lappend corners [CheckCorner $path $corner]
+            }
+            set inside [regexp {^\s*\[\[corner\]\]\s*(#.*)?$} $line]
+            set corner {}
+            continue
+        }
+        if {!$inside || [regexp {^\s*(#.*)?$} $line]} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            Fail "[Relative $path]: unreadable corner line '$line'"
+        }
+        switch -- $key {
+            name - process - res - cap {
+                if {![regexp {^"([^"]*)"$} $value -> value]} {
+                    Fail "[Relative $path]: $key of a corner is not a string in '$line'"
+                }
+            }
+            vdd - temp {
+                if {![string is double -strict $value]} {
+                    Fail "[Relative $path]: $key of a corner is not a number in '$line'"
+                }
+            }
+            params {
+                continue
+            }
+            default {
+                Fail "[Relative $path]: a corner has a key '$key' that the datasheet does not describe"
+            }
+        }
+        dict set corner $key $value
+    }
+    if {$inside} {
+        lappend corners [CheckCorner $path $corner]
+    }
+    return $corners
+}
+
+proc CheckCorner {path corner} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            Fail "[Relative $path]: a corner has no $key"
+        }
+    }
+    foreach key {res cap} {
+        if {[dict exists $corner $key] && [dict get $corner $key] ni {low high}} {
+            Fail "[Relative $path]: corner [dict get $corner name] has $key '[dict get $corner $key]'"
+        }
+    }
+    return $corner
+}
+
+proc Passives {corner} {
+    set res typical
+    set cap typical
+    if {[dict exists $corner res]} {
+        set res [dict get $corner res]
+    }
+    if {[dict exists $corner cap]} {
+        set cap [dict get $corner cap]
+    }
+    if {$res eq $cap} {
+        return $res
+    }
+    return "resistors $res, capacitors $cap"
+}
+
+proc CornerTable {corners} {
+    if {[llength $corners] == 0} {
+        Fail "no corners to describe"
+    }
+    set lines [list \
+        "| Corner | Process | Supply | Temperature | Resistors and capacitors |" \
+        "|---|---|---|---|---|"]
+    foreach corner $corners {
+        lappend lines [format "| %s | %s | %s V | %s \u00b0C | %s |" [dict get $corner name] \
+            [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] [Passives $corner]]
+    }
+    return [join $lines \n]
+}
+
+proc Corner {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    Fail "no corner $name in the configuration"
+}
+
 # Signoff runs
 
-# The spec rows of one run: the report's items in order, with signoff's own table beside them.
-# The two must agree row for row.
-proc ReadRun {run_name} {
-    set folder [file join $::build signoff $run_name]
+# Simulated netlists of a run: signoff writes NAME.spice for an extracted cell and
+# NAME.schematic.spice for one taken from its schematic.
+proc RunNetlists {folder} {
+    set extracted {}
+    set schematic {}
+    foreach path [lsort [glob -nocomplain -types f -directory [file join $folder netlists] *.spice]] {
+        set name [file tail $path]
+        if {[regexp {^(.+)\.schematic\.spice$} $name -> cell]} {
+            lappend schematic $cell
+        } else {
+            lappend extracted [file rootname $name]
+        }
+    }
+    if {[llength $extracted] + [llength $schematic] == 0} {
+        Fail "[Relative $folder] has no netlists"
+    }
+    return [dict create extracted $extracted schematic $schematic]
+}
+
+# "row,where,value,unit,netlist" lines, where quoted by signoff when it holds a comma
+proc ReadCsv {path} {
+    set lines [split [string trim [ReadText $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        Fail "[Relative $path] does not start with signoff's header"
+    }
+    set records {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -all {"} $line] % 2 || [catch {csv::split $line} fields] || [llength $fields] != 5
+                || ![string is double -strict [lindex $fields 2]]} {
+            Fail "[Relative $path]: unreadable line '$line'"
+        }
+        lappend records $fields
+    }
+    if {[llength $records] == 0} {
+        Fail "[Relative $path] holds no figures"
+    }
+    return $records
+}
+
+# corners of a run's figures, in the order signoff wrote them; a sampled row's where is
+# "CORNER, statistic"
+proc RunCorners {records} {
+    set corners {}
+    foreach record $records {
+        set corner [lindex [split [lindex $record 1] ,] 0]
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+    }
+    return $corners
+}
+
+# The spec rows of one run: signoff's table, each row named by the report's spec figure in
+# the same place. The two must agree on the value.
+proc ReadRun {folder config {hint ""}} {
     set report_path [file join $folder report.json]
-    set report [json::json2dict [ReadText $report_path]]
+    set text [ReadText $report_path $hint]
+    if {[catch {json::json2dict $text} report]} {
+        Fail "[Relative $report_path] is not JSON"
+    }
+    foreach key {verdict figures checks} {
+        if {![dict exists $report $key]} {
+            Fail "[Relative $report_path] has no $key"
+        }
+    }
     set table_path [file join $folder spec table.md]
     set table {}
-    foreach line [split [ReadText $table_path] \n] {
+    foreach line [split [ReadText $table_path $hint] \n] {
         if {![string match |* $line] || [string match {| Row |*} $line] || [string match {|---*} $line]} {
             continue
         }
@@ -95,7 +274,9 @@ proc ReadRun {run_name} {
         }
         lappend table $cells
     }
-    # The report's spec figures name the measured rows in the table's order.
+    if {[llength $table] == 0} {
+        Fail "[Relative $table_path] has no rows"
+    }
     set names {}
     dict for {key value} [dict get $report figures] {
         if {[regexp {^spec\.(.+)$} $key -> name]} {
@@ -112,7 +293,7 @@ proc ReadRun {run_name} {
             Fail "[Relative $report_path] has fewer spec figures than [Relative $table_path] has rows"
         }
         set names [lassign $names name reported]
-        if {![string is double -strict $worst]
+        if {![string is double -strict $worst] || ![string is double -strict $reported]
                 || abs($reported - $worst) > 1e-3 * max(abs($reported), abs($worst)) + 1e-12} {
             Fail "row $name: the report reads $reported, the table $worst"
         }
@@ -126,23 +307,21 @@ proc ReadRun {run_name} {
     if {[dict exists $report checks faults items]} {
         set faults [dict get $report checks faults items]
     }
-    return [dict create name $run_name rows $rows verdict [dict get $report verdict] \
+    set records [ReadCsv [file join $folder spec values.csv]]
+    return [dict create folder $folder config $config rows $rows verdict [dict get $report verdict] \
         figures [dict get $report figures] faults $faults date [RunDate $report_path] \
-        config signoff/$run_name.toml]
+        netlists [RunNetlists $folder] corners [RunCorners $records] count [llength $records]]
 }
 
 # margin to the nearest bound, from the least and greatest values
 proc Margin {limit least greatest} {
-    if {$least eq "" || $greatest eq ""} {
-        return ""
-    }
     set margins {}
     foreach bound [split $limit ,] {
         set bound [string trim $bound]
         if {[regexp {^at least (\S+)$} $bound -> value]} {
-            lappend margins [expr {$least - $value}]
+            lappend margins [expr {[Number $least 12] - $value}]
         } elseif {[regexp {^at most (\S+)$} $bound -> value]} {
-            lappend margins [expr {$value - $greatest}]
+            lappend margins [expr {$value - [Number $greatest 12]}]
         } else {
             Fail "unreadable limit '$limit'"
         }
@@ -150,8 +329,14 @@ proc Margin {limit least greatest} {
     return [Number [tcl::mathfunc::min {*}$margins] 3]
 }
 
-# Every row's source: extracted (the drawn core extracted, the other blocks as schematics),
-# schematic or model, and the bench behind it
+# signoff adds "on the schematic" to every status of a configuration with a schematic block,
+# and the datasheet says so once instead
+proc Status {status} {
+    return [string map {" on the schematic" ""} $status]
+}
+
+# Every row's source and bench. Extracted is the drawn core extracted with the other blocks as
+# schematics.
 set sources {
     function_tt {extracted func}
     function {extracted func}
@@ -179,6 +364,7 @@ set sources {
     core_nl {extracted core_nl}
     core_held {extracted core_nl}
     core_nl_points {extracted core_nl}
+    ota_loop_gain {schematic ota_block}
 }
 
 proc Source {name} {
@@ -188,35 +374,60 @@ proc Source {name} {
     return [dict get $::sources $name]
 }
 
-proc SpecTable {runs} {
+# Rows of the logic and flow benches, which simulate no corner although signoff files them
+# under tt. flow_slack's corner is read from the flow bench's output.
+set no_corner {
+    logic_bench {no corner (Icarus)}
+    logic_reset {no corner (Icarus)}
+    flow_violations {no corner (routed once)}
+}
+
+# "| Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |" rows of runs
+proc SpecTable {runs corner_names} {
     set lines [list \
         "| Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |" \
         "|---|---|---|---|---|---|---|---|---|"]
     foreach run $runs {
         foreach row [dict get $run rows] {
-            lassign [Source [dict get $row name]] tag bench
-            set worst [dict get $row worst]
+            set name [dict get $row name]
+            lassign [Source $name] tag bench
+            set where [dict get $row where]
+            if {[dict exists $corner_names $name]} {
+                set where [dict get $corner_names $name]
+            }
             lappend lines [format "| %s (%s) | %s | %s | %s | %s | %s | %s | %s | %s |" \
-                [dict get $row about] [dict get $row name] [dict get $row limit] \
-                [expr {$worst eq "" ? "none" : [Number $worst]}] [dict get $row unit] \
-                [dict get $row where] \
+                [dict get $row about] $name [dict get $row limit] [Number [dict get $row worst]] \
+                [dict get $row unit] $where \
                 [Margin [dict get $row limit] [dict get $row least] [dict get $row greatest]] \
-                $tag $bench [dict get $row status]]
+                $tag $bench [Status [dict get $row status]]]
         }
     }
     return [join $lines \n]
 }
 
+# planted faults of each run, by name, since signoff lists them as they finish
 proc FaultList {runs} {
     set lines {}
     foreach run $runs {
+        set faults {}
         foreach fault [dict get $run faults] {
-            set text [dict get $fault text]
-            if {[dict get $fault status] ne "pass"} {
+            foreach key {name status text} {
+                if {![dict exists $fault $key] || [dict get $fault $key] eq ""} {
+                    Fail "a fault of [dict get $run config] has no $key"
+                }
+            }
+            lappend faults [list [dict get $fault name] [dict get $fault status] [dict get $fault text]]
+        }
+        foreach fault [lsort -dictionary -index 0 $faults] {
+            lassign $fault name status text
+            if {$status ne "pass"} {
                 set text "NOT CAUGHT: $text"
             }
-            lappend lines [format "- %s (%s): %s" [dict get $fault name] [dict get $run config] $text]
+            lappend lines [format "- %s (%s): %s" $name [dict get $run config] $text]
         }
+    }
+    if {[llength $lines] == 0} {
+        Fail "the runs have no planted faults"
     }
     return [join $lines \n]
 }
@@ -229,63 +440,78 @@ proc Verdicts {runs} {
     return [join $lines \n]
 }
 
-# Inputs
-
-set hint "run make test (or .ci/run), then make datasheet"
-set channel [ReadRun chancopier]
-set core [ReadRun chancopier_core]
-set runs [list $channel $core]
-
-set hint "make datasheet runs make crossings when its run is missing"
-set crossings_report_path [file join $build crossings signoff report.json]
-set crossings_report [json::json2dict [ReadText $crossings_report_path]]
-set crossings_table [ReadText [file join $build crossings signoff spec table.md]]
-set crossings_date [RunDate $crossings_report_path]
-
-set hint "make datasheet runs make noise when its runs are missing"
-set noise {}
-foreach corner $corners {
-    set path [file join $build noise $corner post.log]
-    dict set noise $corner [ReadValues $path]
-    dict set noise_dates $corner [RunDate $path]
-}
-
-set hint "the model bench of the signoff run writes it"
-set parameters {}
-foreach corner $corners {
-    set path [file join $build signoff chancopier spec model $corner parameters.txt]
-    dict set parameters $corner [ReadValues $path]
-}
-
-set hint "make png draws it"
-foreach picture {chancopier_core_layout chancopier_nl chancopier_settle chancopier_loop_ota
-        chancopier_loop_cascode chancopier_thd_model} {
-    set path [file join $root doc $picture.png]
-    if {![file exists $path]} {
-        Fail "no [Relative $path]; make plots and make png draw the pictures"
+# cell names as a phrase: "a", "a and b", "a, b and c"
+proc Phrase {names} {
+    if {[llength $names] <= 1} {
+        return [join $names]
     }
-    if {[file size $path] >= 200000} {
-        Fail "[Relative $path] is [file size $path] bytes, 200 kB or more"
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+# A run whose figures the datasheet calls extracted must have simulated the drawn core
+# extracted and every other block as a schematic.
+proc CheckExtracted {run} {
+    set netlists [dict get $run netlists]
+    if {[dict get $netlists extracted] ne "chancopier_core"} {
+        Fail "[Relative [dict get $run folder]] simulated [Phrase [dict get $netlists extracted]] extracted, and the datasheet says the core alone"
+    }
+    if {[lsort [dict get $netlists schematic]] ne {chancopier_bias chancopier_ota chancopier_sequencer}} {
+        Fail "[Relative [dict get $run folder]] simulated [Phrase [dict get $netlists schematic]] as schematics, and the datasheet says the bias, the OTA and the sequencer"
     }
 }
 
-set channel_run "signoff run of signoff/chancopier.toml on [dict get $channel date]"
-set core_run "signoff run of signoff/chancopier_core.toml on [dict get $core date]"
+# Flow bench
 
-proc Figure {run name} {
-    if {![dict exists $run figures $name]} {
-        Fail "the report of [dict get $run config] has no figure $name"
+# the sequencer's timing from the flow bench's output
+proc ReadFlow {folder} {
+    set logs [glob -nocomplain -types f [file join $folder spec flow * command.log]]
+    if {[llength $logs] != 1} {
+        Fail "[Relative [file join $folder spec flow]] holds [llength $logs] flow logs, not one"
     }
-    return [dict get $run figures $name]
+    set log [lindex $logs 0]
+    set text [ReadText $log]
+    set flow [dict create]
+    foreach {corner check} {slow setup slow hold fast setup fast hold} {
+        if {![regexp -line "^$corner $check slack\\s+(\\S+) ns$" $text -> slack]
+                || ![string is double -strict $slack]} {
+            Fail "[Relative $log] has no $corner $check slack"
+        }
+        dict set flow $corner $check $slack
+    }
+    if {![regexp -line {^worst: (setup|hold) at (slow|fast)$} $text -> check corner]} {
+        Fail "[Relative $log] has no worst slack line"
+    }
+    if {![regexp -line {^worst_slack_ns = (\S+)$} $text -> worst] || ![string is double -strict $worst]} {
+        Fail "[Relative $log] has no worst_slack_ns"
+    }
+    if {abs($worst - [dict get $flow $corner $check]) > 1e-3} {
+        Fail "[Relative $log]: worst_slack_ns $worst is not the $corner $check slack"
+    }
+    dict set flow worst [list $check $corner $worst]
+    if {[regexp -line {^least borrow left\s+(\S+) ns$} $text -> borrow]} {
+        if {![string is double -strict $borrow]} {
+            Fail "[Relative $log]: unreadable least borrow left '$borrow'"
+        }
+        dict set flow borrow $borrow
+    }
+    return $flow
 }
 
-proc RowValues {run name} {
-    foreach row [dict get $run rows] {
-        if {[dict get $row name] eq $name} {
-            return $row
+# the Liberty of each timing corner, as scripts/flow_timing.tcl reads it
+proc FlowLiberty {corner} {
+    set path [file join $::root scripts flow_timing.tcl]
+    if {![regexp {set corners \{([^\}]*)\}} [ReadText $path] -> corners]} {
+        Fail "[Relative $path] has no corners list"
+    }
+    foreach {name liberty rc} $corners {
+        if {$name eq $corner} {
+            if {![regexp {__([a-z]+)_(n?)(\d+)C_(\d)v(\d+)\.lib$} $liberty -> process minus temp volts hundredths]} {
+                Fail "[Relative $path]: unreadable Liberty name $liberty"
+            }
+            return [list $process [expr {$minus eq "n" ? -$temp : $temp}] $volts.$hundredths]
         }
     }
-    Fail "[dict get $run config] has no row $name"
+    Fail "[Relative $path] has no $corner corner"
 }
 
 # Timing diagram, ten characters to the microsecond, from the bench's phases
@@ -341,175 +567,350 @@ proc Timing {} {
     return [join $rows \n]
 }
 
-# Document
+# 1, 100 kHz, 10 GHz
+proc Hertz {value} {
+    foreach {scale unit} {1e9 GHz 1e6 MHz 1e3 kHz 1 Hz} {
+        if {abs($value) >= $scale} {
+            return "[Number [expr {$value / $scale}] 3] $unit"
+        }
+    }
+    Fail "a noise band edge of $value Hz"
+}
 
-set out {}
+proc Figure {run name} {
+    if {![dict exists $run figures $name]} {
+        Fail "the report of [dict get $run config] has no figure $name"
+    }
+    return [dict get $run figures $name]
+}
+
+proc RowValues {run name} {
+    foreach row [dict get $run rows] {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    Fail "[dict get $run config] has no row $name"
+}
+
 proc Put {args} {
-    global out
-    append out [join $args \n] \n
+    append ::document [join $args \n] \n
 }
 
-Put "# chancopier datasheet" ""
-Put "Generated by \`scripts/datasheet.tcl\` (\`make datasheet\`) from the last runs named below. Edit the" \
-    "generator, not this file." ""
-Put "chancopier is a current-input sample-and-hold channel on SKY130 for an MCU's sensor pins. A" \
-    "sensor current of up to \u00b110 \u00b5A is written into a second-generation current copier during Phi1 and" \
-    "held on the copier's gate during Phi2, then read through a regulated cascode into a" \
-    "transimpedance OTA, which hands the SAR ADC \`vref + R_F \u00d7 iin\` on its 2 pF input." ""
-Put "Every figure is tagged with its source. *Extracted* means the copier core drawn by" \
-    "\`layout/chancopier_core.tcl\` and extracted with its wiring capacitance, with the bias, the OTA" \
-    "and the sequencer as schematics. *Schematic* means no drawn part, and *model* means the" \
-    "real-number model \`model/chancopier.sv\` with its parameters from block runs of the extracted" \
-    "core. The runs are:" ""
-Put "- A: $channel_run, SIGNOFF [dict get $channel verdict]" \
-    "- B: $core_run, SIGNOFF [dict get $core verdict]" \
-    "- C: \`make crossings\`, signoff run of signoff/crossings/chancopier_crossings.toml on $crossings_date, SIGNOFF [dict get $crossings_report verdict]" \
-    "- D: \`make noise\`, \`signoff sim\` of the noise bench at each corner on [dict get $noise_dates tt]" ""
+proc Main {arguments} {
+    global root
+    set build [file join $root build]
+    set crossings_folder [file join $build crossings signoff]
+    set out ""
+    foreach {option value} $arguments {
+        switch -- $option {
+            -crossings {set crossings_folder [file normalize $value]}
+            -out {set out [file normalize $value]}
+            default {Fail "usage: tclsh scripts/datasheet.tcl ?-crossings RUN_FOLDER? ?-out FOLDER?"}
+        }
+    }
+    if {[llength $arguments] % 2} {
+        Fail "usage: tclsh scripts/datasheet.tcl ?-crossings RUN_FOLDER? ?-out FOLDER?"
+    }
 
-Put "## Ports" ""
-Put "| Port | Direction | Range | Function |" \
-    "|---|---|---|---|" \
-    "| vdd, vss | supply | 1.62 to 1.98 V | One supply |" \
-    "| iin | analog in | \u00b110 \u00b5A | Sensor current, positive into the pin |" \
-    "| iref | analog in | 20 \u00b5A | Reference current sunk by the bias block |" \
-    "| vref | analog in | 1.00 V | Output zero and OTA reference |" \
-    "| phi1, phi2 | digital in | 200 kS/s | Non-overlapping phases, Phi1 samples and Phi2 reads |" \
-    "| enable | digital in | level | Low sends the sensor to the dump node and idles the read path |" \
-    "| vout | analog out | 0.64 to 1.36 V at typical R_F | \`vref + R_F \u00d7 iin\`, valid from 2 \u00b5s after phi2 rises until phi1 rises |" ""
-Put "The subcircuit is \`chancopier vdd vss iin iref vref phi1 phi2 enable vout\`." ""
+    # inputs
+    set hint "run make test (or .ci/run), then make datasheet"
+    set channel [ReadRun [file join $build signoff chancopier] signoff/chancopier.toml $hint]
+    set core [ReadRun [file join $build signoff chancopier_core] signoff/chancopier_core.toml $hint]
+    set runs [list $channel $core]
+    CheckExtracted $channel
+    if {[dict get $core netlists extracted] ne "chancopier_core"} {
+        Fail "the core run did not simulate the extracted core"
+    }
 
-Put "## Operating conditions" ""
-Put "| Condition | Value |" \
-    "|---|---|" \
-    "| Supply | 1.62 to 1.98 V |" \
-    "| Temperature | -40 to 85 \u00b0C |" \
-    "| Input | \u00b110 \u00b5A full scale, from a sensor of 10 pF and 100 M\u03a9 |" \
-    "| Sample rate | 200 kS/s, Phi1 2.4 \u00b5s, Phi2 2.4 \u00b5s, gaps 0.1 \u00b5s |" \
-    "| Load | SAR ADC input, 2 pF behind 500 \u03a9 |" \
-    "| Corners of the signoff runs | tt at 1.8 V and 27 \u00b0C, ss_cold at 1.62 V and -40 \u00b0C, ff_hot at 1.98 V and 85 \u00b0C |" ""
+    set corners [ConfigCorners signoff/chancopier.toml]
+    if {[ConfigCorners signoff/chancopier_core.toml] ne $corners} {
+        Fail "signoff/chancopier.toml and signoff/chancopier_core.toml have different corners"
+    }
+    set corner_names [lmap corner $corners {dict get $corner name}]
+    foreach run $runs {
+        if {[lsort [dict get $run corners]] ne [lsort $corner_names]} {
+            Fail "[dict get $run config] names the corners [Phrase $corner_names], and its run has [Phrase [dict get $run corners]]"
+        }
+    }
 
-Put "## Timing" ""
-Put "One period of the benches' phases, with enable high throughout. vout settles from the" \
-    "write level (dots) during the first 2 \u00b5s of Phi2 (tildes) and is valid (=) until phi1 rises." ""
-Put "```" [Timing] "```" ""
-Put "A read is valid when its sample had enable high from before phi1 rose until phi2 rose, phi1" \
-    "rose with phi2 low, and it is not the first read after power-up. Two cases need care. After" \
-    "a long time with enable low, the first read shows a gate that has drifted, so it is not valid" \
-    "until a whole sample has been taken. When enable drops and returns within one Phi1, the sample" \
-    "is cut at the drop and held, and that read is not valid either. The sequencer never restarts a" \
-    "sample within one Phi1. The logic bench checks every case on the RTL and on the synthesised" \
-    "cells." ""
+    set crossings [ReadRun $crossings_folder signoff/crossings/chancopier_crossings.toml \
+        "make datasheet runs make crossings when its run is missing"]
+    CheckExtracted $crossings
+    set crossing_count [llength [dict get $crossings corners]]
 
-Put "## Specification" ""
-Put "Rows of runs A and B, with the worst value over the corners and its margin to the limit." \
-    "signoff's own table says \"on the schematic\" for run A because three of its four blocks are" \
-    "schematics." ""
-Put [SpecTable $runs] ""
-Put "Planted faults, each a patch applied to a copy:" ""
-Put [FaultList $runs] ""
+    set flow [ReadFlow [dict get $channel folder]]
+    lassign [dict get $flow worst] worst_check worst_corner worst_slack
+    lassign [FlowLiberty $worst_corner] process temp volts
+    set corner_cells $::no_corner
+    dict set corner_cells flow_slack "$worst_corner Liberty ($process, $volts V, $temp \u00b0C), $worst_check"
 
-Put "## Model parameters" ""
-Put "The model's parameters at each corner, written by the model bench of run A from block runs" \
-    "of the extracted core and the OTA (\`doc/model.rst\`)." ""
-Put "| Parameter | Unit | tt | ss_cold | ff_hot |" "|---|---|---|---|---|"
-foreach {name unit scale} [subst -nocommands -novariables {A0 mV 1e3 A1 mV 1e3 A2 mV 1e3 A3 mV 1e3 WRITE_LEVEL mV 1e3
-        LAG0 ns 1e9 LAG1 ns 1e9 LAG2 ns 1e9 GATE0 ns 1e9 GATE1 ns 1e9 GATE2 ns 1e9
-        SETTLE_TAU ns 1e9 DROOP {nA/\u00b5s} 1e3}] {
-    set cells {}
-    foreach corner $corners {
+    set noise {}
+    foreach corner $corner_names {
+        set path [file join $build noise $corner post.log]
+        dict set noise $corner [ReadValues $path "make datasheet runs make noise when its runs are missing"]
+        dict set noise_dates $corner [RunDate $path]
+    }
+
+    set parameters {}
+    foreach corner $corner_names {
         set path [file join $build signoff chancopier spec model $corner parameters.txt]
-        lappend cells [Number [expr {[Value [dict get $parameters $corner] $name $path] * $scale}]]
+        dict set parameters $corner [ReadValues $path "the model bench of the signoff run writes it"]
     }
-    Put "| $name | $unit | [join $cells { | }] |"
-}
-Put ""
 
-Put "## Crossings" ""
-Put "Run C holds the channel to the same limits at seven crossings of process, supply," \
-    "temperature and passives that the signoff corners leave out (\`doc/crossings.rst\`). Extracted," \
-    "SIGNOFF [dict get $crossings_report verdict]." ""
-Put [string trim $crossings_table] ""
-
-Put "## Noise" ""
-Put "Noise is an estimate from \`.noise\` on the read configuration held static (run D), not a" \
-    "periodic noise analysis, since ngspice has none. The read path's output noise from 1 Hz to" \
-    "100 MHz is referred to the input through the transimpedance. The copier writes and reads" \
-    "within about 2 \u00b5s, so much of T_mem's and I_B's low-frequency noise cancels in the real" \
-    "channel, and those two entries are upper bounds. The sampled noise is the kT/C of the gate" \
-    "capacitance of T_mem (C_mem and T_mem's own) times T_mem's gm. Extracted, in nA rms at the" \
-    "input." ""
-Put "| Source | tt | ss_cold | ff_hot |" "|---|---|---|---|"
-foreach {name label} [subst -nocommands -novariables {noise_tmem_na "T_mem" noise_mc_na "Mc and its amplifier" noise_bias_na "Bias (I_B)"
-        noise_ota_na "OTA" noise_rf_na "R_F" noise_other_na "Other core devices"
-        noise_read_n10_na "Read path at -10 \u00b5A" noise_read_na "Read path at 0 \u00b5A"
-        noise_read_p10_na "Read path at +10 \u00b5A" ktc_n10_na "Sampled kT/C at -10 \u00b5A"
-        ktc_na "Sampled kT/C at 0 \u00b5A" ktc_p10_na "Sampled kT/C at +10 \u00b5A"
-        noise_total_n10_na "Total at -10 \u00b5A" noise_total_na "Total at 0 \u00b5A"
-        noise_total_p10_na "Total at +10 \u00b5A"}] {
-    set cells {}
-    foreach corner $corners {
-        lappend cells [Number [Value [dict get $noise $corner] $name [file join $build noise $corner post.log]] 3]
+    foreach picture {chancopier_core_layout chancopier_nl chancopier_settle chancopier_loop_ota
+            chancopier_loop_cascode chancopier_thd_model} {
+        set path [file join $root doc $picture.png]
+        if {![file exists $path]} {
+            Fail "no [Relative $path]; make plots and make png draw the pictures"
+        }
+        if {[file size $path] >= 200000} {
+            Fail "[Relative $path] is [file size $path] bytes, 200 kB or more"
+        }
     }
-    Put "| $label | [join $cells { | }] |"
+
+    set channel_run "signoff run of signoff/chancopier.toml on [dict get $channel date]"
+    set core_run "signoff run of signoff/chancopier_core.toml on [dict get $core date]"
+    set schematics [Phrase [dict get $channel netlists schematic]]
+    set status_note [list \
+        "The status is signoff's own. Its table adds \"on the schematic\" to every status of run A because" \
+        "signoff/chancopier.toml takes $schematics from their schematics. That" \
+        "wording is left out here, and the Source column says what each figure was simulated on."]
+
+    set typical [Corner $corners [dict get [RowValues $channel supply_current] where]]
+
+    # document
+    set ::document {}
+
+    Put "# chancopier datasheet" ""
+    Put "Generated by \`scripts/datasheet.tcl\` (\`make datasheet\`) from the last runs named below. Edit the" \
+        "generator, not this file." ""
+    Put "chancopier is a current-input sample-and-hold channel on SKY130 for an MCU's sensor pins. A" \
+        "sensor current of up to \u00b110 \u00b5A is written into a second-generation current copier during Phi1 and" \
+        "held on the copier's gate during Phi2, then read through a regulated cascode into a" \
+        "transimpedance OTA, which hands the SAR ADC \`vref + R_F \u00d7 iin\` on its 2 pF input." ""
+    Put "Every figure is tagged with its source. *Extracted* means the copier core drawn by" \
+        "\`layout/chancopier_core.tcl\` and extracted with its wiring capacitance, with the bias, the OTA" \
+        "and the sequencer as schematics. *Schematic* means no drawn part, and *model* means the" \
+        "real-number model \`model/chancopier.sv\` with its parameters from block runs of the extracted" \
+        "core. The runs are:" ""
+    Put "- A: $channel_run, SIGNOFF [dict get $channel verdict]" \
+        "- B: $core_run, SIGNOFF [dict get $core verdict]" \
+        "- C: \`make crossings\`, signoff run of signoff/crossings/chancopier_crossings.toml on [dict get $crossings date], SIGNOFF [dict get $crossings verdict]" \
+        "- D: \`make noise\`, \`signoff sim\` of the noise bench at each corner on [dict get $noise_dates [lindex $corner_names 0]]" ""
+
+    Put "## Ports" ""
+    Put "| Port | Direction | Range | Function |" \
+        "|---|---|---|---|" \
+        "| vdd, vss | supply | 1.62 to 1.98 V | One supply |" \
+        "| iin | analog in | \u00b110 \u00b5A | Sensor current, positive into the pin |" \
+        "| iref | analog in | 20 \u00b5A | Reference current sunk by the bias block |" \
+        "| vref | analog in | 1.00 V | Output zero and OTA reference |" \
+        "| phi1, phi2 | digital in | 200 kS/s | Non-overlapping phases, Phi1 samples and Phi2 reads |" \
+        "| enable | digital in | level | Low sends the sensor to the dump node and idles the read path |" \
+        "| vout | analog out | 0.64 to 1.36 V at typical R_F | \`vref + R_F \u00d7 iin\`, valid from 2 \u00b5s after phi2 rises until phi1 rises |" ""
+    Put "The subcircuit is \`chancopier vdd vss iin iref vref phi1 phi2 enable vout\`." ""
+
+    Put "## Operating conditions" ""
+    Put "| Condition | Value |" \
+        "|---|---|" \
+        "| Supply | 1.62 to 1.98 V |" \
+        "| Temperature | -40 to 85 \u00b0C |" \
+        "| Input | \u00b110 \u00b5A full scale, from a sensor of 10 pF and 100 M\u03a9 |" \
+        "| Sample rate | 200 kS/s, Phi1 2.4 \u00b5s, Phi2 2.4 \u00b5s, gaps 0.1 \u00b5s |" \
+        "| Load | SAR ADC input, 2 pF behind 500 \u03a9 |" ""
+    Put "Runs A and B are simulated at the corners of their configurations. The resistor and" \
+        "capacitor column gives the PDK's corner of its resistor and capacitor models." ""
+    Put [CornerTable $corners] ""
+
+    Put "## Timing" ""
+    Put "One period of the benches' phases, with enable high throughout. vout settles from the" \
+        "write level (dots) during the first 2 \u00b5s of Phi2 (tildes) and is valid (=) until phi1 rises." ""
+    Put "```" [Timing] "```" ""
+    Put "A read is valid when its sample had enable high from before phi1 rose until phi2 rose, phi1" \
+        "rose with phi2 low, and it is not the first read after power-up. Two cases need care. After" \
+        "a long time with enable low, the first read shows a gate that has drifted, so it is not valid" \
+        "until a whole sample has been taken. When enable drops and returns within one Phi1, the sample" \
+        "is cut at the drop and held, and that read is not valid either. The sequencer never restarts a" \
+        "sample within one Phi1. The logic bench checks every case on the RTL and on the synthesised" \
+        "cells." ""
+
+    Put "## Specification" ""
+    Put "Rows of runs A and B, with the worst value over the corners and its margin to the limit." \
+        {*}$status_note ""
+    Put [SpecTable $runs $corner_cells] ""
+    Put "The logic and flow benches simulate no corner, and signoff files their rows under tt. The flow" \
+        "bench places and routes the sequencer once and times it at the PDK's slow and fast Liberty" \
+        "corners with 5 % derates. flow_slack is the least setup or hold slack at either corner."
+    set slow_hold [dict get $flow slow hold]
+    set fast_hold [dict get $flow fast hold]
+    if {$worst_slack == 0 && $worst_check eq "setup"} {
+        if {![dict exists $flow borrow]} {
+            Fail "the flow log gives a setup slack of 0 ns and no least borrow left"
+        }
+        Put "" "Its 0 ns is not a path on the edge. The sequencer's latches are transparent while their gate" \
+            "is high, and a path that arrives while its latch is open borrows time from that phase, which" \
+            "the timer reports as a slack of exactly zero. What counts is the time a latch may still borrow" \
+            "before it closes, at least [Number [dict get $flow borrow] 3] ns at either corner, and the hold slack, at least" \
+            "[Number [expr {min($slow_hold, $fast_hold)}] 3] ns." ""
+    } else {
+        Put "Its worst is the $worst_check slack at the $worst_corner corner. The hold slack is at least" \
+            "[Number [expr {min($slow_hold, $fast_hold)}] 3] ns." ""
+    }
+    Put "Planted faults, each a patch applied to a copy:" ""
+    Put [FaultList $runs] ""
+
+    Put "## Model parameters" ""
+    Put "The model's parameters at each corner, written by the model bench of run A from block runs" \
+        "of the extracted core and the OTA (\`doc/model.rst\`)." ""
+    Put "| Parameter | Unit | [join $corner_names { | }] |" "|---|---|[string repeat ---| [llength $corner_names]]"
+    foreach {name unit scale} [list A0 mV 1e3 A1 mV 1e3 A2 mV 1e3 A3 mV 1e3 WRITE_LEVEL mV 1e3 \
+            LAG0 ns 1e9 LAG1 ns 1e9 LAG2 ns 1e9 GATE0 ns 1e9 GATE1 ns 1e9 GATE2 ns 1e9 \
+            SETTLE_TAU ns 1e9 DROOP "nA/\u00b5s" 1e3] {
+        set cells {}
+        foreach corner $corner_names {
+            set path [file join $build signoff chancopier spec model $corner parameters.txt]
+            lappend cells [Number [expr {[Value [dict get $parameters $corner] $name $path] * $scale}]]
+        }
+        Put "| $name | $unit | [join $cells { | }] |"
+    }
+    Put ""
+
+    Put "## Crossings" ""
+    Put "Run C holds the channel to the limits of its own configuration at $crossing_count crossings of process," \
+        "supply, temperature and passives that the signoff corners leave out (\`doc/crossings.rst\`)," \
+        "[dict get $crossings count] figures in all, and ended in SIGNOFF [dict get $crossings verdict]. Like run A, it simulates the" \
+        "extracted core with the bias, the OTA and the sequencer as schematics, and the Source column" \
+        "has the same meaning. The bias and OTA benches run those blocks alone. signoff's" \
+        "\"on the schematic\" is left out of the status here too." ""
+    set lines [list "| Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach row [dict get $crossings rows] {
+        lassign [Source [dict get $row name]] tag bench
+        lappend lines [format "| %s (%s) | %s | %s | %s | %s | %s | %s | %s | %s |" [dict get $row about] \
+            [dict get $row name] [dict get $row limit] [Number [dict get $row worst] 5] [dict get $row unit] \
+            [dict get $row where] [Number [dict get $row least] 5] [Number [dict get $row greatest] 5] \
+            $tag [Status [dict get $row status]]]
+    }
+    Put [join $lines \n] ""
+
+    Put "## Noise" ""
+    set first [lindex $corner_names 0]
+    set first_log [file join $build noise $first post.log]
+    set first_noise [dict get $noise $first]
+    Put "Noise is an estimate from \`.noise\` on the read and write configurations held static (run D)," \
+        "not a periodic noise analysis, since ngspice has none. The read path's output noise from" \
+        "[Hertz [Value $first_noise noise_band_low_hz $first_log]] to [Hertz [Value $first_noise noise_band_hz $first_log]] is referred to the input through the transimpedance. The" \
+        "sampled noise is what the write configuration puts on G from [Hertz [Value $first_noise sampled_band_low_hz $first_log]] to [Hertz [Value $first_noise sampled_band_hz $first_log]]," \
+        "frozen when S_s opens and read through T_mem's gm. The total is the root sum of squares of the two. The kT/C of" \
+        "the gate capacitance (C_mem and T_mem's own) times T_mem's gm is given beside it for" \
+        "comparison. The copier writes and reads within about 2 \u00b5s, so much of T_mem's and I_B's" \
+        "low-frequency read noise cancels in the real channel, and those two read entries are upper" \
+        "bounds. Extracted, in nA rms at the input." ""
+    Put "By block at 0 \u00b5A:" ""
+    Put "| Block | [join [lmap corner $corner_names {string cat "Read, $corner"}] { | }] | [join [lmap corner $corner_names {string cat "Sampled, $corner"}] { | }] |" \
+        "|---|[string repeat ---| [expr {2 * [llength $corner_names]}]]"
+    foreach {group label} {tmem "T_mem" mc "Mc and its amplifier" bias "Bias (I_B)" ota "OTA" rf "R_F"
+            other "Other core devices"} {
+        set cells {}
+        foreach kind {noise sampled} {
+            foreach corner $corner_names {
+                lappend cells [Number [Value [dict get $noise $corner] ${kind}_${group}_na [file join $build noise $corner post.log]] 3]
+            }
+        }
+        Put "| $label | [join $cells { | }] |"
+    }
+    Put ""
+    Put "By input current:" ""
+    Put "| Figure | [join $corner_names { | }] |" "|---|[string repeat ---| [llength $corner_names]]"
+    foreach {name label} {noise_read "Read path" sampled "Sampled" noise_total "Total" ktc "kT/C"} {
+        foreach suffix {_n10 "" _p10} level {-10 0 +10} {
+            set cells {}
+            foreach corner $corner_names {
+                lappend cells [Number [Value [dict get $noise $corner] ${name}${suffix}_na [file join $build noise $corner post.log]] 3]
+            }
+            Put "| $label at $level \u00b5A | [join $cells { | }] |"
+        }
+    }
+    Put ""
+    Put "At 0 \u00b5A and $first, the gate capacitance is [Number [Value $first_noise cg_pf $first_log] 3] pF, T_mem's gm is" \
+        "[Number [Value $first_noise gm_tmem_us $first_log] 3] \u00b5S and the read bandwidth is [Number [Value $first_noise read_bw_mhz $first_log] 3] MHz. One LSB of an 8-bit" \
+        "conversion of the 20 \u00b5A span is 78 nA." ""
+
+    Put "## Power" ""
+    set supply [RowValues $channel supply_current]
+    Put "The supply current, iref included, averaged over two whole periods is" \
+        "[Number [dict get $supply worst]] \u00b5A at [dict get $typical name], [dict get $typical vdd] V and [dict get $typical temp] \u00b0C (extracted, run A, supply bench)." \
+        "That is [Number [expr {[dict get $supply worst] * [dict get $typical vdd]}] 3] \u00b5W. The specification sets the" \
+        "limit at typical only, and the other corners are not run." ""
+
+    Put "## Area" ""
+    Put "The drawn core (copier, switches, C_mem and the regulated cascode) covers" \
+        "[Number [Figure $core chancopier_core.area_um2]] \u00b5m\u00b2, with" \
+        "[Number [Figure $core chancopier_core.wiring_fF] 3] fF of extracted wiring capacitance (run B)." \
+        "The bias, the OTA and the sequencer are not drawn. The picture is drawn by \`make png\` from" \
+        "the GDS that \`layout/chancopier_core.tcl\` writes, with the pins named at the sides." ""
+    Put "!\[Drawn core\](chancopier_core_layout.png)" ""
+
+    Put "## Curves" ""
+    Put "Drawn by \`scripts/plots.tcl\` from run A. NL against input at the three corners (extracted):" ""
+    Put "!\[NL against input\](chancopier_nl.png)" ""
+    Put "Settling of full-scale steps (extracted). The reads (Phi2) are shaded above, and below is" \
+        "each read's error against its own end in % of the span, where the settling row is taken" \
+        "2 \u00b5s after phi2 rises:" ""
+    Put "!\[Settling\](chancopier_settle.png)" ""
+    Put "Loop gain of the OTA and of the regulated cascode (extracted). Each loop's crossover is a dot," \
+        "and the least phase margin of each configuration is drawn down to -180\u00b0:" ""
+    Put "!\[OTA loop gain\](chancopier_loop_ota.png)" ""
+    Put "!\[Regulated cascode loop gain\](chancopier_loop_cascode.png)" ""
+    Put "Spectrum of the 4096-read record of a 9 \u00b5A sine on the model:" ""
+    Put "!\[Model spectrum\](chancopier_thd_model.png)"
+
+    # README results, between its two markers
+    set begin "<!-- results: written by scripts/datasheet.tcl (make datasheet) -->"
+    set end "<!-- end of results -->"
+    set results [join [list $begin \
+        "Every figure below comes from the runs of \`doc/datasheet.md\`: the $channel_run and the" \
+        "$core_run. The worst corner is given, with the margin to the limit and the source of each figure." \
+        {*}[string map {"run A" "the channel"} $status_note] \
+        "" \
+        [SpecTable $runs $corner_cells] \
+        "" \
+        [Verdicts $runs] \
+        "" \
+        "Planted faults:" \
+        "" \
+        [FaultList $runs] \
+        ""] \n]
+
+    if {$out ne ""} {
+        file mkdir $out
+        WriteText [file join $out datasheet.md] $::document
+        WriteText [file join $out results.md] $results$end\n
+        puts "datasheet: [Relative [file join $out datasheet.md]], [Relative [file join $out results.md]]"
+        return
+    }
+    set readme_path [file join $root README.md]
+    set readme [ReadText $readme_path]
+    set first [string first $begin $readme]
+    set last [string first $end $readme]
+    if {$first < 0 || $last < $first} {
+        Fail "README.md lacks the results markers"
+    }
+    WriteText [file join $root doc datasheet.md] $::document
+    puts "datasheet: doc/datasheet.md"
+    WriteText $readme_path "[string range $readme 0 [expr {$first - 1}]]$results$end[string range $readme [expr {$last + [string length $end]}] end]"
+    puts "datasheet: README.md results"
 }
-Put ""
-Put "The sources by block are at 0 \u00b5A. At 0 \u00b5A the gate capacitance is" \
-    "[Number [dict get $noise tt cg_pf] 3] pF and T_mem's gm [Number [dict get $noise tt gm_tmem_us] 3] \u00b5S at tt," \
-    "and the read bandwidth is [Number [dict get $noise tt read_bw_mhz] 3] MHz. One LSB of an 8-bit" \
-    "conversion of the 20 \u00b5A span is 78 nA." ""
 
-Put "## Power" ""
-set supply [RowValues $channel supply_current]
-Put "The supply current, iref included, averaged over two whole periods is" \
-    "[Number [dict get $supply worst]] \u00b5A at tt, 1.8 V and 27 \u00b0C (extracted, run A, supply bench)." \
-    "That is [Number [expr {[dict get $supply worst] * 1.8}] 3] \u00b5W. The specification sets the" \
-    "limit at typical only, and the other corners are not run." ""
-
-Put "## Area" ""
-Put "The drawn core (copier, switches, C_mem and the regulated cascode) covers" \
-    "[Number [Figure $core chancopier_core.area_um2]] \u00b5m\u00b2, with" \
-    "[Number [Figure $core chancopier_core.wiring_fF] 3] fF of extracted wiring capacitance (run B)." \
-    "The bias, the OTA and the sequencer are not drawn." ""
-Put "!\[Drawn core\](chancopier_core_layout.png)" ""
-
-Put "## Curves" ""
-Put "Drawn by \`scripts/plots.tcl\` from run A. NL against input at the three corners (extracted):" ""
-Put "!\[NL against input\](chancopier_nl.png)" ""
-Put "Settling of full-scale steps (extracted):" ""
-Put "!\[Settling\](chancopier_settle.png)" ""
-Put "Loop gain of the OTA and of the regulated cascode (extracted):" ""
-Put "!\[OTA loop gain\](chancopier_loop_ota.png)" ""
-Put "!\[Regulated cascode loop gain\](chancopier_loop_cascode.png)" ""
-Put "Spectrum of the 4096-read record of a 9 \u00b5A sine on the model:" ""
-Put "!\[Model spectrum\](chancopier_thd_model.png)"
-
-WriteText [file join $root doc datasheet.md] $out
-puts "datasheet: doc/datasheet.md"
-
-# README results, between its two markers
-
-set begin "<!-- results: written by scripts/datasheet.tcl (make datasheet) -->"
-set end "<!-- end of results -->"
-set readme_path [file join $root README.md]
-set readme [ReadText $readme_path]
-set first [string first $begin $readme]
-set last [string first $end $readme]
-if {$first < 0 || $last < $first} {
-    Fail "README.md lacks the results markers"
+# The procedures above are sourced by the tests, which run no Main.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {Main $argv} message options]} {
+        if {[dict get $options -errorcode] eq "DATASHEET"} {
+            puts stderr "datasheet: $message"
+        } else {
+            puts stderr "datasheet: [dict get $options -errorinfo]"
+        }
+        exit 1
+    }
 }
-set results [join [list $begin \
-    "Every figure below comes from the runs of \`doc/datasheet.md\`: the $channel_run and the" \
-    "$core_run. The worst corner is given, with the margin to the limit and the source of each figure." \
-    "signoff's status says \"on the schematic\" for the channel because three of its four blocks are" \
-    "schematics." \
-    "" \
-    [SpecTable $runs] \
-    "" \
-    [Verdicts $runs] \
-    "" \
-    "Planted faults:" \
-    "" \
-    [FaultList $runs] \
-    ""] \n]
-WriteText $readme_path "[string range $readme 0 [expr {$first - 1}]]$results$end[string range $readme [expr {$last + [string length $end]}] end]"
-puts "datasheet: README.md results"

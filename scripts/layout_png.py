@@ -1,4 +1,6 @@
 # Picture of the drawn core, run by make png to write doc/chancopier_core_layout.png
+import datetime
+import os
 import sys
 
 import klayout.db as db
@@ -16,7 +18,92 @@ LAYERS = [
     ("capm", 89, 44, 0x20d0d0, 1),
     ("met4", 71, 20, 0xb0b000, 5),
 ]
-LABELS = [68, 69, 70]
+
+# port labels, on the label purpose of each metal
+LABELS = [(68, 5), (69, 5), (70, 5)]
+
+# Pin names, leaders, the scale bar and the caption are drawn on spare layers of the loaded
+# layout in memory, since KLayout's rulers have one small fixed font. The GDS is not written.
+NOTE_LAYER = (1000, 0)
+MARK_LAYER = (1001, 0)
+
+# picture geometry, in um but for the width
+WIDTH_PX = 1000
+TEXT_UM = 1.1
+LABEL_PITCH_UM = 1.5
+CHARACTER_UM = 0.85
+LEADER_UM = 0.08
+SCALE_BAR_UM = 10.0
+
+
+def pins(layout, cell):
+    found = []
+    for layer, datatype in LABELS:
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().dtext.transformed(shapes.dtrans())
+                found.append((text.string, text.x, text.y))
+            shapes.next()
+    if not found:
+        sys.exit("layout_png: no pin labels on met1, met2 or met3")
+    return sorted(found, key=lambda pin: (pin[2], pin[1], pin[0]))
+
+
+# label heights in one column, each at least the pitch from the next and kept within the cell
+def spread(heights, bottom, top):
+    placed = []
+    for height in heights:
+        floor = placed[-1] + LABEL_PITCH_UM if placed else bottom
+        placed.append(max(height, floor))
+    ceiling = top
+    for index in range(len(placed) - 1, -1, -1):
+        placed[index] = min(placed[index], ceiling)
+        ceiling = placed[index] - LABEL_PITCH_UM
+    return placed
+
+
+def text(shapes, string, x, y, halign, valign):
+    label = db.DText(string, db.DTrans(db.DVector(x, y)))
+    label.halign = halign
+    label.valign = valign
+    label.size = TEXT_UM
+    shapes.insert(label)
+
+
+def annotate(layout, cell, box, source):
+    notes = cell.shapes(layout.layer(*NOTE_LAYER))
+    marks = cell.shapes(layout.layer(*MARK_LAYER))
+
+    # pin names in a column on either side, with a leader to each pin
+    middle = box.center().x
+    for side in ("left", "right"):
+        column = [pin for pin in pins(layout, cell) if (pin[1] < middle) == (side == "left")]
+        heights = spread([pin[2] for pin in column], box.bottom + 0.5, box.top - 0.5)
+        if side == "left":
+            edge, end, halign = box.left - 1.0, box.left - 2.0, db.HAlign.HAlignRight
+        else:
+            edge, end, halign = box.right + 1.0, box.right + 2.0, db.HAlign.HAlignLeft
+        for (name, x, y), height in zip(column, heights):
+            marks.insert(db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3))
+            leader = [db.DPoint(x, y), db.DPoint(edge, height), db.DPoint(end, height)]
+            marks.insert(db.DPath(leader, LEADER_UM))
+            text(notes, name, end + (-0.4 if side == "left" else 0.4), height,
+                 halign, db.VAlign.VAlignCenter)
+
+    # scale bar and source under the cell, and the cell's size above it
+    bar_y = box.bottom - 2.5
+    marks.insert(db.DBox(box.left, bar_y, box.left + SCALE_BAR_UM, bar_y + 0.5))
+    for x in (box.left, box.left + SCALE_BAR_UM):
+        marks.insert(db.DBox(x - 0.1, bar_y - 0.4, x + 0.1, bar_y + 0.9))
+    text(notes, f"{SCALE_BAR_UM:g} um", box.left + SCALE_BAR_UM + 1.0, bar_y + 0.25,
+         db.HAlign.HAlignLeft, db.VAlign.VAlignCenter)
+    text(notes, f"{cell.name}, {box.width():.1f} x {box.height():.1f} um",
+         box.center().x, box.top + 1.5, db.HAlign.HAlignCenter, db.VAlign.VAlignBottom)
+    text(notes, source, box.left, bar_y - 2.5, db.HAlign.HAlignLeft, db.VAlign.VAlignCenter)
 
 
 def main():
@@ -29,8 +116,15 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "1.2")
+    view.set_config("text-font", "3")
     index = view.load_layout(gds, True)
+    layout = view.cellview(index).layout()
+    cell = view.cellview(index).cell
+    box = cell.dbbox()
+    if box.empty():
+        sys.exit(f"layout_png: {gds} holds an empty top cell")
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(gds), datetime.timezone.utc)
+    annotate(layout, cell, box, f"Drawn layout, {gds}, {stamp:%Y-%m-%d}")
     view.clear_layers()
 
     for name, layer, datatype, color, pattern in LAYERS:
@@ -42,17 +136,22 @@ def main():
         props.dither_pattern = pattern
         view.insert_layer(view.end_layers(), props)
 
-    # port labels, on the label purpose of each metal
-    for layer in LABELS:
+    for layer, datatype in (MARK_LAYER, NOTE_LAYER):
         props = lay.LayerPropertiesNode()
-        props.source = f"{layer}/5@{index + 1}"
+        props.source = f"{layer}/{datatype}@{index + 1}"
         props.fill_color = 0x000000
         props.frame_color = 0x000000
+        props.dither_pattern = 0
         view.insert_layer(view.end_layers(), props)
 
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1000, 1000)
+    longest = max(len(pin[0]) for pin in pins(layout, cell))
+    margin = 3.0 + longest * CHARACTER_UM * TEXT_UM
+    frame = db.DBox(box.left - margin, box.bottom - 6.5, box.right + margin, box.top + 4.0)
+    height_px = round(WIDTH_PX * frame.height() / frame.width())
+    view.zoom_box(frame)
+    view.save_image(png, WIDTH_PX, height_px)
 
 
-main()
+if __name__ == "__main__":
+    main()

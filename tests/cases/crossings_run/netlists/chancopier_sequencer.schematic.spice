@@ -1,0 +1,1 @@
+* schematic of the case

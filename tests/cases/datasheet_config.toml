@@ -1,0 +1,5 @@
+include = "tests/cases/datasheet_limits.toml"
+
+[[bench]]
+name = "nl"
+deck = "benches/nl.sp"

@@ -1,0 +1,4 @@
+kind = "models"
+
+[[spec]]
+name = "nl"
