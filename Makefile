@@ -1,8 +1,14 @@
 # chancopier build, benches and checks
 
+# CORNER is a process (tt ss ff sf fs) or a signoff corner (tt ss_cold ff_hot). make bench and
+# make nl take either, with VDD, TEMP and PASSIVES (typical, high, low) for a process, and
+# OUT_OF_RANGE=1 for a supply or temperature outside the specification. model, thd and sim take
+# a signoff corner alone. VDD, TEMP, PASSIVES and OUT_OF_RANGE have no default here: the
+# scripts read the corner's, and refuse a variable given empty by its name.
 CORNER ?= tt
-VDD ?= 1.8
-TEMP ?= 27
+CONDITIONS := CORNER VDD TEMP PASSIVES OUT_OF_RANGE
+# cores for signoff run in make core
+JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -19,12 +25,32 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+# the variables of $(1) that the command line or the environment gave, as 'NAME=VALUE' words
+GIVEN = $(strip $(foreach name,$(1),\
+	$(if $(filter undefined,$(origin $(name))),,'$(name)=$($(name))')))
+
+# a target's variables, tools, kit and inputs, before its build and its first simulation
+CHECKS := check-bench check-nl check-model check-thd check-sim check-core check-noise \
+	check-crossings check-png check-datasheet
+PRECHECK = @command -v tclsh >/dev/null || { echo "make $*: tclsh is not installed"; exit 1; }; \
+	PYTHON_EXE='$(PYTHON_EXE)' tclsh scripts/precheck.tcl $*
+
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all build extract bench nl logic test tcltest signoff pending sim noise plots datasheet crossings core png model thd flow clean
+.PHONY: $(CHECKS)
 .DELETE_ON_ERROR:
 
 all: build
+
+check-bench check-nl check-model check-thd: check-%:
+	$(PRECHECK) $(call GIVEN,$(CONDITIONS))
+check-sim: check-%:
+	$(PRECHECK) $(call GIVEN,$(CONDITIONS) BENCH)
+check-core: check-%:
+	$(PRECHECK) $(call GIVEN,JOBS)
+check-noise check-crossings check-png check-datasheet: check-%:
+	$(PRECHECK)
 
 build: $(NETLISTS) build/layout/chancopier_core.gds
 
@@ -60,18 +86,18 @@ build/extracted/chancopier_core.spice: build/layout/chancopier_core.gds build/ne
 	signoff extract signoff/chancopier_core.toml chancopier_core
 
 # picture of the drawn core for the docs
-png: doc/chancopier_core_layout.png
+png: check-png doc/chancopier_core_layout.png
 
 doc/chancopier_core_layout.png: build/layout/chancopier_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-# whole channel at any process, supply and temperature
-bench: build extract
-	tclsh scripts/run_deck.tcl benches/func.sp $(CORNER) $(VDD) $(TEMP) build/run/func_$(CORNER)_$(VDD)_$(TEMP)
+# whole channel at a process, supply, temperature and passives, or at a signoff corner, in
+# build/run/BENCH_PROCESS_VDD_TEMP_PASSIVES, replaced only by a run that succeeds
+bench: check-bench build extract
+	tclsh scripts/bench.tcl bench $(call GIVEN,$(CONDITIONS))
 
-nl: build extract
-	tclsh scripts/run_deck.tcl benches/nl.sp $(CORNER) $(VDD) $(TEMP) build/run/nl_$(CORNER)_$(VDD)_$(TEMP)
-	tclsh benches/post.tcl nl build/run/nl_$(CORNER)_$(VDD)_$(TEMP)/nl_levels.txt
+nl: check-nl build extract
+	tclsh scripts/bench.tcl nl $(call GIVEN,$(CONDITIONS))
 
 # the sequencer inside the channel model in Icarus, as RTL and as synthesised cells: the
 # self-checking bench and the reset test
@@ -80,30 +106,23 @@ logic: build/netlist/chancopier_sequencer.spice
 
 # one bench at one corner through signoff, while designing
 BENCH ?= func
-sim: build
+sim: check-sim build
 	signoff sim signoff/chancopier.toml $(BENCH) --corner $(CORNER)
 
 # the channel model at a corner of signoff/chancopier.toml (tt, ss_cold, ff_hot): its block
-# runs, parameters, own transistor sweep and THD record, through signoff
-MODEL_DIR = build/model/$(CORNER)
-model: build
-	@case "$(CORNER)" in tt|ss_cold|ff_hot) ;; \
-		*) echo "make model: CORNER is one of tt ss_cold ff_hot, not $(CORNER)"; exit 1 ;; esac
-	rm -rf $(MODEL_DIR)
-	signoff sim signoff/chancopier.toml model --corner $(CORNER) --out $(MODEL_DIR)/signoff
-	cp $(MODEL_DIR)/signoff/spec/model/$(CORNER)/parameters.txt $(MODEL_DIR)/parameters.txt
+# runs, parameters, own transistor sweep and THD record, through signoff, in build/model/CORNER
+model: check-model build
+	tclsh scripts/model_run.tcl model $(call GIVEN,$(CONDITIONS))
 
 # the coherent 4096-read THD record on the parameters that make model wrote, with its spectrum
-# in $(MODEL_DIR)/spectrum.png
-thd:
-	@test -s $(MODEL_DIR)/parameters.txt || { echo "make thd: no $(MODEL_DIR)/parameters.txt, run make model CORNER=$(CORNER)"; exit 1; }
-	tclsh scripts/model_bench.tcl thd $(MODEL_DIR)/parameters.txt $(MODEL_DIR)
-	tclsh scripts/plots.tcl thd $(MODEL_DIR)/spectrum.txt $(MODEL_DIR)/spectrum.png
+# in build/model/CORNER/spectrum.png
+thd: check-thd
+	tclsh scripts/model_run.tcl thd $(call GIVEN,$(CONDITIONS))
 
 # noise estimate at the signoff corners. signoff run leaves out a bench that feeds no row, so
 # each corner is a signoff sim, kept in build/noise/CORNER
 NOISE_CORNERS := tt ss_cold ff_hot
-noise: build
+noise: check-noise build
 	@mkdir -p build/noise
 	@for corner in $(NOISE_CORNERS); do \
 		signoff sim signoff/chancopier.toml noise --corner $$corner || exit 1; \
@@ -117,9 +136,7 @@ plots:
 
 # the datasheet and the README's results from the last signoff runs, with the noise and crossings
 # runs made when they are missing. A failed crossings run still goes in, with its verdict.
-datasheet:
-	@test -s build/signoff/chancopier/report.json -a -s build/signoff/chancopier_core/report.json || \
-		{ echo "make datasheet: no signoff runs in build/signoff, run make test first"; exit 1; }
+datasheet: check-datasheet
 	@test -s build/noise/ff_hot/post.log || $(MAKE) noise
 	@test -s build/crossings/signoff/report.json || $(MAKE) crossings || \
 		echo "make datasheet: the crossings run failed, and the datasheet gives its verdict"
@@ -127,14 +144,22 @@ datasheet:
 	tclsh scripts/plots.tcl
 	tclsh scripts/datasheet.tcl
 
-# the drawn core: drawing, DRC, LVS, extraction and the extracted benches of both configurations
-core: build
-	signoff run signoff/chancopier_core.toml
-	signoff run signoff/chancopier.toml
+# the drawn core: drawing, DRC, LVS, extraction and the extracted benches of both
+# configurations on JOBS cores, each configuration's rows printed after its run
+CORE_CONFIGS := chancopier_core chancopier
+core: check-core build
+	@for name in $(CORE_CONFIGS); do \
+		echo "signoff run signoff/$$name.toml -j $(JOBS)"; \
+		status=0; signoff run signoff/$$name.toml -j $(JOBS) || status=1; \
+		table=build/signoff/$$name/spec/table.md; \
+		if [ -s $$table ]; then echo "rows of signoff/$$name.toml ($$table):"; cat $$table; \
+		else echo "make core: signoff left no $$table"; status=1; fi; \
+		[ $$status -eq 0 ] || exit 1; \
+	done
 
 # the channel at the crossings of the specification's ranges, outside CI
 CROSSINGS := signoff/crossings/chancopier_crossings
-crossings: build
+crossings: check-crossings build
 	@mkdir -p build/crossings; status=0; \
 	signoff run $(CROSSINGS).toml -j 3 --out build/crossings/signoff || status=1; \
 	tclsh scripts/crossings_table.tcl build/crossings/signoff/spec/values.csv \

@@ -28,7 +28,7 @@ if {$path eq ""} {
     }
 }
 
-# cubic fit, NL and THD
+# cubic fit, NL and the static cubic's THD
 if {$kind eq "nl"} {
     if {[catch {
         set points [::chancopier::measure::read_sweep $path]
@@ -43,8 +43,9 @@ if {$kind eq "nl"} {
 
     puts [format "nl_pct = %.6g" $nl]
     puts [format "endpoint_dev_pct = %.6g" $endpoint]
-    puts [format "thd_090_db = %.6g" $thd_090]
-    puts [format "thd_100_db = %.6g" $thd_100]
+    # THD of the fitted static cubic, not of a sampled record
+    puts [format "cubic_thd_090_db = %.6g" $thd_090]
+    puts [format "cubic_thd_100_db = %.6g" $thd_100]
     foreach name {a0 a1 a2 a3} value $coefficients {
         puts [format "%s = %.9g" $name $value]
     }

@@ -112,17 +112,48 @@ proc Record {parameters folder} {
     return $figures
 }
 
+# The signoff corner named by the parameters' first line ("# channel model at CORNER, ..."),
+# described with its process, supply, temperature and passives
+proc ParametersCorner {path} {
+    global root
+    package require chancopier::conditions 1.0
+    if {[catch {open $path r} channel]} {
+        Fail "cannot read the parameters: $channel"
+    }
+    set first [gets $channel]
+    close $channel
+    if {![regexp {^# channel model at (\w+), (.*)$} $first -> corner origin]} {
+        Fail "$path does not name its corner on its first line (# channel model at CORNER, ...)"
+    }
+    set corners [::chancopier::conditions::read_corners \
+        [file join $root signoff chancopier.limits.toml]]
+    if {![dict exists $corners $corner]} {
+        Fail "$path names the corner $corner, which signoff/chancopier.limits.toml does not define"
+    }
+    set conditions [dict merge [dict get $corners $corner] \
+        [dict create corner $corner signoff $corner warnings {}]]
+    return [list [::chancopier::conditions::describe $conditions] $origin]
+}
+
 # make thd: the record on parameters that the model bench wrote
 if {[lindex $argv 0] eq "thd"} {
     lassign $argv -> parameters_path folder
     if {$folder eq ""} {
         Fail "usage: tclsh scripts/model_bench.tcl thd PARAMETERS FOLDER"
     }
-    set figures [Record [ReadParameters $parameters_path] $folder]
-    puts [format "sine: %.1f uA at %.4f Hz, %d reads at 200 kS/s" \
-        [expr {$record_amplitude * 1e6}] [dict get $figures frequency] $record_samples]
-    puts [format "thd_dbc = %.2f" [dict get $figures thd_db]]
-    puts [format "sfdr_db = %.2f" [dict get $figures sfdr_db]]
+    lassign [ParametersCorner $parameters_path] described origin
+    set parameters [ReadParameters $parameters_path]
+    set figures [Record $parameters $folder]
+    puts "model record: real-number model (model/chancopier.sv) in Icarus, with the RTL sequencer"
+    puts "parameters: $parameters_path, $origin"
+    puts "conditions: $described"
+    puts [format "sine: %.1f uA at %.4f Hz, %d reads at 200 kS/s, vref %s V, iref %s A" \
+        [expr {$record_amplitude * 1e6}] [dict get $figures frequency] $record_samples \
+        [dict get $parameters VREF] [dict get $parameters IREF]]
+    puts [format "thd_dbc = %.2f dBc  (THD of the model's record, harmonics 2 to 10 folded)" \
+        [dict get $figures thd_db]]
+    puts [format "sfdr_db = %.2f dB  (fundamental against the largest other bin)" \
+        [dict get $figures sfdr_db]]
     set order 2
     foreach level [dict get $figures harmonics_db] {
         puts [format "harmonic %d: %.2f dBc" $order $level]

@@ -1,58 +1,63 @@
 #!/usr/bin/env tclsh
-# Runs one bench deck in plain ngspice at any process, supply and temperature.
-# usage: tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP RUNDIR
-# The kit's combined library is loaded at PROCESS with typical resistors and capacitors, and
-# the core is its extraction.
+# Runs one bench deck of the whole channel in plain ngspice at a process, supply and temperature.
+# usage: tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP RUNDIR ?PASSIVES=P? ?OUT_OF_RANGE=1?
+# PROCESS is tt ss ff sf fs, or a signoff corner (tt ss_cold ff_hot) whose supply and
+# temperature VDD and TEMP must then repeat. The kit is loaded as signoff loads a corner, with
+# PASSIVES (typical, high or low resistors and capacitors; typical unless given). The core is
+# its extraction; bias, OTA and sequencer are schematics. Supply and temperature outside the
+# specification's ranges are refused unless OUT_OF_RANGE=1. The run goes to RUNDIR.new and
+# replaces RUNDIR only when it succeeds.
 # Project-relative .include lines are inlined, as signoff does, so decks run unchanged.
-
-lassign $argv deck process vdd temp run_dir
-if {$run_dir eq ""} {
-    puts stderr "usage: run_deck.tcl DECK PROCESS VDD TEMP RUNDIR"
-    exit 2
-}
-if {$process ni {tt ss ff sf fs}} {
-    puts stderr "run_deck: unknown process '$process' (tt ss ff sf fs)"
-    exit 2
-}
-foreach value [list $vdd $temp] {
-    if {![string is double -strict $value]} {
-        puts stderr "run_deck: '$value' is not a number"
-        exit 2
-    }
-}
-
-set netlists {
-    build/netlist/chancopier_bias.spice
-    build/extracted/chancopier_core.spice
-    build/netlist/chancopier_ota.spice
-    build/netlist/chancopier_sequencer.spice
-}
-set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
-package require chancopier::deck 1.0
+package require chancopier::conditions 1.0
+namespace import ::chancopier::conditions::*
 
-set preamble [list \
-    ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
-    ".temp $temp" \
-    ".options method=gear reltol=1e-4" \
-    ".param vdd=$vdd vref=1.0 iref=20e-6" \
-    ".include $cells"]
-foreach netlist $netlists {
-    if {![file exists $netlist]} {
-        puts stderr "run_deck: $netlist is missing; run make build extract"
-        exit 1
-    }
-    lappend preamble ".include [file normalize $netlist]"
+proc Fail {message {status 1}} {
+    puts stderr "run_deck: $message"
+    exit $status
 }
-::chancopier::deck::write_run $deck . $run_dir $preamble
-if {[catch {::chancopier::deck::run $run_dir} log]} {
-    puts stderr "run_deck: $log"
-    exit 1
+
+lassign $argv deck process vdd temp run_dir
+if {[llength $argv] < 5} {
+    Fail "usage: run_deck.tcl DECK PROCESS VDD TEMP RUNDIR ?PASSIVES=P? ?OUT_OF_RANGE=1?" 2
+}
+
+if {[catch {
+    set variables [parse_assignments [lrange $argv 5 end] {PASSIVES OUT_OF_RANGE}]
+    dict set variables CORNER $process
+    dict set variables VDD $vdd
+    dict set variables TEMP $temp
+    set conditions [resolve bench $variables \
+        [read_corners [file join $root signoff chancopier.limits.toml]]]
+    if {![file isfile $deck]} {
+        error "no deck $deck"
+    }
+    if {$run_dir eq ""} {
+        error "RUNDIR is empty"
+    }
+    lassign [kit_env] pdk_root pdk
+    set preamble [channel_preamble $conditions $pdk_root $pdk [pwd]]
+} message]} {
+    Fail $message
+}
+
+puts "$deck: [describe $conditions]"
+puts "source: [source_text]"
+foreach warning [dict get $conditions warnings] {
+    puts "WARNING: $warning"
+}
+flush stdout
+
+if {[catch {run_deck $deck . $run_dir $preamble} log]} {
+    Fail $log
 }
 foreach line [split $log \n] {
     if {[regexp {^\w+ = \S+$} $line] || [string match "held level *" $line]} {
         puts [string trim $line]
     }
+}
+foreach warning [dict get $conditions warnings] {
+    puts "WARNING: $warning"
 }

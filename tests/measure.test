@@ -503,9 +503,10 @@ test held-1.3 {a garbled output is refused} -body {
 test post-1.1 {figures from a file argument} -body {
     set figures [Figures [exec [info nameofexecutable] {*}$post [file join $cases sweep_a2.txt]]]
     list [dict keys $figures] [format %.2f [dict get $figures nl_pct]] \
-        [format %.1f [dict get $figures thd_100_db]] [format %.2f [dict get $figures thd_090_db]] \
+        [format %.1f [dict get $figures cubic_thd_100_db]] \
+        [format %.2f [dict get $figures cubic_thd_090_db]] \
         [dict get $figures a1] [dict get $figures a2]
-} -result {{nl_pct endpoint_dev_pct thd_090_db thd_100_db a0 a1 a2 a3} 0.20 -54.0 -54.89 0.36 0.00144}
+} -result {{nl_pct endpoint_dev_pct cubic_thd_090_db cubic_thd_100_db a0 a1 a2 a3} 0.20 -54.0 -54.89 0.36 0.00144}
 
 test post-1.2 {figures from SIGNOFF_DIR} -setup {
     set scratch [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
@@ -516,7 +517,8 @@ test post-1.2 {figures from SIGNOFF_DIR} -setup {
     set env(SIGNOFF_DIR) $run
 } -body {
     set figures [Figures [exec [info nameofexecutable] {*}$post]]
-    list [format %.3f [dict get $figures nl_pct]] [format %.1f [dict get $figures thd_100_db]] \
+    list [format %.3f [dict get $figures nl_pct]] \
+        [format %.1f [dict get $figures cubic_thd_100_db]] \
         [dict get $figures a3]
 } -cleanup {
     unset -nocomplain env(SIGNOFF_DIR)

@@ -1,0 +1,4 @@
+if {![package vsatisfies [package provide Tcl] 8.6]} {
+    return
+}
+package ifneeded chancopier::conditions 1.0 [list source [file join $dir conditions.tcl]]

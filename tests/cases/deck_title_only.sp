@@ -1,0 +1,2 @@
+* a deck of one title line and no circuit, for tests/conditions.test
+.end

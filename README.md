@@ -87,28 +87,39 @@ in `doc/core_layout.rst`.
 
 ```
 .ci/run       # Debian packages, then make test: build, tcltest suite, signoff run of every configuration
-make bench    # the whole channel in ngspice at tt, 1.8 V, 27 C: held levels against the input
+make bench    # the whole channel in ngspice at tt, 1.8 V, 27 C, typical passives: held levels against the input
 ```
 
 These two commands set up a fresh machine. Once `.ci/run` has installed the packages, `make test`
 alone repeats its checks.
 
-`make bench CORNER=ss VDD=1.62 TEMP=-40` runs the same bench at any process, supply and
-temperature, with typical resistors and capacitors. `make nl CORNER=ff` runs the 21-level sweep
-and prints NL and THD at A = 0.9 (the 9 µA sine) and A = 1. Both use the extracted core, which
-`make extract` writes. `make sim BENCH=offset CORNER=ss_cold` runs one signoff bench at one corner
-while designing. `make core` draws the core and runs DRC, LVS, extraction and the extracted
-benches of both configurations through signoff.
+CORNER names a signoff corner of `signoff/chancopier.limits.toml` (tt, ss_cold or ff_hot), with
+its process, supply, temperature and resistor and capacitor corner, loaded as signoff loads it.
+`make bench CORNER=ss_cold` gives signoff's func figures at ss_cold. For make bench and make nl,
+CORNER may also be a process (tt, ss, ff, sf or fs), run at 1.8 V, 27 C and typical passives
+unless VDD, TEMP and PASSIVES (typical, high or low) say otherwise: `make bench CORNER=ss VDD=1.62
+TEMP=-40 PASSIVES=high` is ss_cold again. A supply outside 1.62 to 1.98 V or a temperature outside
+-40 to 85 C is refused unless `OUT_OF_RANGE=1` is given, which prints a warning with the figures,
+and an empty or unknown variable is refused by its name. `make nl CORNER=ff_hot` runs the 21-level
+sweep and prints NL and the THD of the fitted static cubic at A = 0.9 (the 9 µA sine) and A = 1.
+Both print their conditions and the blocks' source (the extracted core, which `make extract`
+writes, and the schematic bias, OTA and sequencer), and keep the run with its `figures.txt` in
+`build/run/BENCH_PROCESS_VDD_TEMP_PASSIVES`, which only a run that succeeds replaces.
+`make sim BENCH=offset CORNER=ss_cold` runs one signoff bench at one corner while designing; sim,
+model and thd take only the signoff corners. `make core JOBS=4` draws the core and runs DRC, LVS,
+extraction and the extracted benches of both configurations through signoff on JOBS cores (all of
+them by default), and prints each configuration's rows after its run. Each of these commands
+checks its variables, the tools it runs and the kit under `PDK_ROOT` before its first simulation.
 
 | Command | What it does |
 |---|---|
-| `make model CORNER=ss_cold` | The model bench at one signoff corner (tt, ss_cold or ff_hot): block runs, parameters in `build/model/ss_cold/parameters.txt`, the model against its own transistor sweep |
-| `make thd CORNER=ss_cold` | The coherent 4096-read record on those parameters: THD, SFDR, each harmonic, and `build/model/ss_cold/spectrum.png` |
+| `make model CORNER=ss_cold` | The model bench at one signoff corner (tt, ss_cold or ff_hot): block runs, parameters in `build/model/ss_cold/parameters.txt`, the model against its own transistor sweep, with the corner's conditions in `figures.txt`. A failed run keeps the last good one |
+| `make thd CORNER=ss_cold` | The coherent 4096-read record on those parameters: THD, SFDR, each harmonic with the corner's conditions, and `build/model/ss_cold/spectrum.png`. A failed record keeps the last good one |
 | `make logic` | The sequencer's logic bench and reset test in Icarus, on the RTL and on the synthesised cells |
 | `make flow` | The sequencer through the stock OpenROAD flow, with timing at the slow and fast corners |
 | `make noise` | The `.noise` estimate at the three corners, in `build/noise` |
 | `make crossings` | The channel at the seven crossings of `doc/crossings.rst`, outside CI |
-| `make datasheet` | `doc/datasheet.md`, its plots and the results above, from the last `make test` |
+| `make datasheet` | `doc/datasheet.md`, its plots and the results above, from the last `make test` or `make core` |
 | `make png` | The layout picture |
 
 `make datasheet` reads the signoff runs that `.ci/run` or `make test` leaves in `build/signoff`.
