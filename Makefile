@@ -47,9 +47,9 @@ check-bench check-nl check-model check-thd: check-%:
 	$(PRECHECK) $(call GIVEN,$(CONDITIONS))
 check-sim: check-%:
 	$(PRECHECK) $(call GIVEN,$(CONDITIONS) BENCH)
-check-core: check-%:
+check-core check-crossings: check-%:
 	$(PRECHECK) $(call GIVEN,JOBS)
-check-noise check-crossings check-png check-datasheet: check-%:
+check-noise check-png check-datasheet: check-%:
 	$(PRECHECK)
 
 build: $(NETLISTS) build/layout/chancopier_core.gds
@@ -157,11 +157,11 @@ core: check-core build
 		[ $$status -eq 0 ] || exit 1; \
 	done
 
-# the channel at the crossings of the specification's ranges, outside CI
+# the channel at the crossings of the specification's ranges, outside CI, on JOBS cores
 CROSSINGS := signoff/crossings/chancopier_crossings
 crossings: check-crossings build
 	@mkdir -p build/crossings; status=0; \
-	signoff run $(CROSSINGS).toml -j 3 --out build/crossings/signoff || status=1; \
+	signoff run $(CROSSINGS).toml -j $(JOBS) --out build/crossings/signoff || status=1; \
 	tclsh scripts/crossings_table.tcl build/crossings/signoff/spec/values.csv \
 		> build/crossings/table.rst || status=1; \
 	cat build/crossings/table.rst; \

@@ -70,11 +70,12 @@ Schematic against extracted
 
 The rows below compare the core's schematic (no wire estimates, since the drawn core carries its
 own) with its extraction, both inside the whole channel with the bias, OTA and sequencer as
-schematics. The extracted figures are from ``signoff run signoff/chancopier.toml`` and, for droop
-at tt and ss_cold, ``signoff sim signoff/chancopier.toml droop``. The schematic figures are from
-``signoff sim`` of the same benches on a copy of the configuration without the core's layout.
-All were run on 2026-12-23 under Gear at reltol 1e-4. Offset is given as mean - 3 sigma and
-mean + 3 sigma of the 30 fixed-seed samples.
+schematics. Both columns are ``signoff sim signoff/chancopier.toml BENCH --corner CORNER`` of
+2026-12-23 on the netlists of this commit, the schematic one with ``--schematic``, under Gear at
+reltol 1e-4. The extracted column draws the same fixed-seed samples as ``signoff run`` and gave
+the same figures as the run of record. The datasheet (``doc/datasheet.md``) holds that run's
+figures and is written from it by ``make datasheet``, so it is the reference when the two
+differ. Offset is given as mean - 3 sigma and mean + 3 sigma of the 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -85,16 +86,16 @@ mean + 3 sigma of the 30 fixed-seed samples.
      - Extracted
    * - offset (nA)
      - tt
-     - -70.8 to 73.1
-     - -81.2 to 63.6
+     - -61.9 to 65.7
+     - -84.0 to 80.4
    * - offset (nA)
      - ss_cold
-     - -79.9 to 59.0
-     - -89.5 to 49.5
+     - -71.6 to 51.0
+     - -92.0 to 63.7
    * - offset (nA)
      - ff_hot
-     - -65.0 to 90.5
-     - -76.4 to 80.9
+     - -55.1 to 83.1
+     - -79.5 to 100.1
    * - droop (nA)
      - tt
      - 0.86
@@ -106,33 +107,33 @@ mean + 3 sigma of the 30 fixed-seed samples.
    * - droop (nA)
      - ff_hot
      - 1.31
-     - 1.43
+     - 1.40
    * - settling (%)
      - tt
-     - 0.0108
-     - 0.0105
+     - 0.0109
+     - 0.0104
    * - settling (%)
      - ss_cold
-     - 0.0117
-     - 0.0112
+     - 0.0118
+     - 0.0113
    * - settling (%)
      - ff_hot
      - 0.0164
-     - 0.0177
+     - 0.0178
    * - nl (%)
      - tt
-     - 0.0022
+     - 0.0021
      - 0.0046
    * - nl (%)
      - ss_cold
      - 0.0020
-     - 0.0072
+     - 0.0071
    * - nl (%)
      - ff_hot
      - 0.0043
-     - 0.0067
+     - 0.0068
 
-The drawn core moves the offset's mean by about -10 nA and doubles to triples the NL, which is
-still 25 times under its limit. The core alone (core_nl, the held current read into its real
-neighbours) reads 0.0022 % at tt, 0.0056 % at ss_cold and 0.0018 % at ff_hot, extracted, from
-``signoff run signoff/chancopier_core.toml``.
+The drawn core widens the offset's 3 sigma by about 30 % and moves its mean by about -4 nA, and
+it doubles to triples the NL, which is still 25 times under its limit. The core alone (core_nl,
+the held current read into its real neighbours) is in the datasheet, from ``signoff run
+signoff/chancopier_core.toml``.

@@ -1,12 +1,6 @@
 #!/usr/bin/env tclsh
-# make bench and make nl: the whole channel in plain ngspice at a process or a signoff corner.
-# usage: tclsh scripts/bench.tcl bench|nl ?CORNER=NAME? ?VDD=V? ?TEMP=C? ?PASSIVES=P?
-#     ?OUT_OF_RANGE=1?
-# CORNER is a process (tt ss ff sf fs, at 1.8 V, 27 C and typical passives unless VDD, TEMP and
-# PASSIVES say otherwise) or a signoff corner (tt ss_cold ff_hot), which sets all of them.
-# The kit is loaded as signoff loads a corner, passives included. The core is its extraction;
-# bias, OTA and sequencer are schematics. The run goes to a fresh folder that replaces
-# build/run/BENCH_PROCESS_VDD_TEMP_PASSIVES only when it succeeds, with figures.txt in it.
+# make bench and make nl, replacing build/run/BENCH_PROCESS_VDD_TEMP_PASSIVES only on success
+# usage: tclsh scripts/bench.tcl bench|nl ?CORNER=NAME? ?VDD=V? ?TEMP=C? ?PASSIVES=P? ?OUT_OF_RANGE=1?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

@@ -1,11 +1,6 @@
 #!/usr/bin/env tclsh
-# make model and make thd at one signoff corner, in build/model/CORNER.
+# make model and make thd at one signoff corner, replacing build/model/CORNER only on success
 # usage: tclsh scripts/model_run.tcl model|thd ?CORNER=NAME?
-# model: the model bench through signoff sim in a fresh folder, which replaces
-#   build/model/CORNER only when it succeeds (parameters.txt, figures.txt, signoff/).
-# thd: the coherent record on build/model/CORNER/parameters.txt, run in a fresh folder; its
-#   record.txt, spectrum.txt, spectrum.png and thd.txt replace the last ones only when the
-#   record and its plot succeed.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

@@ -1,10 +1,6 @@
 #!/usr/bin/env tclsh
 # A make target's variables, tools, kit and inputs, checked before its first simulation
 # usage: tclsh scripts/precheck.tcl TARGET ?NAME=VALUE ...?
-# TARGET is bench, nl, model, thd, sim, core, noise, crossings, png or datasheet. Only the
-# variables given on make's command line or in the environment are passed, so an empty one
-# is refused by name. PDK_ROOT, PDK, PYTHON_EXE and FLOW_HOME come from the environment.
-# On success it prints the run's conditions where the target has any.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
@@ -77,7 +73,7 @@ if {[catch {
             set report "$bench bench at corner [dict get $conditions corner]:\
                 [describe $conditions]; $source"
         }
-        core {
+        core - crossings {
             if {[dict exists $variables JOBS]} {
                 set jobs [dict get $variables JOBS]
                 if {$jobs eq ""} {

@@ -1,13 +1,6 @@
 #!/usr/bin/env tclsh
-# Runs one bench deck of the whole channel in plain ngspice at a process, supply and temperature.
+# One bench deck of the whole channel in plain ngspice, the kit loaded as signoff loads a corner
 # usage: tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP RUNDIR ?PASSIVES=P? ?OUT_OF_RANGE=1?
-# PROCESS is tt ss ff sf fs, or a signoff corner (tt ss_cold ff_hot) whose supply and
-# temperature VDD and TEMP must then repeat. The kit is loaded as signoff loads a corner, with
-# PASSIVES (typical, high or low resistors and capacitors; typical unless given). The core is
-# its extraction; bias, OTA and sequencer are schematics. Supply and temperature outside the
-# specification's ranges are refused unless OUT_OF_RANGE=1. The run goes to RUNDIR.new and
-# replaces RUNDIR only when it succeeds.
-# Project-relative .include lines are inlined, as signoff does, so decks run unchanged.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]

@@ -33,7 +33,7 @@ namespace eval ::chancopier::conditions {
         core {JOBS}
         datasheet {}
         noise {}
-        crossings {}
+        crossings {JOBS}
         png {}
     }
 

@@ -87,43 +87,48 @@ in `doc/core_layout.rst`.
 
 ```
 .ci/run       # Debian packages, then make test: build, tcltest suite, signoff run of every configuration
-make bench    # the whole channel in ngspice at tt, 1.8 V, 27 C, typical passives: held levels against the input
+make bench    # the whole channel in ngspice at tt (1.8 V, 27 C, typical passives): held levels against the input
 ```
 
 These two commands set up a fresh machine. Once `.ci/run` has installed the packages, `make test`
 alone repeats its checks.
 
-CORNER names a signoff corner of `signoff/chancopier.limits.toml` (tt, ss_cold or ff_hot), with
-its process, supply, temperature and resistor and capacitor corner, loaded as signoff loads it.
-`make bench CORNER=ss_cold` gives signoff's func figures at ss_cold. For make bench and make nl,
-CORNER may also be a process (tt, ss, ff, sf or fs), run at 1.8 V, 27 C and typical passives
-unless VDD, TEMP and PASSIVES (typical, high or low) say otherwise: `make bench CORNER=ss VDD=1.62
-TEMP=-40 PASSIVES=high` is ss_cold again. A supply outside 1.62 to 1.98 V or a temperature outside
--40 to 85 C is refused unless `OUT_OF_RANGE=1` is given, which prints a warning with the figures,
-and an empty or unknown variable is refused by its name. `make nl CORNER=ff_hot` runs the 21-level
-sweep and prints NL and the THD of the fitted static cubic at A = 0.9 (the 9 µA sine) and A = 1.
-Both print their conditions and the blocks' source (the extracted core, which `make extract`
-writes, and the schematic bias, OTA and sequencer), and keep the run with its `figures.txt` in
-`build/run/BENCH_PROCESS_VDD_TEMP_PASSIVES`, which only a run that succeeds replaces.
-`make sim BENCH=offset CORNER=ss_cold` runs one signoff bench at one corner while designing; sim,
-model and thd take only the signoff corners. `make core JOBS=4` draws the core and runs DRC, LVS,
-extraction and the extracted benches of both configurations through signoff on JOBS cores (all of
-them by default), and prints each configuration's rows after its run. Each of these commands
-checks its variables, the tools it runs and the kit under `PDK_ROOT` before its first simulation.
+Every command that simulates takes its conditions from make variables:
+
+| Variable | Values | Taken by |
+|---|---|---|
+| CORNER | A signoff corner: tt (tt, 1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) or ff_hot (ff, 1.98 V, 85 C, low). Default tt | every command below |
+| CORNER | Or a process: tt, ss, ff, sf or fs | bench and nl |
+| VDD, TEMP, PASSIVES | Supply 1.62 to 1.98 V, temperature -40 to 85 C, passives typical, high or low, for a process. Default 1.8, 27 and typical | bench and nl |
+| OUT_OF_RANGE | 1 runs a supply or temperature outside the ranges above, with a warning beside the figures | bench and nl |
+| BENCH | A bench of `signoff/chancopier.toml` | sim |
+| JOBS | Cores for signoff, default all | core and crossings |
+
+A signoff corner is loaded exactly as signoff loads it, so `make bench CORNER=ss_cold` gives the
+func figures of the signoff run at ss_cold, and `make bench CORNER=ss VDD=1.62 TEMP=-40
+PASSIVES=high` is the same run. A value outside its range, an unknown corner, a variable given
+empty, or a VDD, TEMP or PASSIVES that disagrees with a signoff corner is refused with a message that names it. Each
+command also checks the kit under `PDK_ROOT` and the tools it runs before its first simulation.
 
 | Command | What it does |
 |---|---|
-| `make model CORNER=ss_cold` | The model bench at one signoff corner (tt, ss_cold or ff_hot): block runs, parameters in `build/model/ss_cold/parameters.txt`, the model against its own transistor sweep, with the corner's conditions in `figures.txt`. A failed run keeps the last good one |
-| `make thd CORNER=ss_cold` | The coherent 4096-read record on those parameters: THD, SFDR, each harmonic with the corner's conditions, and `build/model/ss_cold/spectrum.png`. A failed record keeps the last good one |
+| `make bench CORNER=ss_cold` | The func bench on the whole channel in plain ngspice: the held levels against the input, with the conditions and the blocks' source printed beside the figures |
+| `make nl CORNER=ss_cold` | The 21-level sweep: NL, the end-point deviation and the THD of the fitted static cubic at A = 0.9 and 1 (not the model's record), also kept in `figures.txt` |
+| `make sim BENCH=offset CORNER=ss_cold` | One signoff bench at one corner, while designing |
+| `make model CORNER=ss_cold` | The model bench: block runs, parameters in `build/model/ss_cold/parameters.txt`, the model against its own transistor sweep |
+| `make thd CORNER=ss_cold` | The coherent 4096-read record on those parameters: THD, SFDR, each harmonic, and `build/model/ss_cold/spectrum.png` |
+| `make core JOBS=4` | The core drawn, then DRC, LVS, extraction and the extracted benches of both configurations through signoff, each configuration's rows printed after its run |
 | `make logic` | The sequencer's logic bench and reset test in Icarus, on the RTL and on the synthesised cells |
 | `make flow` | The sequencer through the stock OpenROAD flow, with timing at the slow and fast corners |
-| `make noise` | The `.noise` estimate at the three corners, in `build/noise` |
-| `make crossings` | The channel at the seven crossings of `doc/crossings.rst`, outside CI |
-| `make datasheet` | `doc/datasheet.md`, its plots and the results above, from the last `make test` or `make core` |
+| `make noise` | The `.noise` estimate at the three signoff corners, in `build/noise` |
+| `make crossings` | The channel at the 23 crossings of `doc/crossings.rst`, outside CI |
+| `make datasheet` | `doc/datasheet.md`, its plots and the results above, from the signoff runs that `.ci/run`, `make test` or `make core` leave in `build/signoff` |
 | `make png` | The layout picture |
 
-`make datasheet` reads the signoff runs that `.ci/run` or `make test` leaves in `build/signoff`.
-`make model` and `make thd` need only the build.
+bench and nl use the extracted core, which `make extract` writes, with the bias, OTA and sequencer
+from their schematics. Their runs go to `build/run/BENCH_PROCESS_VDD_TEMP_PASSIVES`, and bench,
+nl, model and thd replace an earlier result only when the new run succeeds. `make model` and
+`make thd` need only the build.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
