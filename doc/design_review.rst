@@ -196,7 +196,8 @@ Every row is closed by the test or run named beside it.
        0.64 V at ff_hot with -10 uA.
      - ib_compliance too lenient
      - The bench sweeps the node from 0.60 V to 1.05 V and prints the largest change of I_B
-       against its value at 1.05 V.
+       against its value at 1.05 V. The wider sweep found -24.2 nA at fs, 1.62 V, 85 C with
+       the passives low, so the I_B and I_dump source devices are 144/4 and Rshift 70 um.
      - ib_compliance at every corner and crossing
    * - L6
      - The regulating loop kept 54.2 degrees at fs, 1.62 V, -40 C with the passives high, and

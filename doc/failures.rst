@@ -312,7 +312,10 @@ the same point is 43 uS, so the pole at K moves to about 80 MHz. Both switches s
 current. The least margin over the 23 crossings is 74.4 degrees (fs, 1.62 V,
 -40 C, passives low), and at the signoff corners it went from 69.6 to 78.3 degrees. The larger
 switches add junction and overlap capacitance only to K, D and R, none of which holds the
-sample. The drawn core follows the schematic.
+sample. The drawn core follows the schematic. With the new switches, func and nl at a fifth of
+their time step (tran 1n, ``signoff sim`` of a scratch copy, extracted core) read 0.035685 /
+0.10592 / 0.088083 % and 0.004585 / 0.007101 / 0.006739 % at tt / ss_cold / ff_hot, against
+0.035824 / 0.10592 / 0.088113 % and 0.004564 / 0.007113 / 0.006810 % at tran 5n.
 
 OTA loop gain at 1.62 V, 85 C with res high
 -------------------------------------------
@@ -339,6 +342,22 @@ I_B sources then sat at 0.44 V, which left the cascode 0.13 V at 1.05 V, under i
 0.17 V, and I_B moved by -20.02 nA, outside the ±20 nA row. The resistor is now 64 um. The sources
 sit at 0.22 to 0.37 V at every corner, the cascode keeps 0.20 V, and the worst step is -10.0 nA
 at that crossing and -4.4 nA at ff_hot.
+
+I_B source near triode at fs, 1.62 V, 85 C with res low
+------------------------------------------------------
+(bias at the skewed crossings of ``make crossings``)
+
+Once the compliance bench swept the I_B node from 0.60 V rather than from 0.85 V, I_B moved by
+-24.2 nA at fs, 1.62 V, 85 C with the passives low, outside the ±20 nA row. The low resistors
+shift the cascode gate least, so the 96/4 source device kept 0.277 V against a V_dsat of
+0.220 V (slow PMOS, hot), and its g_ds of 9.1 uS cut the cascode's output resistance to about
+10 MOhm near 1.05 V. More shift alone (Rshift 72 um) gave -18.0 nA there but took the room from
+the cascode at res high (-15.2 nA at ff, 1.62 V, 85 C). The source devices of I_B and I_dump are
+now 144/4 and the reference's 72/4, so the ratio and the currents are unchanged and V_dsat falls
+to 0.185 V, and Rshift is 70 um. The source device then keeps 0.11 V over V_dsat at that
+crossing, and the worst change over the 23 crossings is -13.6 nA. At res high, 85 C and 1.62 V
+the cascode keeps only about 10 mV over its V_dsat at 1.05 V (-12.3 nA), which is the other end
+of the same budget. Start-up at ss_cold went from 2.02 to 2.09 us with the larger gate line.
 
 C_mem's bottom plate left floating does not fail thd_model
 ----------------------------------------------------------

@@ -159,15 +159,15 @@ C {lab_pin.sym} 1220 -300 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {one finger of the output
 cascode at 5 uA} 1270 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1220 -170 0 0 {name=Rshift
-L=64
+L=70
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1220 -200 0 1 {name=l29 sig_type=std_logic lab=shift}
 C {lab_pin.sym} 1220 -140 0 1 {name=l30 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1200 -170 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {5 uA x 64 um puts the source devices at 0.22 to 0.37 V,
-so the cascode keeps 0.2 V at res high, 85 C, 1.62 V} 1260 -190 0 0 0.2 0.2 {}
+T {5 uA x 70 um splits the headroom between the source devices at res low
+and the cascode at res high, at 85 C and 1.62 V} 1260 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mshift
 L=2
 W=2.4
@@ -190,14 +190,14 @@ T {5 uA without a cascode
 because its error only moves vcp} 1270 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=Mref
 L=4
-W=48
-nf=2
+W=72
+nf=3
 mult=1
-ad=6.96
-pd=48.58
+ad=13.92
+pd=97.16
 as=13.92
 ps=97.16
-nrd=0.00604167 nrs=0.00604167
+nrd=0.00402778 nrs=0.00402778
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -228,14 +228,14 @@ C {lab_pin.sym} 420 -200 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {half of an output cascode} 470 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=Mib
 L=4
-W=96
-nf=4
+W=144
+nf=6
 mult=1
-ad=13.92
-pd=97.16
-as=20.88
-ps=145.74
-nrd=0.00302083 nrs=0.00302083
+ad=20.88
+pd=145.74
+as=27.84
+ps=194.32
+nrd=0.00201389 nrs=0.00201389
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -243,7 +243,7 @@ spiceprefix=X
 C {lab_pin.sym} 1720 -330 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 -300 0 0 {name=l44 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1720 -300 0 1 {name=l45 sig_type=std_logic lab=vdd}
-T {W/L 24 gives V_dsat 0.14 V at ss_cold,
+T {W/L 36 keeps 0.1 V over V_dsat at fs, 85 C, 1.62 V, res low,
 L=4 raises the output resistance} 1770 -320 0 0 0.2 0.2 {}
 N 1720 -270 1720 -230 {lab=ib_mid}
 C {lab_pin.sym} 1720 -250 0 1 {name=l46 sig_type=std_logic lab=ib_mid}
@@ -268,14 +268,14 @@ T {W/L 48 (V_dsat 0.10 V at ss_cold)
 stays saturated with ib at 1.05 V} 1770 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -300 0 0 {name=Mdump
 L=4
-W=96
-nf=4
+W=144
+nf=6
 mult=1
-ad=13.92
-pd=97.16
-as=20.88
-ps=145.74
-nrd=0.00302083 nrs=0.00302083
+ad=20.88
+pd=145.74
+as=27.84
+ps=194.32
+nrd=0.00201389 nrs=0.00201389
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X

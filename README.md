@@ -204,13 +204,13 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 | stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 2.6 s |
 | startup | start_us | Supply and iref ramp in 1 µs with enable low, time until the bias lines stay within 1 mV | 4.4 s |
 | supply | idd_ua | Average supply current over two whole periods, iref included | 4.9 s |
-| bias | ib_delta_na | The bias block alone, I_B at 0.85 V and at 1.05 V | 0.8 s |
+| bias | ib_delta_na | The bias block alone, I_B swept from 0.60 V (below the lowest V_G) to 1.05 V, its largest change against 1.05 V | 0.8 s |
 | over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs | 6.9 s |
 | core_nl | nl_pct, endpoint_dev_pct, held_error_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 22.2 s |
 | model | nl_model_pct, nl_transistor_pct, nl_match_pp, thd_dbc | Block runs of the core and the OTA for the model's parameters, its own 21-level transistor sweep, the model on the same levels and the 4096-read record (`scripts/model_bench.tcl`, `doc/model.rst`) | 62 s |
 | logic | failures, unknown_outputs | The sequencer's logic bench and reset test in Icarus, on the RTL and on the synthesised cells (`scripts/logic_bench.tcl`) | 16 s |
 | flow | violations, worst_slack_ns | The sequencer through ORFS on sky130hd, then timed at the slow and fast Liberty corners with 5 % derates (`scripts/flow.tcl`) | 116 s |
-| noise | the datasheet's noise table | `.noise` of the static read configuration, by block, and the sampled kT/C. No row, so `make noise` runs it | 3 s |
+| noise | the datasheet's noise table | `.noise` of the static read configuration by block, and the noise that the write configuration freezes on G (T_mem, I_B and S_s among it). No row, so `make noise` runs it | 3.5 s |
 
 Every transient runs under Gear at reltol 1e-4 (see `doc/failures.rst`). The times are wall
 seconds of `signoff sim` at tt on one thread with the extracted core, including about 1 s of
