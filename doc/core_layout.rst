@@ -86,52 +86,52 @@ differ. Offset is given as mean - 3 sigma and mean + 3 sigma of the 30 samples.
      - Extracted
    * - offset (nA)
      - tt
-     - -61.9 to 65.7
-     - -84.0 to 80.4
+     - -63.7 to 64.0
+     - -85.8 to 78.6
    * - offset (nA)
      - ss_cold
-     - -71.6 to 51.0
-     - -92.0 to 63.7
+     - -72.5 to 50.1
+     - -92.9 to 62.8
    * - offset (nA)
      - ff_hot
-     - -55.1 to 83.1
-     - -79.5 to 100.1
+     - -58.2 to 80.2
+     - -82.5 to 97.1
    * - droop (nA)
      - tt
-     - 0.86
+     - 0.89
      - 0.83
    * - droop (nA)
      - ss_cold
-     - 0.96
      - 0.93
+     - 0.91
    * - droop (nA)
      - ff_hot
      - 1.31
-     - 1.40
+     - 1.43
    * - settling (%)
      - tt
      - 0.0109
      - 0.0104
    * - settling (%)
      - ss_cold
-     - 0.0118
+     - 0.0117
      - 0.0113
    * - settling (%)
      - ff_hot
-     - 0.0164
-     - 0.0178
+     - 0.0166
+     - 0.0179
    * - nl (%)
      - tt
-     - 0.0021
-     - 0.0046
+     - 0.0020
+     - 0.0044
    * - nl (%)
      - ss_cold
-     - 0.0020
+     - 0.0021
      - 0.0071
    * - nl (%)
      - ff_hot
-     - 0.0043
-     - 0.0068
+     - 0.0039
+     - 0.0065
 
 The drawn core widens the offset's 3 sigma by about 30 % and moves its mean by about -4 nA, and
 it doubles to triples the NL, which is still 25 times under its limit. The core alone (core_nl,

@@ -180,7 +180,7 @@ Every row is closed by the test or run named beside it.
    * - L3
      - The sampled-noise estimate counted only T_mem's kT/C. I_B's channel noise also flows into
        the diode-connected T_mem in Phi1 and is frozen on G.
-     - Noise understated by a third
+     - Sampled noise understated (10.5 nA rms by kT/C against 15.8 nA by .noise at tt)
      - The noise bench also runs .noise on the write configuration and integrates every
        source's noise on G from 100 kHz to 10 GHz, times T_mem's gm. The models' own noise
        carries each device's gamma, and I_B's share is printed on its own.

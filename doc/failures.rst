@@ -300,8 +300,8 @@ The regulating loop kept 48.9 degrees in the write configuration at +10 uA, at f
 -40 C with the passives low, and 54.2 degrees with them high, under the 55 degrees of its row.
 The write phase at +10 uA puts G, and so R, at 0.82 V. S_kR, the 0.5/0.15 lvt switch that
 carries R to the amplifier's input K, then had 0.80 V of gate drive against a threshold of
-0.88 V, because a narrow lvt device at that corner has its threshold raised by both the narrow
-channel and the 0.82 V of back bias. It was in weak inversion, with g_ds of 3 uS, and its
+0.88 V. The kit's fs corner has the slow NMOS, and a narrow lvt device there has its threshold
+raised further by the narrow channel and the 0.82 V of back bias. It was in weak inversion, with g_ds of 3 uS, and its
 330 kOhm with the 80 fF at K (the 8/2 input device's gate) made a pole at about 6 MHz, next to
 the loop's 5.7 MHz crossover. Adding capacitance at R, Y or the I_B node, removing the sensor's
 10 pF, or doubling the idle sink each moved the margin by 2 degrees at most. Widening S_kR alone
@@ -350,7 +350,7 @@ I_B source near triode at fs, 1.62 V, 85 C with res low
 Once the compliance bench swept the I_B node from 0.60 V rather than from 0.85 V, I_B moved by
 -24.2 nA at fs, 1.62 V, 85 C with the passives low, outside the ±20 nA row. The low resistors
 shift the cascode gate least, so the 96/4 source device kept 0.277 V against a V_dsat of
-0.220 V (slow PMOS, hot), and its g_ds of 9.1 uS cut the cascode's output resistance to about
+0.220 V (its V_dsat grows with temperature), and its g_ds of 9.1 uS cut the cascode's output resistance to about
 10 MOhm near 1.05 V. More shift alone (Rshift 72 um) gave -18.0 nA there but took the room from
 the cascode at res high (-15.2 nA at ff, 1.62 V, 85 C). The source devices of I_B and I_dump are
 now 144/4 and the reference's 72/4, so the ratio and the currents are unchanged and V_dsat falls

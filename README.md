@@ -34,46 +34,47 @@ the copier's own bias cancels without a second matched source.
 <!-- results: written by scripts/datasheet.tcl (make datasheet) -->
 Every figure below comes from the runs of `doc/datasheet.md`: the signoff run of signoff/chancopier.toml on 2026-12-23 and the
 signoff run of signoff/chancopier_core.toml on 2026-12-23. The worst corner is given, with the margin to the limit and the source of each figure.
-signoff's status says "on the schematic" for the channel because three of its four blocks are
-schematics.
+The status is signoff's own. Its table adds "on the schematic" to every status of the channel because
+signoff/chancopier.toml takes chancopier_bias, chancopier_ota and chancopier_sequencer from their schematics. That
+wording is left out here, and the Source column says what each figure was simulated on.
 
 | Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03582 | % | tt | 0.964 | extracted | func | met on the schematic |
-| Held output against input over a pattern (function) | at most 1 | 0.1059 | % | ss_cold | 0.894 | extracted | func | met on the schematic |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007174 | % | ss_cold | 0.183 | extracted | nl | met on the schematic |
-| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004623 | % | tt | 0.0924 | extracted | nl | met on the schematic (stretch) |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 101.6 | nA | ff_hot, 3sigma of 30 samples | 198 | extracted | offset | met on the schematic |
-| Hold droop across the read phase (droop) | at most 40 | 1.434 | nA | ff_hot | 38.6 | extracted | droop | met on the schematic |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.01772 | % | ff_hot | 0.0823 | extracted | settle | met on the schematic |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 65.28 | deg | ff_hot | 10.3 | extracted | stab_ota | met on the schematic |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 69.57 | deg | ss_cold | 14.6 | extracted | stab_cascode | met on the schematic |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.021 | us | ss_cold | 2.98 | extracted | startup | met on the schematic |
-| Supply current (supply_current) | at most 300 | 128.3 | uA | tt | 172 | extracted | supply | met on the schematic |
-| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -81.26 | dBc | ff_hot | 27.3 | model | model | met on the schematic |
-| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0001491 | pp | ss_cold | 0.0499 | model against extracted | model | met on the schematic |
-| Sequencer bench failures (logic_bench) | at most 0 | 0 | count | tt | 0 | schematic (RTL and synthesised cells) | logic | met on the schematic |
-| Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | tt | 0 | schematic (RTL and synthesised cells) | logic | met on the schematic |
-| Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | tt | 0 | extracted (routed sequencer) | flow | met on the schematic |
-| Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | tt | 0 | extracted (routed sequencer) | flow | met on the schematic |
-| I_B at 1.05 V less I_B at 0.85 V (ib_compliance) | at least -20, at most 20 | -4.371 | nA | ff_hot | 15.6 | schematic | bias | met on the schematic |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0234 | V | ss_cold | 0.277 | extracted | over_range | met on the schematic |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5863 | V | ss_cold | 0.886 | extracted | over_range | met on the schematic |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09893 | % | ss_cold | 0.901 | extracted | over_range | met on the schematic |
-| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1171 | % | ss_cold | 0.883 | extracted | settle | met on the schematic |
-| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007178 | % | ss_cold | 0.183 | extracted | nl | met on the schematic |
-| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005604 | % | ss_cold | 0.184 | extracted | core_nl | met |
-| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08017 | % | ss_cold | 0.92 | extracted | core_nl | met |
-| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005657 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.04346 | % | tt | 0.957 | extracted | func | met |
+| Held output against input over a pattern (function) | at most 1 | 0.1094 | % | ss_cold | 0.891 | extracted | func | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007123 | % | ss_cold | 0.183 | extracted | nl | met |
+| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004395 | % | tt | 0.0926 | extracted | nl | met (stretch) |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 97.14 | nA | ff_hot, 3sigma of 30 samples | 203 | extracted | offset | met |
+| Hold droop across the read phase (droop) | at most 40 | 1.434 | nA | ff_hot | 38.6 | extracted | droop | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.01789 | % | ff_hot | 0.0821 | extracted | settle | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 65.23 | deg | ff_hot | 10.2 | extracted | stab_ota | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.35 | deg | ff_hot | 23.3 | extracted | stab_cascode | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 2.086 | us | ss_cold | 2.91 | extracted | startup | met |
+| Supply current (supply_current) | at most 300 | 128.3 | uA | tt | 172 | extracted | supply | met |
+| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -81.47 | dBc | ff_hot | 27.5 | model | model | met |
+| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0001322 | pp | ss_cold | 0.0499 | model against extracted | model | met |
+| Sequencer bench failures (logic_bench) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
+| Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
+| Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | no corner (routed once) | 0 | extracted (routed sequencer) | flow | met |
+| Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | slow Liberty (ss, 1.60 V, 100 °C), setup | 0 | extracted (routed sequencer) | flow | met |
+| I_B at 1.05 V less I_B anywhere from 0.60 V to 1.05 V, largest (ib_compliance) | at least -20, at most 20 | -5.196 | nA | ss_cold | 14.8 | schematic | bias | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02343 | V | ss_cold | 0.277 | extracted | over_range | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5862 | V | ss_cold | 0.886 | extracted | over_range | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.1026 | % | ss_cold | 0.897 | extracted | over_range | met |
+| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1207 | % | ss_cold | 0.879 | extracted | settle | met |
+| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007119 | % | ss_cold | 0.183 | extracted | nl | met |
+| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005583 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08371 | % | ss_cold | 0.916 | extracted | core_nl | met |
+| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005619 | % | ss_cold | 0.184 | extracted | core_nl | met |
 
 - `signoff run signoff/chancopier.toml` on 2026-12-23: SIGNOFF PASS
 - `signoff run signoff/chancopier_core.toml` on 2026-12-23: SIGNOFF PASS
 
 Planted faults:
 
-- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -20.9777 deg (at least 55) at ff_hot; 3 values from -20.978 to -19.593, 3 outside
+- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -20.9887 deg (at least 55) at ff_hot; 3 values from -20.989 to -19.621, 3 outside
+- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.587 dBc (at most -54) at tt; 3 values from -5.5213 to -3.587, 3 outside
 - write_early (signoff/chancopier.toml): caught by spec:logic_bench: 44 count (at most 0) at tt
-- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.5688 dBc (at most -54) at tt; 3 values from -5.5104 to -3.5688, 3 outside
 - cmem_via_dropped (signoff/chancopier_core.toml): caught by lvs:chancopier_core: 21 nets in the layout, 20 in the schematic; unmatched nets of the layout: net@(7.635,16.26) (1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain), net@(1.5,24.6)c1 (1 cap_mim_m3_1 top plate); unmatched nets of the schematic: g (1 cap_mim_m3_1 top plate, 1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain)
 <!-- end of results -->
 
@@ -225,10 +226,12 @@ Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop ga
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
 it again before Phi2. Run either with `tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP FOLDER`.
 
-`make crossings` runs the channel's benches, the bias bench and `benches/ota_block.sp` at seven
-crossings of process, supply, temperature and passives that the signoff corners leave out, three
-runs at a time (about two minutes of wall time). Its configuration is `signoff/crossings/`, outside CI,
-and its table and the cases it found are in `doc/crossings.rst`.
+`make crossings` runs the channel's benches, the offset bench with its 30 samples, the bias bench
+and `benches/ota_block.sp` at 23 crossings of process, supply, temperature and passives that the
+signoff corners leave out, among them sf and fs at both supply ends, both temperature ends and
+both passive corners. On four cores it took 14.7 minutes of wall time and 52 CPU-minutes on
+2026-12-23, most of it the 690 offset samples. Its configuration is `signoff/crossings/`, outside
+CI, and its table and the cases it found are in `doc/crossings.rst`.
 
 ## Layout of the repository
 

@@ -42,7 +42,15 @@ The subcircuit is `chancopier vdd vss iin iref vref phi1 phi2 enable vout`.
 | Input | ±10 µA full scale, from a sensor of 10 pF and 100 MΩ |
 | Sample rate | 200 kS/s, Phi1 2.4 µs, Phi2 2.4 µs, gaps 0.1 µs |
 | Load | SAR ADC input, 2 pF behind 500 Ω |
-| Corners of the signoff runs | tt at 1.8 V and 27 °C, ss_cold at 1.62 V and -40 °C, ff_hot at 1.98 V and 85 °C |
+
+Runs A and B are simulated at the corners of their configurations. The resistor and
+capacitor column gives the PDK's corner of its resistor and capacitor models.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 °C | typical |
+| ss_cold | ss | 1.62 V | -40 °C | high |
+| ff_hot | ff | 1.98 V | 85 °C | low |
 
 ## Timing
 
@@ -71,43 +79,54 @@ cells.
 ## Specification
 
 Rows of runs A and B, with the worst value over the corners and its margin to the limit.
-signoff's own table says "on the schematic" for run A because three of its four blocks are
-schematics.
+The status is signoff's own. Its table adds "on the schematic" to every status of run A because
+signoff/chancopier.toml takes chancopier_bias, chancopier_ota and chancopier_sequencer from their schematics. That
+wording is left out here, and the Source column says what each figure was simulated on.
 
 | Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03582 | % | tt | 0.964 | extracted | func | met on the schematic |
-| Held output against input over a pattern (function) | at most 1 | 0.1059 | % | ss_cold | 0.894 | extracted | func | met on the schematic |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007174 | % | ss_cold | 0.183 | extracted | nl | met on the schematic |
-| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004623 | % | tt | 0.0924 | extracted | nl | met on the schematic (stretch) |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 101.6 | nA | ff_hot, 3sigma of 30 samples | 198 | extracted | offset | met on the schematic |
-| Hold droop across the read phase (droop) | at most 40 | 1.434 | nA | ff_hot | 38.6 | extracted | droop | met on the schematic |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.01772 | % | ff_hot | 0.0823 | extracted | settle | met on the schematic |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 65.28 | deg | ff_hot | 10.3 | extracted | stab_ota | met on the schematic |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 69.57 | deg | ss_cold | 14.6 | extracted | stab_cascode | met on the schematic |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.021 | us | ss_cold | 2.98 | extracted | startup | met on the schematic |
-| Supply current (supply_current) | at most 300 | 128.3 | uA | tt | 172 | extracted | supply | met on the schematic |
-| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -81.26 | dBc | ff_hot | 27.3 | model | model | met on the schematic |
-| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0001491 | pp | ss_cold | 0.0499 | model against extracted | model | met on the schematic |
-| Sequencer bench failures (logic_bench) | at most 0 | 0 | count | tt | 0 | schematic (RTL and synthesised cells) | logic | met on the schematic |
-| Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | tt | 0 | schematic (RTL and synthesised cells) | logic | met on the schematic |
-| Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | tt | 0 | extracted (routed sequencer) | flow | met on the schematic |
-| Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | tt | 0 | extracted (routed sequencer) | flow | met on the schematic |
-| I_B at 1.05 V less I_B at 0.85 V (ib_compliance) | at least -20, at most 20 | -4.371 | nA | ff_hot | 15.6 | schematic | bias | met on the schematic |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0234 | V | ss_cold | 0.277 | extracted | over_range | met on the schematic |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5863 | V | ss_cold | 0.886 | extracted | over_range | met on the schematic |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09893 | % | ss_cold | 0.901 | extracted | over_range | met on the schematic |
-| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1171 | % | ss_cold | 0.883 | extracted | settle | met on the schematic |
-| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007178 | % | ss_cold | 0.183 | extracted | nl | met on the schematic |
-| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005604 | % | ss_cold | 0.184 | extracted | core_nl | met |
-| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08017 | % | ss_cold | 0.92 | extracted | core_nl | met |
-| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005657 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.04346 | % | tt | 0.957 | extracted | func | met |
+| Held output against input over a pattern (function) | at most 1 | 0.1094 | % | ss_cold | 0.891 | extracted | func | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007123 | % | ss_cold | 0.183 | extracted | nl | met |
+| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004395 | % | tt | 0.0926 | extracted | nl | met (stretch) |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 97.14 | nA | ff_hot, 3sigma of 30 samples | 203 | extracted | offset | met |
+| Hold droop across the read phase (droop) | at most 40 | 1.434 | nA | ff_hot | 38.6 | extracted | droop | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.01789 | % | ff_hot | 0.0821 | extracted | settle | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 65.23 | deg | ff_hot | 10.2 | extracted | stab_ota | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.35 | deg | ff_hot | 23.3 | extracted | stab_cascode | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 2.086 | us | ss_cold | 2.91 | extracted | startup | met |
+| Supply current (supply_current) | at most 300 | 128.3 | uA | tt | 172 | extracted | supply | met |
+| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -81.47 | dBc | ff_hot | 27.5 | model | model | met |
+| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0001322 | pp | ss_cold | 0.0499 | model against extracted | model | met |
+| Sequencer bench failures (logic_bench) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
+| Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
+| Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | no corner (routed once) | 0 | extracted (routed sequencer) | flow | met |
+| Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | slow Liberty (ss, 1.60 V, 100 °C), setup | 0 | extracted (routed sequencer) | flow | met |
+| I_B at 1.05 V less I_B anywhere from 0.60 V to 1.05 V, largest (ib_compliance) | at least -20, at most 20 | -5.196 | nA | ss_cold | 14.8 | schematic | bias | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02343 | V | ss_cold | 0.277 | extracted | over_range | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5862 | V | ss_cold | 0.886 | extracted | over_range | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.1026 | % | ss_cold | 0.897 | extracted | over_range | met |
+| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1207 | % | ss_cold | 0.879 | extracted | settle | met |
+| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007119 | % | ss_cold | 0.183 | extracted | nl | met |
+| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005583 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08371 | % | ss_cold | 0.916 | extracted | core_nl | met |
+| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005619 | % | ss_cold | 0.184 | extracted | core_nl | met |
+
+The logic and flow benches simulate no corner, and signoff files their rows under tt. The flow
+bench places and routes the sequencer once and times it at the PDK's slow and fast Liberty
+corners with 5 % derates. flow_slack is the least setup or hold slack at either corner.
+
+Its 0 ns is not a path on the edge. The sequencer's latches are transparent while their gate
+is high, and a path that arrives while its latch is open borrows time from that phase, which
+the timer reports as a slack of exactly zero. What counts is the time a latch may still borrow
+before it closes, at least 99 ns at either corner, and the hold slack, at least
+0.237 ns.
 
 Planted faults, each a patch applied to a copy:
 
-- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -20.9777 deg (at least 55) at ff_hot; 3 values from -20.978 to -19.593, 3 outside
+- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -20.9887 deg (at least 55) at ff_hot; 3 values from -20.989 to -19.621, 3 outside
+- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.587 dBc (at most -54) at tt; 3 values from -5.5213 to -3.587, 3 outside
 - write_early (signoff/chancopier.toml): caught by spec:logic_bench: 44 count (at most 0) at tt
-- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.5688 dBc (at most -54) at tt; 3 values from -5.5104 to -3.5688, 3 outside
 - cmem_via_dropped (signoff/chancopier_core.toml): caught by lvs:chancopier_core: 21 nets in the layout, 20 in the schematic; unmatched nets of the layout: net@(7.635,16.26) (1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain), net@(1.5,24.6)c1 (1 cap_mim_m3_1 top plate); unmatched nets of the schematic: g (1 cap_mim_m3_1 top plate, 1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain)
 
 ## Model parameters
@@ -117,69 +136,87 @@ of the extracted core and the OTA (`doc/model.rst`).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A0 | mV | -0.05283 | -0.5297 | 0.3497 |
+| A0 | mV | -0.1164 | -0.5654 | 0.2505 |
 | A1 | mV | 359.9 | 385.9 | 327.7 |
-| A2 | mV | 0.03191 | 0.0537 | 0.04315 |
-| A3 | mV | -0.01414 | -0.01061 | -0.01669 |
+| A2 | mV | 0.0305 | 0.05354 | 0.04115 |
+| A3 | mV | -0.01312 | -0.009475 | -0.01621 |
 | WRITE_LEVEL | mV | 70.52 | 63.88 | 74.85 |
-| LAG0 | ns | 51.28 | 39 | 56.32 |
-| LAG1 | ns | -18.65 | -9.299 | -19.47 |
-| LAG2 | ns | 8.735 | 14.27 | 9.055 |
-| GATE0 | ns | 8.648 | 6.661 | 8.671 |
-| GATE1 | ns | -3.129 | -2.936 | -2.977 |
-| GATE2 | ns | 1.44 | 2.595 | 1.372 |
+| LAG0 | ns | 51.29 | 39.01 | 56.3 |
+| LAG1 | ns | -18.65 | -9.301 | -19.43 |
+| LAG2 | ns | 8.739 | 14.27 | 9.029 |
+| GATE0 | ns | 8.652 | 6.642 | 8.671 |
+| GATE1 | ns | -3.133 | -2.92 | -2.973 |
+| GATE2 | ns | 1.442 | 2.619 | 1.368 |
 | SETTLE_TAU | ns | 84.47 | 86.41 | 70.78 |
-| DROOP | nA/µs | -0.3492 | -0.3808 | -0.5875 |
+| DROOP | nA/µs | -0.3492 | -0.3808 | -0.5917 |
 
 ## Crossings
 
-Run C holds the channel to the same limits at seven crossings of process, supply,
-temperature and passives that the signoff corners leave out (`doc/crossings.rst`). Extracted,
-SIGNOFF PASS.
+Run C holds the channel to the limits of its own configuration at 23 crossings of process,
+supply, temperature and passives that the signoff corners leave out (`doc/crossings.rst`),
+322 figures in all, and ended in SIGNOFF PASS. Like run A, it simulates the
+extracted core with the bias, the OTA and the sequencer as schematics, and the Source column
+has the same meaning. The bias and OTA benches run those blocks alone. signoff's
+"on the schematic" is left out of the status here too.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern | at most 1 | 0.10328 | % | ss_cold_rc_low | 0.037563 | 0.10328 | met on the schematic |
-| Non-linearity over +-10 uA | at most 0.19 | 0.0097598 | % | ss_cold_rc_low | 0.0034282 | 0.0097598 | met on the schematic |
-| Settling error 2 us after Phi2 opens, full-scale step | at most 0.1 | 0.015817 | % | ss_hot_low_vdd | 0.010041 | 0.015817 | met on the schematic |
-| Hold droop across the read phase | at most 40 | 1.2799 | nA | ss_hot_low_vdd | 0.80534 | 1.2799 | met on the schematic |
-| OTA phase margin, 2 pF load | at least 55 | 71.114 | deg | ss_cold_rc_low | 71.114 | 81.344 | met on the schematic |
-| Regulated cascode loop phase margin | at least 55 | 64.879 | deg | ss_cold_rc_low | 64.879 | 80.579 | met on the schematic |
-| Bias start-up from power-up | at most 5 | 2.2175 | us | ff_hot_low_vdd_rc_high | 1.7296 | 2.2175 | met on the schematic |
-| I_B at 1.05 V less I_B at 0.85 V | at least -20, at most 20 | -10.024 | nA | ff_hot_low_vdd_rc_high | -10.024 | -3.0858 | met on the schematic |
-| OTA DC loop gain on its own bench, least of -10, 0 and +10 uA | at least 60 | 61.221 | dB | ff_hot_low_vdd_rc_high | 61.221 | 76.64 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Held output against input over a pattern (function) | at most 1 | 0.115 | % | ss_cold_rc_low | 0.02385 | 0.115 | extracted | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.023397 | % | fs_cold_low_vdd_rc_low | 0.0024866 | 0.023397 | extracted | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.018846 | % | fs_hot_low_vdd_rc_low | 0.010094 | 0.018846 | extracted | met |
+| Hold droop across the read phase (droop) | at most 40 | 1.4509 | nA | fs_hot_low_vdd_rc_low | 0.65194 | 1.4509 | extracted | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 63.618 | deg | fs_hot_low_vdd_rc_low | 63.618 | 91.853 | extracted | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 74.396 | deg | fs_cold_low_vdd_rc_low | 74.396 | 81.965 | extracted | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 2.4765 | us | fs_hot_low_vdd_rc_high | 1.5974 | 2.4765 | extracted | met |
+| I_B at 1.05 V less I_B anywhere from 0.60 V to 1.05 V, largest (ib_compliance) | at least -20, at most 20 | -13.565 | nA | fs_hot_low_vdd_rc_low | -13.565 | -2.7348 | schematic | met |
+| OTA DC loop gain on its own bench, least of -10, 0 and +10 uA (ota_loop_gain) | at least 60 | 61.05 | dB | fs_hot_low_vdd_rc_high | 61.05 | 76.954 | schematic | met |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | -118.65 | nA | ss_cold_rc_low, 3sigma of 30 samples | -118.65 | 99.595 | extracted | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02435 | V | fs_hot_low_vdd_rc_high | -0.02435 | -0.015295 | extracted | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.53401 | V | fs_cold_low_vdd_rc_high | -1.1423 | -0.53401 | extracted | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.10655 | % | ss_cold_rc_low | 0.0082894 | 0.10655 | extracted | met |
 
 ## Noise
 
-Noise is an estimate from `.noise` on the read configuration held static (run D), not a
-periodic noise analysis, since ngspice has none. The read path's output noise from 1 Hz to
-100 MHz is referred to the input through the transimpedance. The copier writes and reads
-within about 2 µs, so much of T_mem's and I_B's low-frequency noise cancels in the real
-channel, and those two entries are upper bounds. The sampled noise is the kT/C of the gate
-capacitance of T_mem (C_mem and T_mem's own) times T_mem's gm. Extracted, in nA rms at the
-input.
+Noise is an estimate from `.noise` on the read and write configurations held static (run D),
+not a periodic noise analysis, since ngspice has none. The read path's output noise from
+1 Hz to 100 MHz is referred to the input through the transimpedance. The
+sampled noise is what the write configuration puts on G from 100 kHz to 10 GHz,
+frozen when S_s opens and read through T_mem's gm. The total is the root sum of squares of the two. The kT/C of
+the gate capacitance (C_mem and T_mem's own) times T_mem's gm is given beside it for
+comparison. The copier writes and reads within about 2 µs, so much of T_mem's and I_B's
+low-frequency read noise cancels in the real channel, and those two read entries are upper
+bounds. Extracted, in nA rms at the input.
 
-| Source | tt | ss_cold | ff_hot |
+By block at 0 µA:
+
+| Block | Read, tt | Read, ss_cold | Read, ff_hot | Sampled, tt | Sampled, ss_cold | Sampled, ff_hot |
+|---|---|---|---|---|---|---|
+| T_mem | 8.83 | 8.84 | 9.13 | 7.55 | 7.72 | 7.35 |
+| Mc and its amplifier | 0.598 | 0.509 | 0.703 | 2.3 | 2.46 | 2.3 |
+| Bias (I_B) | 13.6 | 14.2 | 13 | 10.5 | 12.1 | 9.4 |
+| OTA | 5.87 | 5.45 | 6.59 | 0.0656 | 0.0812 | 0.0561 |
+| R_F | 1.25 | 1.01 | 1.55 | 0.00979 | 0.00916 | 0.0111 |
+| Other core devices | 0.0492 | 0.0969 | 0.0489 | 8.74 | 7.64 | 9.02 |
+
+By input current:
+
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T_mem | 8.83 | 8.84 | 9.13 |
-| Mc and its amplifier | 0.592 | 0.487 | 0.697 |
-| Bias (I_B) | 13.6 | 14.3 | 13.1 |
-| OTA | 5.87 | 5.45 | 6.59 |
-| R_F | 1.25 | 1.01 | 1.55 |
-| Other core devices | 0.0804 | 0.196 | 0.0724 |
-| Read path at -10 µA | 16 | 16.2 | 16.1 |
-| Read path at 0 µA | 17.3 | 17.7 | 17.4 |
-| Read path at +10 µA | 18.5 | 19 | 18.5 |
-| Sampled kT/C at -10 µA | 6.85 | 6.59 | 7 |
-| Sampled kT/C at 0 µA | 10.5 | 10.1 | 10.8 |
-| Sampled kT/C at +10 µA | 12.9 | 12.6 | 13.4 |
-| Total at -10 µA | 17.4 | 17.5 | 17.6 |
-| Total at 0 µA | 20.2 | 20.4 | 20.5 |
-| Total at +10 µA | 22.6 | 22.8 | 22.8 |
+| Read path at -10 µA | 15.9 | 16.2 | 16 |
+| Read path at 0 µA | 17.3 | 17.7 | 17.3 |
+| Read path at +10 µA | 18.5 | 18.9 | 18.4 |
+| Sampled at -10 µA | 12 | 13 | 11.1 |
+| Sampled at 0 µA | 15.8 | 16.4 | 15.1 |
+| Sampled at +10 µA | 18.5 | 18.3 | 17.9 |
+| Total at -10 µA | 20 | 20.8 | 19.5 |
+| Total at 0 µA | 23.4 | 24.1 | 23 |
+| Total at +10 µA | 26.1 | 26.4 | 25.7 |
+| kT/C at -10 µA | 6.85 | 6.59 | 7 |
+| kT/C at 0 µA | 10.5 | 10.1 | 10.8 |
+| kT/C at +10 µA | 12.9 | 12.6 | 13.4 |
 
-The sources by block are at 0 µA. At 0 µA the gate capacitance is
-1.8 pF and T_mem's gm 218 µS at tt,
-and the read bandwidth is 3.17 MHz. One LSB of an 8-bit
+At 0 µA and tt, the gate capacitance is 1.8 pF, T_mem's gm is
+218 µS and the read bandwidth is 3.17 MHz. One LSB of an 8-bit
 conversion of the 20 µA span is 78 nA.
 
 ## Power
@@ -193,8 +230,9 @@ limit at typical only, and the other corners are not run.
 
 The drawn core (copier, switches, C_mem and the regulated cascode) covers
 3015 µm², with
-260 fF of extracted wiring capacitance (run B).
-The bias, the OTA and the sequencer are not drawn.
+261 fF of extracted wiring capacitance (run B).
+The bias, the OTA and the sequencer are not drawn. The picture is drawn by `make png` from
+the GDS that `layout/chancopier_core.tcl` writes, with the pins named at the sides.
 
 ![Drawn core](chancopier_core_layout.png)
 
@@ -204,11 +242,14 @@ Drawn by `scripts/plots.tcl` from run A. NL against input at the three corners (
 
 ![NL against input](chancopier_nl.png)
 
-Settling of full-scale steps (extracted):
+Settling of full-scale steps (extracted). The reads (Phi2) are shaded above, and below is
+each read's error against its own end in % of the span, where the settling row is taken
+2 µs after phi2 rises:
 
 ![Settling](chancopier_settle.png)
 
-Loop gain of the OTA and of the regulated cascode (extracted):
+Loop gain of the OTA and of the regulated cascode (extracted). Each loop's crossover is a dot,
+and the least phase margin of each configuration is drawn down to -180°:
 
 ![OTA loop gain](chancopier_loop_ota.png)
 
