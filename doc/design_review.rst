@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 plan. Each finding below is a case that failed on the plan, with its severity, the fix, and the
 run that covers it. A second reading of the plan added the cases R1 to R3, and the review of the
 first cut of the circuit added D1 to D8, and the gate-level run of the sequencer added D9. The
-review of the signed-off channel, with its crossings, netlists and extraction, added L1 to L6.
-Every row is closed by the test or run named beside it.
+review of the signed-off channel, with its crossings, netlists and extraction, added L1 to L6,
+and a trial of the make targets on a clean clone, as an integrator would run them, added C1 to
+C7. Every row is closed by the test or run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +208,57 @@ Every row is closed by the test or run named beside it.
      - S_kR and S_kD are 2/0.15, in the schematic and the drawn core.
      - cascode_phase_margin at every corner, and at the 16 skewed crossings (sf and fs at both
        supply ends, both temperature ends and both passive corners) of make crossings
+   * - C1
+     - make bench VDD=3.3 printed a normal result, TEMP=500 failed only inside ngspice, and an
+       empty CORNER gave a bare usage line.
+     - Wrong figures taken as valid
+     - Supply and temperature outside the specification's ranges, and an empty, unknown or
+       contradicting variable, are refused by name before the build. OUT_OF_RANGE=1 runs
+       outside the ranges with a warning beside the figures.
+     - tests/conditions.test (range-*, empty-*, unknown-*, corner-disagree, precheck-*)
+   * - C2
+     - With PDK_ROOT on an empty folder, make bench overwrote the last good run and make model
+       removed build/model/tt before failing.
+     - Lost results
+     - The kit is checked first and named in the error. Each run is written to a fresh folder
+       that replaces the last one only when it succeeds.
+     - tests/conditions.test (kit-empty, kit-partial, run-kit-missing, run-fails,
+       run-check-fails, run-passes, commit-replaces)
+   * - C3
+     - Without gnuplot, make datasheet ran 7.5 minutes of simulations before failing on the
+       plots, and make thd the same.
+     - Lost time
+     - Every target checks its tools before its build and first simulation.
+     - tests/conditions.test (tools-missing, tools-python, tools-targets)
+   * - C4
+     - make bench used typical passives only, so it could not reproduce a signoff corner, and
+       bench and nl took other corner names than model, thd and sim.
+     - Figures that disagree with signoff's
+     - CORNER takes a signoff corner everywhere, loaded as signoff loads it, and for bench and
+       nl also a process with VDD, TEMP and PASSIVES. make bench CORNER=ss_cold reads
+       0.109418 % and 38.61 kOhm, as signoff's func at ss_cold does.
+     - tests/conditions.test (corner-*, kit-lines), and make bench CORNER=ss_cold against
+       signoff sim of func
+   * - C5
+     - make bench, make nl and make thd printed bare figures, and nl's THD of the fitted
+       cubic read like the model's record.
+     - Figures without their conditions
+     - Each prints its process, supply, temperature, passives and source, with units. make nl
+       keeps its figures in figures.txt and names the static cubic's THD as such.
+     - make bench, make nl and make thd runs, tests/measure.test
+   * - C6
+     - make core ran on one core for about 19 minutes and printed only pass counts.
+     - Slow, and silent on figures
+     - make core and make crossings take JOBS for signoff's -j, and make core prints each
+       configuration's rows.
+     - tests/conditions.test (precheck-jobs)
+   * - C7
+     - The datasheet said "met on the schematic" beside extracted figures, gave flow_slack at
+       tt, explained the latches' zero slack only in a script, disagreed with the crossings
+       table on the source, left out the passives of the corners, reordered the faults when
+       regenerated, and its plots hid the crossover, the margin, the read windows and the
+       settling error, with overlapping labels and no scale on the layout picture.
+     - Wrong or unreadable data for the integrator
+     - The generator and the plots were mended item by item, and the output is byte-stable.
+     - tests/datasheet.test and tests/plots.test, and two runs of make datasheet giving the
+       same files
