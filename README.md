@@ -157,9 +157,9 @@ vout is valid only for a read whose sample had enable high from before phi1 rose
 rose. When enable rises in mid-Phi1 the sample is skipped, and the read shows a gate that may
 have drifted for as long as enable was low. When enable drops in mid-Phi1, S_s opens at once and
 the cut sample is held and read. For example, `benches/enable_toggle.sp` at ff, 1.98 V and 85 C
-(plain ngspice through `scripts/run_deck.tcl` on 2026-12-23, extracted core) reads -8.9 µA for a
--10 µA input cut 50 ns after a +10 µA one, and -9.99 µA for the next whole sample. sample falls
-449 ps before write there. A channel whose enable was low since power-up reads -20.4 µA, below
+(plain ngspice through `scripts/run_deck.tcl` on 2026-12-23, typical passives, extracted core)
+reads -8.91 µA for a -10 µA input cut 50 ns after a +10 µA one, and -9.99 µA for the next whole
+sample. sample falls 420 ps before write there. A channel whose enable was low since power-up reads -20.4 µA, below
 the valid range, until the first whole sample (an earlier run on the schematic core). The sequencer's latches have no reset, so the first read after power-up is
 not valid either: a latch that powers up the other way with enable high skips the first Phi1.
 During Phi1, vout sits near `vref + R_F × I_idle`.
