@@ -217,10 +217,10 @@ Every transient runs under Gear at reltol 1e-4 (see `doc/failures.rst`). The tim
 seconds of `signoff sim` at tt on one thread with the extracted core, including about 1 s of
 set-up, taken while a crossings run used three other cores. The whole-channel transient runs at
 about 0.25 CPU-seconds per simulated microsecond (func and nl), against a budget of 4
-CPU-seconds. The whole `.ci/run` took 291 s of wall time on 8 cores in a fresh clone on
-2026-12-23: 118 s for the spec rows of signoff/chancopier.toml (the model and flow benches are
-the longest) and 140 s for its three faults, then 24 s for core_nl, with DRC, LVS, extraction and
-the core's fault taking under 10 s.
+CPU-seconds. The whole `.ci/run` took 277 s of wall time (934 CPU-seconds) on 8 cores in a fresh
+clone on 2026-12-23: 109 s for the spec rows of signoff/chancopier.toml (the model and flow
+benches are the longest) and 129 s for its three faults, then 28 s for core_nl, with DRC, LVS,
+extraction and the core's fault taking under 10 s.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
