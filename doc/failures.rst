@@ -312,10 +312,11 @@ the same point is 43 uS, so the pole at K moves to about 80 MHz. Both switches s
 current. The least margin over the 23 crossings is 74.4 degrees (fs, 1.62 V,
 -40 C, passives low), and at the signoff corners it went from 69.6 to 78.3 degrees. The larger
 switches add junction and overlap capacitance only to K, D and R, none of which holds the
-sample. The drawn core follows the schematic. With the new switches, func and nl at a fifth of
-their time step (tran 1n, ``signoff sim`` of a scratch copy, extracted core) read 0.035685 /
-0.10592 / 0.088083 % and 0.004585 / 0.007101 / 0.006739 % at tt / ss_cold / ff_hot, against
-0.035824 / 0.10592 / 0.088113 % and 0.004564 / 0.007113 / 0.006810 % at tran 5n.
+sample. The drawn core follows the schematic. With the new switches and the bias of the entry on
+the I_B source below, func and nl at a fifth of their time step (tran 1n, ``signoff sim`` of a
+scratch copy, extracted core) read 0.043322 / 0.10942 / 0.070146 % and 0.004367 / 0.007173 /
+0.006404 % at tt / ss_cold / ff_hot, against 0.043460 / 0.10942 / 0.070100 % and 0.004395 /
+0.007123 / 0.006477 % at tran 5n in the signoff run.
 
 OTA loop gain at 1.62 V, 85 C with res high
 -------------------------------------------
