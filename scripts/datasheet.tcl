@@ -7,6 +7,8 @@ package require json
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require chancopier::conditions 1.0
 
 proc Fail {message} {
     return -code error -errorcode DATASHEET $message
@@ -95,66 +97,11 @@ proc ConfigCorners {config} {
             }
         }
     }
-    lappend corners {*}[ReadCorners $path $text]
+    if {[catch {::chancopier::conditions::corner_tables [Relative $path] $text} tables]} {
+        Fail $tables
+    }
+    lappend corners {*}$tables
     return $corners
-}
-
-proc ReadCorners {path text} {
-    set corners {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\[} $line]} {
-            if {$inside} {
-                lappend corners [CheckCorner $path $corner]
-            }
-            set inside [regexp {^\s*\[\[corner\]\]\s*(#.*)?$} $line]
-            set corner {}
-            continue
-        }
-        if {!$inside || [regexp {^\s*(#.*)?$} $line]} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            Fail "[Relative $path]: unreadable corner line '$line'"
-        }
-        switch -- $key {
-            name - process - res - cap {
-                if {![regexp {^"([^"]*)"$} $value -> value]} {
-                    Fail "[Relative $path]: $key of a corner is not a string in '$line'"
-                }
-            }
-            vdd - temp {
-                if {![string is double -strict $value]} {
-                    Fail "[Relative $path]: $key of a corner is not a number in '$line'"
-                }
-            }
-            params {
-                continue
-            }
-            default {
-                Fail "[Relative $path]: a corner has a key '$key' that the datasheet does not describe"
-            }
-        }
-        dict set corner $key $value
-    }
-    if {$inside} {
-        lappend corners [CheckCorner $path $corner]
-    }
-    return $corners
-}
-
-proc CheckCorner {path corner} {
-    foreach key {name process vdd temp} {
-        if {![dict exists $corner $key]} {
-            Fail "[Relative $path]: a corner has no $key"
-        }
-    }
-    foreach key {res cap} {
-        if {[dict exists $corner $key] && [dict get $corner $key] ni {low high}} {
-            Fail "[Relative $path]: corner [dict get $corner name] has $key '[dict get $corner $key]'"
-        }
-    }
-    return $corner
 }
 
 proc Passives {corner} {

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval ::chancopier::conditions {
-    namespace export parse_assignments read_corners read_benches resolve describe tag \
+    namespace export parse_assignments corner_tables read_corners read_benches resolve describe tag \
         source_text kit_env kit_lines channel_preamble cells_path check_kit tools_for \
         missing_tools require_tools stage commit run_deck require_signoff_runs
 
@@ -136,16 +136,73 @@ proc ::chancopier::conditions::Tables {path kind} {
     return $tables
 }
 
+# The [[corner]] tables of a TOML file's TEXT, each a dict of name, process, vdd, temp and the
+# res and cap it gives. A key that no corner of signoff takes, a missing key or a value of the
+# wrong kind fails, so that nothing reads a corner partly.
+proc ::chancopier::conditions::corner_tables {path text} {
+    set corners {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line]} {
+            if {$inside} {
+                lappend corners [CheckCorner $path $corner]
+            }
+            set inside [regexp {^\s*\[\[corner\]\]\s*(#.*)?$} $line]
+            set corner {}
+            continue
+        }
+        if {!$inside || [regexp {^\s*(#.*)?$} $line]} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            return -code error "$path: unreadable corner line '$line'"
+        }
+        switch -- $key {
+            name - process - res - cap {
+                if {![regexp {^"([^"]*)"$} $value -> value]} {
+                    return -code error "$path: $key of a corner is not a string in '$line'"
+                }
+            }
+            vdd - temp {
+                if {![IsNumber $value]} {
+                    return -code error "$path: $key of a corner is not a number in '$line'"
+                }
+            }
+            params {
+                continue
+            }
+            default {
+                return -code error "$path: a corner has a key '$key' that is not described here"
+            }
+        }
+        dict set corner $key $value
+    }
+    if {$inside} {
+        lappend corners [CheckCorner $path $corner]
+    }
+    return $corners
+}
+
+proc ::chancopier::conditions::CheckCorner {path corner} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            return -code error "$path: a corner has no $key"
+        }
+    }
+    foreach key {res cap} {
+        if {[dict exists $corner $key] && [dict get $corner $key] ni {low high}} {
+            return -code error "$path: corner [dict get $corner name] has $key\
+                '[dict get $corner $key]'"
+        }
+    }
+    return $corner
+}
+
 # signoff's corners, as NAME -> {process vdd temp res cap}. Passives that a corner leaves
 # out are typical.
 proc ::chancopier::conditions::read_corners {limits_path} {
     set corners [dict create]
-    foreach table [Tables $limits_path corner] {
-        foreach key {name process vdd temp} {
-            if {![dict exists $table $key]} {
-                return -code error "a corner of $limits_path has no $key"
-            }
-        }
+    foreach table [corner_tables $limits_path [ReadText $limits_path "configuration"]] {
         set corner [dict create process [dict get $table process] \
             vdd [dict get $table vdd] temp [dict get $table temp] res typical cap typical]
         foreach key {res cap} {
