@@ -19,7 +19,7 @@ export TMPDIR := /tmp
 LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-LEAVES := chancopier_bias chancopier_core chancopier_ota
+LEAVES := chancopier_bias chancopier_core chancopier_ota chancopier_steer chancopier_trim
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/chancopier_sequencer.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -104,10 +104,10 @@ nl: check-nl build extract
 logic: build/netlist/chancopier_sequencer.spice
 	tclsh scripts/logic_bench.tcl build/logic
 
-# one bench at one corner through signoff, while designing
+# one bench at one corner through signoff, while designing, in build/sim/BENCH_CORNER
 BENCH ?= func
 sim: check-sim build
-	signoff sim signoff/chancopier.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/chancopier.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # the channel model at a corner of signoff/chancopier.toml (tt, ss_cold, ff_hot): its block
 # runs, parameters, own transistor sweep and THD record, through signoff, in build/model/CORNER

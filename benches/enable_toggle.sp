@@ -10,16 +10,16 @@ venable enable 0 pwl(0 {vdd} 5.15u {vdd} 5.151u 0 6.0u 0 6.001u {vdd})
 
 .options num_threads=1
 .control
-save v(vout) v(xchan.sample) v(xchan.write) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
-tran 5n 15u
+save v(vout) v(xchan.sample_a) v(xchan.write_a) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
+tran 5n 15u 0 50n
 meas tran replica_top_level find v(replica_top) at=14u
 meas tran replica_bottom_level find v(replica_bottom) at=14u
 meas tran replica_current find i(vreplica) at=14u
 let r_ohm = (replica_top_level - replica_bottom_level) / abs(replica_current)
 
 * edge order when enable falls: sample must fall before write
-meas tran sample_fall when v(xchan.sample)=0.9 fall=1 from=5.1u
-meas tran write_fall when v(xchan.write)=0.9 fall=1 from=5.1u
+meas tran sample_fall when v(xchan.sample_a)=0.9 fall=1 from=5.1u
+meas tran write_fall when v(xchan.write_a)=0.9 fall=1 from=5.1u
 let order_ps = (write_fall - sample_fall) * 1e12
 
 * held values in input terms: the cut sample of period 1, then a whole one

@@ -1,8 +1,9 @@
 * model_input: the sensor pin's lag and the stored current's settling in write, small signal
 .include benches/fixture/supply.sp
-vref vref 0 {vref}
-xbias vdd 0 iref ib dump iidle vbn chancopier_bias
-xcore vdd 0 cell ib dump y iidle vbn sample sample_n write write_n r r chancopier_core
+vref vref_source 0 {vref}
+rvref vref_source vref 1k
+.include benches/fixture/blocks.sp
+xcore vdd 0 cell ib dump y_a iidle vbn sample sample_n write write_n r r chancopier_core
 xota vdd 0 vref y vout vout vbn chancopier_ota
 radc vout adc 500
 cadc adc 0 2p
@@ -17,7 +18,7 @@ vwrite_n write_n 0 0
 iin 0 iin dc 0 ac 1
 csensor iin 0 10p
 rsensor iin 0 100meg
-vcell iin cell 0
+vcell iin_a cell 0
 
 .options num_threads=1
 .control

@@ -1,7 +1,10 @@
 * model_ota: the OTA's own transfer and step, the read current pushed into y by the bench
 .include benches/fixture/supply.sp
-vref vref 0 {vref}
-xbias vdd 0 iref ib dump iidle vbn chancopier_bias
+vref vref_source 0 {vref}
+rvref vref_source vref 1k
+xbias vdd 0 iref vref interleave ib dump iidle vbn ib_b iidle_b vbn_b itrim_a itrim_b vpark
++ chancopier_bias
+vinterleave interleave 0 0
 xota vdd 0 vref y vout vout vbn chancopier_ota
 radc vout adc 500
 cadc adc 0 2p
@@ -13,6 +16,8 @@ cw_vbn vbn 0 15f
 vib_load ib 0 1.0
 vdump_load dump 0 0.8
 viidle_load iidle 0 0.8
+vtrim_a_load itrim_a 0 1.3
+vtrim_b_load itrim_b 0 1.3
 
 * full-scale steps both ways, 1 ns edges
 iread 0 y dc 0 pwl(0 10u 1u 10u 1.001u -10u 6u -10u 6.001u 10u)

@@ -1,8 +1,7 @@
 * noise: read path held in Phi2, output noise from .noise referred to the held current, and the noise sampled on G in Phi1
 .include benches/fixture/static.sp
 
-xbias vdd 0 iref ib dump iidle vbn chancopier_bias
-xcore vdd 0 iin ib dump y iidle vbn sample sample_n write write_n r r chancopier_core
+xcore vdd 0 iin_a ib dump y_a iidle vbn sample sample_n write write_n r r chancopier_core
 xota vdd 0 vref y vout vout vbn chancopier_ota
 radc vout adc 500
 cadc adc 0 2p
@@ -14,6 +13,8 @@ btemperature temperature 0 v=temper
 
 .options num_threads=1
 .control
+* KLU has no noise analysis
+option sparse
 * Integration band. The SAR samples vout once a period with no filter ahead of it, so all the
 * read path passes folds into each sample, and the band runs far past the closed-loop
 * bandwidth (about 3 MHz). It stops at 100 MHz, under the 160 MHz pole of the ADC's own 500 Ohm

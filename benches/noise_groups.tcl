@@ -67,7 +67,7 @@ if {[dict size $devices] == 0} {
 proc Block {name} {
     set path [regsub {^[mr]\.} $name ""]
     set top [lindex [split $path .] 0]
-    if {$top in {xbias xcore xota} && $path ne $name} {
+    if {$top in {xbias xcore xcore_b xsteer_a xsteer_b xtrim_a xtrim_b xota} && $path ne $name} {
         return $top
     }
     return fixture
@@ -115,7 +115,7 @@ dict for {name device} $devices {
 set amplifier_nets {}
 dict for {name device} $devices {
     if {[Block $name] eq "xcore" && [dict get $device kind] eq "mos"
-            && [lsort [Channel $device]] eq {r y}} {
+            && [lsort [Channel $device]] eq {r y_a}} {
         lappend amplifier_nets [lindex [dict get $device nodes] 1]
     }
 }
@@ -159,7 +159,9 @@ proc Group {name} {
     switch -- [Block $name] {
         xbias { return bias }
         xota { return ota }
-        xcore { return other }
+        xsteer_a - xsteer_b { return steer }
+        xtrim_a - xtrim_b { return trim }
+        xcore - xcore_b { return other }
     }
     if {$name eq "rgset"} {
         return fixture_gate
@@ -170,7 +172,7 @@ if {[llength $tmem] == 0 || [llength $rf] == 0 || [llength $mc] < 2} {
     Fail "T_mem, R_F, Mc or the amplifier not found in the netlist (tmem {$tmem}, rf {$rf}, mc {$mc})"
 }
 
-set groups {tmem mc bias ota rf other}
+set groups {tmem mc bias ota rf steer trim other}
 set band_path [file join $folder band.txt]
 set band [ReadValues $band_path]
 

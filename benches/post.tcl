@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Figures of the held-output benches: tclsh benches/post.tcl nl ?FILE?, or offset|droop|settle ?FOLDER?
-# nl fits nl_levels.txt. The others read held.txt ("name = value" lines) and, for settle,
+# Figures of the held-output benches: tclsh benches/post.tcl nl ?FILE?, or nl_interleaved|offset|droop|settle ?FOLDER?
+# nl fits nl_levels.txt, nl_interleaved each copier's nl_levels_a.txt and nl_levels_b.txt. The others read held.txt ("name = value" lines) and, for settle,
 # settle_trace.txt (time, vout). Without a path, the run folder is SIGNOFF_DIR.
 
 proc Fail {message} {
@@ -15,8 +15,8 @@ if {[catch {package require chancopier::measure 1.0} message]} {
 }
 
 lassign $argv kind path
-if {$kind ni {nl offset droop settle} || [llength $argv] > 2} {
-    Fail "usage: tclsh benches/post.tcl nl ?FILE?, or offset|droop|settle ?FOLDER?"
+if {$kind ni {nl nl_interleaved offset droop settle} || [llength $argv] > 2} {
+    Fail "usage: tclsh benches/post.tcl nl ?FILE?, or nl_interleaved|offset|droop|settle ?FOLDER?"
 }
 if {$path eq ""} {
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
@@ -49,6 +49,29 @@ if {$kind eq "nl"} {
     foreach name {a0 a1 a2 a3} value $coefficients {
         puts [format "%s = %.9g" $name $value]
     }
+    exit 0
+}
+
+# both copiers' sweeps, the worse copier's figures
+if {$kind eq "nl_interleaved"} {
+    set worst_nl 0.0
+    set worst_endpoint 0.0
+    foreach copier {a b} {
+        if {[catch {
+            set points [::chancopier::measure::read_sweep [file join $path nl_levels_$copier.txt]]
+            set coefficients [::chancopier::measure::fit_sweep $points]
+            set nl [::chancopier::measure::nl_pct $coefficients]
+            set endpoint [::chancopier::measure::endpoint_deviation_pct $points]
+        } message]} {
+            Fail "copier [string toupper $copier]: $message"
+        }
+        puts [format "%s_nl_pct = %.6g" $copier $nl]
+        puts [format "%s_endpoint_dev_pct = %.6g" $copier $endpoint]
+        set worst_nl [expr {max($worst_nl, $nl)}]
+        set worst_endpoint [expr {max($worst_endpoint, $endpoint)}]
+    }
+    puts [format "nl_pct = %.6g" $worst_nl]
+    puts [format "endpoint_dev_pct = %.6g" $worst_endpoint]
     exit 0
 }
 

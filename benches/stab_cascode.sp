@@ -1,8 +1,7 @@
 * stab_cascode: regulating loop gain by Tian's method, broken at Mc's source, read and write configurations
 .include benches/fixture/static.sp
 
-xbias vdd 0 iref ib dump iidle vbn chancopier_bias
-xcore vdd 0 iin ib dump y iidle vbn sample sample_n write write_n r_mc r_cell chancopier_core
+xcore vdd 0 iin_a ib dump y_a iidle vbn sample sample_n write write_n r_mc r_cell chancopier_core
 xota vdd 0 vref y vout vout vbn chancopier_ota
 radc vout adc 500
 cadc adc 0 2p

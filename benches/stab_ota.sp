@@ -1,8 +1,7 @@
 * stab_ota: OTA loop gain by Tian's method, loop broken between out and fb, read configuration
 .include benches/fixture/static.sp
 
-xbias vdd 0 iref ib dump iidle vbn chancopier_bias
-xcore vdd 0 iin ib dump y iidle vbn sample sample_n write write_n r r chancopier_core
+xcore vdd 0 iin_a ib dump y_a iidle vbn sample sample_n write write_n r r chancopier_core
 xota vdd 0 vref y out fb vbn chancopier_ota
 radc out adc 500
 cadc adc 0 2p

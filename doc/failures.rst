@@ -396,3 +396,182 @@ The fault that thd_model catches is therefore the OTA's output sink (Msink, 14/2
 in place of 35 uA, so vout cannot follow a read below about -3.5 uA and the negative half of the
 sine is clipped. The model bench read thd_model at -3.57 dBc at tt with it, and the model's NL at
 32.7 % against the transistors' 72.1 %.
+
+Sensor pin driven above the supply at ss_cold
+---------------------------------------------
+(over_range, signoff sim at ss_cold)
+
+The first steering block had S_in and S_pd as NMOS switches alone. At ss_cold, +40 uA of
+over-range lifts the copier's D to about 0.9 V, where a 1.62 V gate leaves the lvt NMOS too
+little drive for 40 uA, so the sensor's 10 pF charged until the switch carried it. The pin
+reached 3.54 V in the single mode, 3.49 V interleaved and 2.54 V in cal, 1.92 V above vdd against
+the 0.3 V that over_range_pin_high allows. Both are transmission gates now, each PMOS half
+(10/0.35 and 5/0.35 lvt, n-well on vdd) driven by a local inverter, and the pin stays 0.53 V
+below vdd at ss_cold in every mode.
+
+A floating node in the loop-gain fixture
+----------------------------------------
+(stab_ota, plain ngspice at tt)
+
+The shared fixture of the loop-gain benches carried a wire estimate on vout, but stab_ota breaks
+the OTA's loop between out and fb and has no vout. The capacitor alone made vout a floating node,
+the operating point failed with a singular matrix, and ngspice fell back to a transient one
+without an error. G then sat at -0.29 V, so T_mem was off, and the margin read 63.1 deg at every
+signal level against 75.2 deg before. The estimate was removed from the fixture, and the margins
+again change with the level (72.6, 77.1 and 79.7 deg at -10, 0 and +10 uA at tt).
+
+A string test that compared vectors
+-----------------------------------
+(over_range, plain ngspice at tt)
+
+The first over-range deck looped over the modes by name and tested ``if $mode eq interleaved``.
+ngspice evaluates both sides of ``eq`` as expressions, and the deck's pattern sources had nodes
+named single and interleaved, so the test compared two waveforms and took the interleaved branch
+in the single mode. The recovery figure read 150 %. The loop now runs over the numbers 0, 1 and 2,
+and the pattern nodes have names of their own.
+
+Whole-channel runs four times slower with the modes
+---------------------------------------------------
+(func, plain ngspice on signoff's deck at tt)
+
+With both copiers, the steering, the trim DACs, the new bias and the larger sequencer, the
+channel grew to 4,389 circuit equations, and func took 78 s of CPU time against about 15 s
+before. The sequencer's 14 code latches are 1,368 of those equations and the two trim DACs 816.
+The transient ran at the 5 ns print step throughout (12,554 time points for 45 us). Two changes
+that leave the circuit alone brought it to 5,021 time points and 41.5 s: ngspice's KLU solver,
+and a largest time step of 50 ns in every transient, so that quiet stretches take longer steps
+while the phase edges still set break points. Both times were taken while other runs shared the
+machine. hold_error_pct read 0.03762865 % in every run. The noise bench
+switches back to the default solver, because ngspice has no noise analysis under KLU.
+
+The figures were checked at a fifth of that step (tran 1n, largest step 10 ns) on the
+schematic netlists, against the signoff run of signoff/chancopier.toml on 2026-12-23
+(largest step 50 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 50 ns / 10 ns
+     - ss_cold, 50 ns / 10 ns
+     - ff_hot, 50 ns / 10 ns
+   * - func, hold_error_pct (%)
+     - 0.03763 / 0.03749
+     - 0.1011 / 0.1009
+     - 0.06789 / 0.06809
+   * - nl, nl_pct (%)
+     - 0.004643 / 0.004624
+     - 0.006892 / 0.007018
+     - 0.007216 / 0.007215
+   * - settle, error_pct (%)
+     - 0.0002359 / 1.991e-05
+     - 0.0003928 / 0.000279
+     - 0.0001734 / 8.467e-05
+   * - func_interleaved, hold_error_pct (%)
+     - 0.03666 / 0.03666
+     - 0.09893 / 0.09854
+     - 0.0678 / 0.06804
+   * - nl_interleaved, nl_pct (%)
+     - 0.003482 / 0.003468
+     - 0.006112 / 0.006241
+     - 0.005469 / 0.005482
+   * - settle_interleaved, error_pct (%)
+     - 0.003402 / 0.003138
+     - 0.00237 / 0.002214
+     - 0.005674 / 0.005491
+   * - droop, droop_na (nA)
+     - 
+     - 
+     - 1.434 / 1.403
+   * - trim, offset_a_na and offset_b_na (nA), nominal sample
+     - -5.865, -5.773 / -5.848, -5.765
+     - 
+     - 
+
+The settling figures sit below 0.006 %, where the two steps differ by a few thousandths of a
+percentage point against a limit of 0.1 %, and every other figure moves by under 2 %. The trim
+search found codes 65 and 65 at both steps.
+
+Trim DAC zero from the sink's drain voltage
+-------------------------------------------
+(trim_dac, with an ideal 0.22 uA reference)
+
+The DAC centres code 64 with a fixed NMOS sink of 64 units from y. Its reference diode sits at its
+own V_GS (about 0.65 V) while the sink sits at y (1.0 V), and a stack of two 2/20 devices
+conducts about 1 % more per volt, so code 64 put -2.3 nA into y. A stack of four 2/20 devices
+halves that to -1.1 nA at every corner.
+
+Operating point fallback in the trim DAC bench
+----------------------------------------------
+(trim_dac)
+
+The DAC's reference line carries about 22 pF of gates and settles in about 100 us from a cold
+start. When an operating point fails, ngspice quietly runs a 10 us transient and hands its end
+back as the operating point, which would leave that line unsettled and the figures wrong, and a
+test deck rated such a figure as met. The bench turns the fallback off (``optran 1 1 1 0 0 0``),
+so a failed point stops the run, and it prints no figure unless all 128 codes were swept.
+
+Bias devices that did not scale with width
+------------------------------------------
+(bias, signoff sim at every corner and crossing)
+
+The kit's threshold depends on the total width (a 0.035 x 7 / W term), and its bins are chosen
+by width, so devices of W 1, 2, 4 and 8 um do not scale as their W/L says. A W 1 copy of a
+W 8 diode varied from 0.65 to 0.90 of its ratio over the corners. Matched devices now share W, L
+and nf, ratios are set by stacks and copies, and vbn has a generator of its own at the width of
+its copies.
+
+Cascoded reference diode without room
+-------------------------------------
+(bias, crossing fs_hot_low_vdd)
+
+With level shifts that track V_dsat, a cascoded lvt reference diode at fs, 1.62 V and 85 C has
+V_SG less the two V_dsat of 0.39 - 0.19 - 0.17 = 34 mV for both devices' margins, and
+Mref_cascode stayed 0 to 2 mV short of 30 mV whatever the replica level. Mref is a plain diode
+now. I_B's ratio moves by about 1 %, which cancels in each copier.
+
+I_B's compliance up to 1.10 V
+-----------------------------
+(bias, crossing fs_hot_low_vdd)
+
+When the sweep was raised to 1.10 V for the steering switch in series, the replica-biased I_B
+source sat near its V_dsat there, its g_ds rose from 2.3 to 14 uS, and ib_delta_na reached
+-28 nA. The sources are now 216/6 and the cascodes 192/4, the same W/L at longer L, and the
+worst over the crossings is -12.3 nA.
+
+Copier B's bias leaking and disturbing copier A
+-----------------------------------------------
+(bias, scratch transients at the signoff corners and seven crossings)
+
+Three faults were met while B's bias learned to switch off. Off, B's lvt cascode with its gate at
+vdd and its source just below still leaked 12 to 42 nA at 85 C. Its source is now pulled to
+vss, and the leak is 1.6 pA. An lvt PMOS switch passing vbp_b (0.82 V at ss_cold) left B's copy
+in triode and ib_b at 10.7 uA. The switches are transmission gates now. Switching B kicked the
+iref line through the copy stacks' gates and moved A's I_B by 5 to 12 nA, and 480 nA when the
+off path went through a regular-threshold switch that could not pass the dummy's level. The off
+path is now a transmission gate into a dummy diode equal to Mref_b, and B's copy gates take iref
+through a 0.42/4 lvt PMOS (well on iref) with a pole near 1 MHz. A's I_B moves by 1.2 to 3.5 nA
+when interleave changes, and B's I_B is within 0.1 % 1.06 to 1.29 us after interleave rises.
+
+vpark follower error
+--------------------
+(stab_vpark, ff_hot)
+
+The first vpark follower (tail about 4 uA, 16/1 pair, loads at L 2) was 44 mV from vref at
+ff_hot. The tail is now about 5 uA, the pair 32/1 and the loads 4/3, and the worst error is
+37.1 mV over the crossings, with the phase margin above 75 deg.
+
+Sequencer bench on Icarus
+-------------------------
+(logic)
+
+Icarus 13 cannot pass a ``parameter string`` to a child instance ("Unable to bind variable"),
+so the bench's parameters are untyped, and ``inside`` is a SystemVerilog keyword, so the
+argument that used it is called ``starts_high``. The first version of the new bench ran for
+6 min 54 s, because every 1 ns poll built its message text even when a check passed. Messages
+are built only on a failure now, and checks run 0.5 ns after each event, so both benches on
+both views take 2.7 s. While write_b was still unknown after power-up, the check on pd flagged
+it as unknown too, so pd is checked once the steering is known. A faulty select chain made
+during the bench's own fault trials oscillated at zero delay and wrote a 2 GB log. The logic
+bench has no time limit of its own, so such a fault stops only at signoff's time-out, which
+fails the row.

@@ -9,9 +9,12 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/chancopier_sequencer.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
-# The gate and the driver hold sample's fall ahead of write's, and the set latches keep the
-# kit's reset latch.
-export SYNTH_KEEP_MODULES = chancopier_sample_gate chancopier_dummy_driver chancopier_set_latch
+# The gates and the drivers hold sample's fall ahead of write's, the set latches and the code
+# registers keep their hand-placed kit latches, and the selects keep the pin's make-before-break
+# chain out of the optimiser's reach.
+export SYNTH_KEEP_MODULES = chancopier_sample_gate chancopier_sample_gate_b \
+    chancopier_dummy_driver chancopier_set_latch chancopier_input_select_a \
+    chancopier_input_select_b chancopier_dump_select chancopier_code_register
 
 # The platform's met4 and met5 straps repeat every 27 um, so the die is made to hold two of each.
 export DIE_AREA = 0 0 60 60

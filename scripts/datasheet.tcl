@@ -402,8 +402,8 @@ proc CheckExtracted {run} {
     if {[dict get $netlists extracted] ne "chancopier_core"} {
         Fail "[Relative [dict get $run folder]] simulated [Phrase [dict get $netlists extracted]] extracted, and the datasheet says the core alone"
     }
-    if {[lsort [dict get $netlists schematic]] ne {chancopier_bias chancopier_ota chancopier_sequencer}} {
-        Fail "[Relative [dict get $run folder]] simulated [Phrase [dict get $netlists schematic]] as schematics, and the datasheet says the bias, the OTA and the sequencer"
+    if {[lsort [dict get $netlists schematic]] ne {chancopier_bias chancopier_ota chancopier_sequencer chancopier_steer chancopier_trim}} {
+        Fail "[Relative [dict get $run folder]] simulated [Phrase [dict get $netlists schematic]] as schematics, and the datasheet says the bias, the OTA, the sequencer, the steering switches and the trim DACs"
     }
 }
 
@@ -758,7 +758,7 @@ proc Main {arguments} {
     Put "| Block | [join [lmap corner $corner_names {string cat "Read, $corner"}] { | }] | [join [lmap corner $corner_names {string cat "Sampled, $corner"}] { | }] |" \
         "|---|[string repeat ---| [expr {2 * [llength $corner_names]}]]"
     foreach {group label} {tmem "T_mem" mc "Mc and its amplifier" bias "Bias (I_B)" ota "OTA" rf "R_F"
-            other "Other core devices"} {
+            steer "Steering switches" trim "Trim DACs" other "Other core devices"} {
         set cells {}
         foreach kind {noise sampled} {
             foreach corner $corner_names {

@@ -60,6 +60,8 @@ namespace eval ::chancopier::conditions {
         build/extracted/chancopier_core.spice
         build/netlist/chancopier_ota.spice
         build/netlist/chancopier_sequencer.spice
+        build/netlist/chancopier_steer.spice
+        build/netlist/chancopier_trim.spice
     }
 }
 

@@ -2,32 +2,73 @@
 
 chancopier is a current-input sample-and-hold channel on SKY130 for an MCU's sensor pins. A
 photodiode or electrochemical sensor current of up to ±10 µA is written into a second-generation
-current copier during Phi1 and held on the copier's gate during Phi2. It is then read out through
-a regulated cascode into a transimpedance OTA, which hands the SAR ADC `vref + 36 kΩ × iin` on its
-2 pF input. The memory transistor's drain is regulated to its own held gate voltage during the
-read, through a sense switch that carries no current, so it sees the same drain voltage when it
-writes and when it reads. The bias current I_B is steered into the read path with the signal, so
-the copier's own bias cancels without a second matched source.
+current copier and held on the copier's gate while a transimpedance OTA hands the SAR ADC
+`vref + 36 kΩ × iin` on its 2 pF input. Each copier's drain is regulated to its own held gate
+voltage during the read, through a sense switch that carries no current, so it sees the same
+drain voltage when it writes and when it reads. The bias current I_B is steered into the read
+path with the signal, so the copier's own bias cancels without a second matched source.
+
+The channel has two identical copiers, A and B, each the drawn core. In the single mode copier A
+alone writes in Phi1 and reads in Phi2, 200 kS/s. In the interleaved mode copier B writes in Phi2
+and reads in Phi1, so vout always shows a held sample and the channel acquires continuously at
+400 kS/s from the same phases. Each copier has a 7-bit offset trim, whose code the MCU finds in a
+calibration mode.
 
 ```
-              vdd                                        vdd
-               |                                          |
- iref --> [chancopier_bias] --I_B--+-- S_bd (write) ------- D
-               |       |           +-- S_by (write_n) ----- Y
-            I_dump   I_idle -- S_idle (write) -- R
-               |
- iin --+-- S_wr (write, TG) ------- D --- S_rd (write_n) --- R --- Mc (nvt, gate A) --- Y
- 10 pF |                            |                        |                          |
-100 M  +-- S_dump (write_n, TG) - dump  T_mem, gate G        sense K: S_kR (write) on R,|
-       |                      (diode replica)  S_s + dummy, C_mem     S_kD (write_n) on D
- clamp from vdd, gate vbn                   amplifier: A follows G - K                  |
-                                                                                         |
-                         vref --> [chancopier_ota: two-stage Miller, R_F 36 k || C_F, vout to Y]
-                                                         |
-                                                       vout --> SAR ADC (500 Ω, 2 pF)
+                          +-- S_in_a --> iin [copier A] y_a --+-- S_out_a --+
+ iin (pin) ---------------+                                   +-- S_park_a -|-- vpark
+  10 pF, 100 MOhm         +-- S_in_b --> iin [copier B] y_b --+-- S_out_b --+
+                          |                                   +-- S_park_b -|-- vpark
+                          +-- S_pd (cal) --> dump replica                    |
+                                              [trim A] -> y_a, [trim B] -> y_b
+                                                                            v
+                          vref --> [chancopier_ota: R_F 36 kOhm || C_F from vout to Y] --> vout --> SAR ADC
 
- phi1, phi2, enable --> [chancopier_sequencer] --> sample, sample_n, write, write_n
+ iref, interleave --> [chancopier_bias] --> I_B, idle sink and tail bias of each copier,
+                                            I_dump, the trim references, vpark
+ phi1, phi2, enable, interleave, cal, trim_a, trim_b --> [chancopier_sequencer] --> both copiers'
+                                            sample and write, S_in, S_pd, trim code registers
+
+ inside each copier (chancopier_core):
+ iin --+-- S_wr (write) --- D --- S_rd (write_n) --- R --- Mc (nvt, gate A) --- y
+       +-- S_dump (write_n) -- dump      T_mem, gate G: S_s + dummy, C_mem
+       I_B: S_bd (write) to D, S_by (write_n) to y;  amplifier: A follows G - K,
+       K on R in write (S_kR) and on D in read (S_kD);  idle sink on R in write
 ```
+
+| Mode | interleave | cal | Copier A | Copier B | Sensor pin | Output rate |
+|---|---|---|---|---|---|---|
+| Single | low | low | Writes in Phi1, reads in Phi2 | Held in write with its bias off, y parked on vpark | On copier A | 200 kS/s, valid in Phi2 |
+| Interleaved | high | low | Writes in Phi1, reads in Phi2 | Writes in Phi2, reads in Phi1 | On B while B writes, on A otherwise | 400 kS/s, valid in both phases |
+| Cal | either | high | As in that mode, storing I_B alone | As in that mode, storing I_B alone | On the dump replica through S_pd | Each read shows that copier's offset with its trim |
+
+## Calibration
+
+The firmware trims each copier once after power-up, and again after a large change of
+temperature or supply. It sets cal high, keeps enable and the phases running, and finds each
+copier's code by successive approximation from the top bit:
+
+1. Start both codes at 0. For bit 6 down to bit 0, set the bit in both codes.
+2. Wait for one write of each copier with the new codes, since a code register takes its input
+   only while its copier writes (or while enable is low). Then read vout in each copier's valid
+   window (copier A 2 µs after phi2 rises, copier B 2 µs after phi1 rises, in the interleaved mode).
+3. Average N readings of each copier and compare the mean with vref. A higher code adds current
+   into the copier's output, which lowers vout, so keep the bit while the mean is at or above
+   vref, and clear it otherwise.
+4. Clear cal. The codes found hold every later sample.
+
+The channel's noise at the input is about 23 nA rms at tt (the `.noise` estimate of the
+datasheet, run D), against a trim step of about 3.4 nA, so one reading cannot decide the lower
+bits. A reading's error moves the decision only when the copier's residual lies within a few
+standard deviations of zero, and the residual halves with each bit. We average 16 readings for
+bits 6 to 4, 256 for bits 3 and 2 and 1024 for bits 1 and 0 (σ of 0.73 nA at the last step,
+under a quarter of a step). At 200 kS/s per copier the search takes about 13 ms.
+
+In cal the sensor pin sits on the dump replica, so the sensor's own shunt current (about 8 nA
+through 100 MΩ at 0.8 V) goes to the dump and not into the copier. The trimmed offset in normal
+operation therefore keeps that current as a mean, about -8 nA at tt. Firmware that knows the
+sensor's shunt resistance can subtract it. The trim bench judges the trimmed offset in normal
+operation with zero sensor current, with the codes that its search found in cal.
 
 ## Results
 
@@ -144,17 +185,21 @@ KLayout's Python module under `PYTHON_EXE`. `.ci/run` installs the Debian packag
 | Port | Direction | Range | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | One supply |
-| iin | analog in | ±10 µA | Sensor current, positive into the pin. Up to ±40 µA is held within the rails, and the next sample in range is correct |
+| iin | analog in | ±10 µA | Sensor current, positive into the pin. Up to ±40 µA is held within the rails in every mode, and the next sample in range is correct |
 | iref | analog in | 20 µA | Reference current sunk by the bias block (the pin sits about 0.5 V below vdd) |
-| vref | analog in | 1.00 V | Output zero and OTA reference |
-| phi1, phi2 | digital in | 200 kS/s | Non-overlapping phases, Phi1 samples and Phi2 reads |
-| enable | digital in | level | Low: the sensor goes to the dump node and the read path idles |
-| vout | analog out | 0.64 to 1.36 V at typical R_F | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises. R_F is 38.6 kΩ at ss_cold (0.61 to 1.39 V) and 32.8 kΩ at ff_hot (0.67 to 1.33 V), read by the replica in func in the signoff run of 2026-12-23 |
+| vref | analog in | 1.00 V, source resistance 1 kΩ or less | Output zero and OTA reference. It drives only gates (the OTA and the vpark follower), and every bench drives it through 1 kΩ |
+| phi1, phi2 | digital in | 200 kHz | Non-overlapping phases. Copier A writes in Phi1 and reads in Phi2, copier B the other way round |
+| enable | digital in | level | Low: the sensor goes to the dump node and the read path idles. The trim registers follow their inputs |
+| vout | analog out | 0.64 to 1.36 V at typical R_F | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises (copier A), and in the interleaved mode also from 2 µs after phi1 rises until phi2 rises (copier B). R_F is 38.6 kΩ at ss_cold (0.61 to 1.39 V) and 32.8 kΩ at ff_hot (0.67 to 1.33 V), read by the replica in func in the signoff run of 2026-12-23 |
+| interleave | digital in | level | High: copiers A and B alternate. Low: copier A alone, copier B held in write with its bias off |
+| cal | digital in | level | High: the sensor goes to the dump replica, and each copier that writes stores I_B alone, so its read shows its own offset with its trim |
+| trim_a0 to trim_a6, trim_b0 to trim_b6 | digital in | levels | Offset-binary trim codes of copiers A and B, bit 6 the most significant. Code 64 adds no current. A higher code adds about 3.4 nA a step into the copier's output, which lowers vout. A copier's register follows its inputs while enable is low or while that copier writes, and holds during its read |
 
-The subcircuit is `chancopier vdd vss iin iref vref phi1 phi2 enable vout`.
+The subcircuit is `chancopier vdd vss iin iref vref phi1 phi2 enable vout interleave cal trim_a0
+... trim_a6 trim_b0 ... trim_b6`, so the first nine ports keep their order.
 
-vout is valid only for a read whose sample had enable high from before phi1 rose until phi2
-rose. When enable rises in mid-Phi1 the sample is skipped, and the read shows a gate that may
+vout is valid only for a read whose sample had enable high from before its write phase rose
+until it fell. When enable rises in mid-Phi1 the sample is skipped, and the read shows a gate that may
 have drifted for as long as enable was low. When enable drops in mid-Phi1, S_s opens at once and
 the cut sample is held and read. For example, `benches/enable_toggle.sp` at ff, 1.98 V and 85 C
 (plain ngspice through `scripts/run_deck.tcl` on 2026-12-23, typical passives, extracted core)
@@ -162,27 +207,46 @@ reads -8.91 µA for a -10 µA input cut 50 ns after a +10 µA one, and -9.99 µA
 sample. sample falls 420 ps before write there. A channel whose enable was low since power-up reads -20.4 µA, below
 the valid range, until the first whole sample (an earlier run on the schematic core). The sequencer's latches have no reset, so the first read after power-up is
 not valid either: a latch that powers up the other way with enable high skips the first Phi1.
-During Phi1, vout sits near `vref + R_F × I_idle`.
+In the single mode vout rests near vref during Phi1, because copier A's idle current now comes
+from vpark and not from the OTA.
+
+Copier B's first read after interleave rises may be cut, and its bias needs about 1.3 µs to
+settle (B's I_B within 0.1 %, from the bias block's own run), so the first valid sample of
+copier B is its second read. After power-up the trim DACs' reference line needs about 100 µs to
+settle (22 pF of gates at 0.22 µA), so trimmed readings are valid from then on.
 
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
-| chancopier_bias | xschem/chancopier_bias.sch | Self-biased wide-swing NMOS cascode input for iref, lvt PMOS cascode sources for I_B and I_dump (20 µA), the 2 µA idle sink and the NMOS tail line vbn |
+| chancopier_bias | xschem/chancopier_bias.sch | iref into a wide-swing NMOS input whose level shifts are triode replica stacks, so they track V_dsat; lvt PMOS cascode sources for I_B and I_dump (20 µA), the 2 µA idle sink and the tail line vbn; copier B's own reference, I_B, idle sink and vbn_b, switched off while interleave is low; the trim DACs' 0.22 µA references; and the vpark follower, a five-transistor OTA at vref with 1 pF on its output |
 | memory_cell | xschem/memory_cell.sch | T_mem (10/2), C_mem (cap_mim_m3_1, 1.6 pF), S_s with a half-size dummy, S_rd, S_wr and S_dump as transmission gates, the dump replica, the pin clamp, and the I_B steering pair S_bd and S_by (its well on y) |
 | regulated_cascode | xschem/regulated_cascode.sch | Mc (nfet_03v3_nvt), the five-transistor amplifier with its pair on G and K, the sense switches S_kR and S_kD, and S_idle |
-| chancopier_core | xschem/chancopier_core.sch, layout/chancopier_core.tcl | memory_cell and regulated_cascode, drawn by a Magic script. R leaves the core twice (r at Mc's source, rs at S_rd where the sense taps) and is joined at the top level |
+| chancopier_core | xschem/chancopier_core.sch, layout/chancopier_core.tcl | memory_cell and regulated_cascode, drawn by a Magic script. R leaves the core twice (r at Mc's source, rs at S_rd where the sense taps) and is joined at the top level. Both copiers are this core |
+| chancopier_steer | xschem/chancopier_steer.sch | One per copier: S_in from the pin to the copier, S_out from the copier's y to the OTA's input and S_park from y to vpark (transmission gates, S_out and S_park on write_n and write), S_pd to the dump replica in cal, and the pin's own clamp, whose gate reaches vbn only in cal |
+| chancopier_trim | xschem/chancopier_trim.sch | One per copier: a 7-bit offset-binary current DAC into y. Its reference is a diode of 64 units on the bias's 0.22 µA, each bit's units are steered between y and vpark and never switched off, and a sink of 64 units centres code 64 |
 | chancopier_ota | xschem/chancopier_ota.sch | Two-stage Miller OTA with an lvt NMOS pair at vref, R_F (four res_high_po segments) and C_F between fb and y, C_C (two capacitors) with a nulling resistor. The output (out) and the feedback end (fb) are separate ports joined at the load |
-| chancopier_sequencer | rtl/chancopier_sequencer.sv | Switch controls, synthesised by `make build` onto sky130_fd_sc_hd and written as a SPICE netlist of kit cells |
+| chancopier_sequencer | rtl/chancopier_sequencer.sv | Both copiers' switch controls, the pin's steering and the trim code registers, synthesised by `make build` onto sky130_fd_sc_hd (45 cells) and written as a SPICE netlist of kit cells |
 | chancopier | spice/chancopier.spice | Top level, with wire estimates between the blocks |
 
 | Control | Logic | Closes |
 |---|---|---|
-| sample | phi1, write and enable, and not phi2 | S_s (the dummy takes sample_n, an inverter on sample, so it turns on after S_s opens) |
-| write | armed by a phi1 that rose with enable high and phi2 low; cleared while phi2 is high or enable is low, once sample has fallen | S_wr, S_bd, S_kR, S_idle (S_by and S_dump's PMOS open) |
-| write_n | not write | S_rd, S_dump, S_kD (S_wr's PMOS opens) |
+| sample_a | phi1, write_a and enable, and not phi2 | Copier A's S_s (the dummy takes sample_n_a, an inverter on sample_a, so it turns on after S_s opens) |
+| write_a | armed by a phi1 that rose with enable high and phi2 low; cleared while phi2 is high or enable is low, once sample_a has fallen | S_wr, S_bd, S_kR, S_idle and S_park of copier A (S_by, S_out and S_dump's PMOS open) |
+| write_n_a | not write_a | S_rd, S_dump, S_kD and S_out of copier A (S_wr's PMOS and S_park open) |
+| sample_b, write_b, write_n_b | As copier A's with phi1 and phi2 swapped while interleave is high. While it is low, write_b and sample_b are held high | The same switches of copier B |
+| in_b | write_b and interleave, and not cal | S_in of copier B |
+| in_a | not in_b, and not cal | S_in of copier A |
+| pd | cal | S_pd, and the pin clamp's gate onto vbn |
+| code_a, code_b | trim_a and trim_b, latched while enable is high and the copier reads | The trim DACs' bits |
 
-armed and write are set-reset latches, each the kit's reset latch (sky130_fd_sc_hd__dlrtp_1)
+in_a, in_b and pd form a make-before-break chain, so each opens only once the one taking over the
+pin has closed. The pin therefore never floats, not even after an overlap of the phases, enable
+rising in mid-phase or power-up. The logic bench checks this at every event, with an overlap of
+5 ns at most. When interleave rises, sample_b falls before write_b can, so copier B leaves its
+held state by the same edge order as every write.
+
+Each copier's armed and write are set-reset latches, each the kit's reset latch (sky130_fd_sc_hd__dlrtp_1)
 with its data tied to its reset input, placed in the RTL for synthesis. An edge flip-flop with an
 asynchronous reset stored the wrong value on some phi1 edges that followed its reset, and plain D
 latches from synthesis raced their data against their gate (see `doc/failures.rst`).
