@@ -13,14 +13,17 @@ iin 0 iin pwl(0 -10u 8u -10u 8.05u -9u 13u -9u 13.05u -8u 18u -8u 18.05u -7u 23u
 
 .options num_threads=1
 .control
-save i(vheld)
-tran 5n 110u 0 50n
+save i(vheld) v(vout)
+tran 5n 110u 0 100n
 let held = vector(21) * 0
+let read = vector(21) * 0
 let period = 1
 repeat 21
   let at_time = period * 5u + 4.6u
   meas tran level_current find i(vheld) at=$&at_time
+  meas tran level_out find v(vout) at=$&at_time
   let held[period - 1] = level_current
+  let read[period - 1] = level_out
   let period = period + 1
 end
 
@@ -29,12 +32,15 @@ let inputs = (vector(21) - 10) * 1u
 let held_error_pct = vecmax(abs(held + inputs)) / 20u * 100
 print held_error_pct
 
-* the post script fits these
+* the post script fits the held currents; the model bench takes vout of the same run as the
+* whole channel's own sweep, since the probe in y is a 0 V source
 setplot new
 let iin_a = (vector(21) - 10) * 1u
 let held_a = tran1.held
 setscale iin_a
 set wr_singlescale
 wrdata nl_levels.txt held_a
+let vout_v = tran1.read
+wrdata vout_levels.txt vout_v
 .endc
 .end

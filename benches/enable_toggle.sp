@@ -11,7 +11,7 @@ venable enable 0 pwl(0 {vdd} 5.15u {vdd} 5.151u 0 6.0u 0 6.001u {vdd})
 .options num_threads=1
 .control
 save v(vout) v(xchan.sample_a) v(xchan.write_a) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
-tran 5n 15u 0 50n
+tran 5n 15u 0 100n
 meas tran replica_top_level find v(replica_top) at=14u
 meas tran replica_bottom_level find v(replica_bottom) at=14u
 meas tran replica_current find i(vreplica) at=14u

@@ -13,7 +13,7 @@ iin 0 iin pwl(0 0 3.0u 0 3.05u 10u 8.0u 10u 8.05u -10u 13.0u -10u 13.05u 10u 18.
 .options num_threads=1
 .control
 save v(vout) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
-tran 5n 45u 0 50n
+tran 5n 45u 0 100n
 meas tran replica_top_level find v(replica_top) at=44u
 meas tran replica_bottom_level find v(replica_bottom) at=44u
 let replica_drop = replica_top_level - replica_bottom_level

@@ -13,7 +13,7 @@ rphi2 phi2_source phi2 200
 .options num_threads=1
 .control
 save i(vheld)
-tran 5n 12.2u 0 50n
+tran 5n 12.2u 0 100n
 meas tran idle_current avg i(vheld) from=5.6u to=7.4u
 meas tran held_settled find i(vheld) at=9.6u
 meas tran held_later find i(vheld) at=12u

@@ -15,7 +15,7 @@ iin 0 iin pwl(0 -10u 8u -10u 8.05u -9u 13u -9u 13.05u -8u 18u -8u 18.05u -7u 23u
 .options num_threads=1
 .control
 save v(vout)
-tran 5n 110u 0 50n
+tran 5n 110u 0 100n
 let held = vector(21) * 0
 let period = 1
 repeat 21

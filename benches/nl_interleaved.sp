@@ -16,7 +16,7 @@ iin 0 iin pwl(0 -10u 5u -10u 5.05u -10u 10u -10u 10.05u -9u 15u -9u 15.05u -8u 2
 .control
 alter vinterleave dc = $&supply
 save v(vout)
-tran 5n 112.2u 0 50n
+tran 5n 112.2u 0 100n
 let held_a = vector(21) * 0
 let held_b = vector(21) * 0
 let period = 1

@@ -9,7 +9,7 @@ iin 0 iin 0
 .options num_threads=1
 .control
 save v(vout) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
-tran 5n 10u 0 50n
+tran 5n 10u 0 100n
 meas tran replica_top_level find v(replica_top) at=9.6u
 meas tran replica_bottom_level find v(replica_bottom) at=9.6u
 let replica_drop = replica_top_level - replica_bottom_level

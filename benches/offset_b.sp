@@ -10,7 +10,7 @@ iin 0 iin 0
 .control
 alter vinterleave dc = $&supply
 save v(vout) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
-tran 5n 12.2u 0 50n
+tran 5n 12.2u 0 100n
 
 * B's second read, 2 us after phi1 rises in period 2
 meas tran replica_top_level find v(replica_top) at=12.1u

@@ -35,7 +35,7 @@ foreach mode 0 1 2
     set mode_name = cal
     alter vcal dc = $&supply
   end
-  tran 5n 25u 0 50n
+  tran 5n 25u 0 100n
   meas tran replica_top_level find v(replica_top) at=24.6u
   meas tran replica_bottom_level find v(replica_bottom) at=24.6u
   let replica_drop = replica_top_level - replica_bottom_level

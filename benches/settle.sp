@@ -16,7 +16,7 @@ rphi2 phi2_source phi2 200
 .options num_threads=1
 .control
 save v(vout) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
-tran 5n 26u 0 50n
+tran 5n 26u 0 100n
 meas tran replica_top_level find v(replica_top) at=25u
 meas tran replica_bottom_level find v(replica_bottom) at=25u
 let replica_drop = replica_top_level - replica_bottom_level

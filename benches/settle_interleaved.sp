@@ -15,7 +15,7 @@ iin 0 iin pwl(0 0 5.00u 0 5.05u 10u 7.50u 10u 7.55u -10u 10.00u -10u 10.05u 10u 
 .control
 alter vinterleave dc = $&supply
 save v(vout) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
-tran 5n 27.6u 0 50n
+tran 5n 27.6u 0 100n
 meas tran replica_top_level find v(replica_top) at=27u
 meas tran replica_bottom_level find v(replica_bottom) at=27u
 let replica_drop = replica_top_level - replica_bottom_level

@@ -14,7 +14,7 @@ iin 0 iin 0
 save v(xchan.vbn) v(xchan.xbias.vbp) v(xchan.xbias.vcp)
 
 * uic starts every node at 0 V, so a dead operating point would stay dead
-tran 5n 20u 0 50n uic
+tran 5n 20u 0 100n uic
 
 * 1 mV on a gate line is about 1 % of its current
 let start = 0

@@ -9,7 +9,7 @@ iin 0 iin 0
 .control
 alter vinterleave dc = $&supply
 save i(vdd)
-tran 5n 15.1u 0 50n
+tran 5n 15.1u 0 100n
 meas tran charge integ i(vdd) from=5.1u to=15.1u
 let idd_ua = -charge / 10u * 1e6
 print idd_ua

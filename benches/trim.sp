@@ -32,7 +32,7 @@ foreach bit 6 5 4 3 2 1 0
     alter vtrim_a$index dc = $&level_a
     alter vtrim_b$index dc = $&level_b
   end
-  tran 5n 7.2u 0 50n
+  tran 5n 7.2u 0 100n
   meas tran read_a find v(vout) at=4.6u
   meas tran read_b find v(vout) at=7.1u
   meas tran reference find v(vref) at=7.1u
@@ -59,7 +59,7 @@ foreach index 0 1 2 3 4 5 6
   alter vtrim_b$index dc = $&level_b
 end
 alter vcal dc = 0
-tran 5n 12.2u 0 50n
+tran 5n 12.2u 0 100n
 meas tran replica_top_level find v(replica_top) at=12.1u
 meas tran replica_bottom_level find v(replica_bottom) at=12.1u
 let replica_drop = replica_top_level - replica_bottom_level

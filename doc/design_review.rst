@@ -7,7 +7,9 @@ run that covers it. A second reading of the plan added the cases R1 to R3, and t
 first cut of the circuit added D1 to D8, and the gate-level run of the sequencer added D9. The
 review of the signed-off channel, with its crossings, netlists and extraction, added L1 to L6,
 and a trial of the make targets on a clean clone, as an integrator would run them, added C1 to
-C7. Every row is closed by the test or run named beside it.
+C7. The plan of the interleaved mode and the offset trim was reviewed in the same way (I1 to I5),
+and the review of the repaired channel added I6 to I8 for the modes and L7, L8 and C8 for the
+channel. Every row is closed by the test or run named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +264,84 @@ C7. Every row is closed by the test or run named beside it.
      - The generator and the plots were mended item by item, and the output is byte-stable.
      - tests/datasheet.test and tests/plots.test, and two runs of make datasheet giving the
        same files
+   * - I1
+     - A writing copier's y parked at vdd leaves S_by (lvt, gate on write, well on y) at zero
+       gate drive with 1.26 V across it, leaking 2.7 uA into I_B at ff_hot, and the open S_out
+       another 0.4 uA into Y.
+     - Blocks offset and function
+     - S_park is a transmission gate to vpark, a local copy of vref, never to vdd.
+     - offset, function and offset_b at ff_hot with both copiers present; steer_out_leakage
+   * - I2
+     - The pin floated in the interleaved mode whenever neither copier wrote (enable rising
+       just after phi2, overlapping phases, power-up).
+     - Reliability of the pin
+     - S_in_a is not S_in_b, built as a make-before-break chain of in_a, in_b and pd in the
+       sequencer, so the pin is always on a copier or on the dump replica.
+     - logic_bench (pin never floating, overlap of 5 ns at most, in both modes and in every
+       power-up case); over_range in the single mode, the interleaved mode and cal
+   * - I3
+     - Trim registers taken only at the start of a write stayed unknown after power-up with
+       enable low.
+     - Blocks logic_reset
+     - Each register follows its input while enable is low or its copier writes, and holds
+       during the read.
+     - logic_reset (every output, the 14 code bits among them); logic_bench cases that change
+       a code in mid-read, in the write and with enable low
+   * - I4
+     - Six offset-binary bits left a window of 4.84 to 5.00 nA for the unit current.
+     - Likely misses trim_step or trim_range
+     - Seven bits with code 64 for zero. The unit is the DAC's own reference over 64, about
+       3.4 nA.
+     - trim_step, trim_range and trim_dnl at every corner
+   * - I5
+     - The trim search needs 5,000 to 9,000 us of whole-channel time, and each ngspice process
+       costs about 6 CPU-s to start.
+     - CPU budget
+     - Each sample's search runs in one ngspice process. The codes are set by altering their
+       sources between transients, which needs no new parse.
+     - trim, with its run time and CI's wall time in the README
+   * - I6
+     - A unit of 2.4 to 5 nA cannot be mirrored from vbp, since it needs L of 47 to 100 um at
+       W 0.42 while the kit's models end at 20 um.
+     - Blocks the trim rows
+     - The DAC has its own reference, 0.22 uA from the bias into a diode of 64 units, each
+       unit four 0.42/20 devices in series.
+     - trim_dac at every corner, with the reference current printed (trim_reference_na)
+   * - I7
+     - S_out carries the read current, so I_B's node in the read rises by its drop, beyond the
+       0.60 to 1.05 V that ib_compliance covered.
+     - Offset and NL margin
+     - S_out's PMOS is 10/0.35 lvt (at most 1.55 kOhm at 10 uA at the signoff corners), and
+       ib_compliance sweeps up to 1.10 V.
+     - steer_out_resistance at every corner and at the crossings; ib_compliance to 1.10 V;
+       over_range in both modes
+   * - I8
+     - Every bench drove vref from an ideal source, so the parked copier's load steps on vref
+       could not show.
+     - Offset and the fs/2 tone
+     - Every bench drives vref through 1 kOhm, the largest source resistance the datasheet
+       allows. vpark is a follower in the bias, so vref carries only gates.
+     - every whole-channel bench (benches/fixture/channel.sp, static.sp, core_probe.sp);
+       stab_vpark (vpark_phase_margin, vpark_error)
+   * - L7
+     - The bias's reference cascode sat 114 mV in triode at ff, 1.62 V, 85 C, passives high,
+       and the NMOS input devices within 6 mV of the triode edge when hot, since resistor
+       drops set the level shifts.
+     - Margin
+     - Triode replica stacks set both level shifts, so they track V_dsat. The reference is a
+       plain diode, because a cascoded lvt diode leaves only 34 mV for two margins at fs,
+       1.62 V, 85 C.
+     - bias_headroom (30 mV or more over the bias's devices) at every corner and in make
+       crossings
+   * - L8
+     - The settling figure at ff_hot was mostly the droop over the rest of an 8 us read.
+     - Document
+     - The settle bench carries each read's final value back to its 2 us point along the
+       droop of the read's last 3 us.
+     - settle (rise_droop_uv and fall_droop_uv printed beside error_pct)
+   * - C8
+     - make sim wrote into signoff's default run folder, so two runs of one bench at two
+       corners overwrote each other.
+     - Lost results
+     - make sim runs in build/sim/BENCH_CORNER.
+     - tests/make_sim.test

@@ -58,7 +58,8 @@ from the whole-channel sweep that the model is compared with:
    * - ``benches/core_nl.sp``
      - The extracted core over the 21 levels, its y current read through a 0 V source into
        its own bias, sequencer and OTA
-     - The held current at each level
+     - The held current at each level, and vout at each level as the whole channel's own
+       sweep on transistors
    * - ``benches/model_ota.sp``
      - The OTA with R_F, a bench current pushed into y, swept from -11 to +11 uA, then
        stepped between +10 and -10 uA
@@ -75,8 +76,9 @@ A0 to A3 are the cubic fit of the core's held currents passed through the OTA's 
 WRITE_LEVEL is the idle current through the same cubic. The bench writes them to
 ``parameters.txt`` in its run folder.
 
-The bench then runs ``benches/nl.sp``, the whole channel on transistors, and the model on the
-same 21 levels through ``benches/model_bench.sv``, and fits both with the measurement package.
+The bench then fits vout of the core_nl run, which is the whole channel on transistors (the
+probe in y is a 0 V source), and runs the model on the same 21 levels through
+``benches/model_bench.sv``, and fits both with the measurement package.
 It prints both NL figures and their difference (``nl_match_pp``, row model_nl_match). Last, the
 model runs a coherent record of 4096 reads of a 9 uA sine at 21 cycles, 1025.39 Hz at 200 kS/s,
 taken 2 us into each read. THD is summed over harmonics 2 to 10, folded into the first Nyquist

@@ -727,7 +727,7 @@ proc Main {arguments} {
     Put "Run C holds the channel to the limits of its own configuration at $crossing_count crossings of process," \
         "supply, temperature and passives that the signoff corners leave out (\`doc/crossings.rst\`)," \
         "[dict get $crossings count] figures in all, and ended in SIGNOFF [dict get $crossings verdict]. Like run A, it simulates the" \
-        "extracted core with the bias, the OTA and the sequencer as schematics, and the Source column" \
+        "extracted core with the bias, the steering, the trim DACs, the OTA and the sequencer as schematics, and the Source column" \
         "has the same meaning. The bias and OTA benches run those blocks alone. signoff's" \
         "\"on the schematic\" is left out of the status here too." ""
     set lines [list "| Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |" \

@@ -229,9 +229,8 @@ dict for {name value} $parameters {
 }
 close $out
 
-# transistors: the whole channel's own 21-level sweep
-Block nl
-set transistor_nl [nl_pct [fit_sweep [read_sweep [file join $run_dir nl nl_levels.txt]]]]
+# transistors: the whole channel's own 21-level sweep, vout of the core_nl run above
+set transistor_nl [nl_pct [fit_sweep [read_sweep [file join $run_dir core_nl vout_levels.txt]]]]
 
 # model: the same levels, then the record
 set model_dir [file join $run_dir model]

@@ -445,8 +445,8 @@ proc ::chancopier::conditions::tag {conditions} {
 
 # which blocks are extracted and which are schematics, in the whole channel's runs
 proc ::chancopier::conditions::source_text {} {
-    return "core chancopier_core extracted from its layout; bias, OTA and sequencer from their\
-        schematics (the sequencer as synthesised sky130_fd_sc_hd cells)"
+    return "both copiers' core chancopier_core extracted from its layout; bias, steering, trim DACs,\
+        OTA and sequencer from their schematics (the sequencer as synthesised sky130_fd_sc_hd cells)"
 }
 
 # PDK_ROOT and PDK from the environment, or the machine's defaults
