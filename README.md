@@ -167,7 +167,7 @@ command also checks the kit under `PDK_ROOT` and the tools it runs before its fi
 | `make datasheet` | `doc/datasheet.md`, its plots and the results above, from the signoff runs that `.ci/run`, `make test` or `make core` leave in `build/signoff` |
 | `make png` | The layout picture |
 
-bench and nl use the extracted core, which `make extract` writes, with the bias, OTA and sequencer
+bench and nl use the extracted core, which `make extract` writes, for both copiers, with the bias, steering, trim DACs, OTA and sequencer
 from their schematics. Their runs go to `build/run/BENCH_PROCESS_VDD_TEMP_PASSIVES`, and bench,
 nl, model and thd replace an earlier result only when the new run succeeds. `make model` and
 `make thd` need only the build.
@@ -203,8 +203,8 @@ until it fell. When enable rises in mid-Phi1 the sample is skipped, and the read
 have drifted for as long as enable was low. When enable drops in mid-Phi1, S_s opens at once and
 the cut sample is held and read. For example, `benches/enable_toggle.sp` at ff, 1.98 V and 85 C
 (plain ngspice through `scripts/run_deck.tcl` on 2026-12-23, typical passives, extracted core)
-reads -8.91 µA for a -10 µA input cut 50 ns after a +10 µA one, and -9.99 µA for the next whole
-sample. sample falls 420 ps before write there. A channel whose enable was low since power-up reads -20.4 µA, below
+reads -8.92 µA for a -10 µA input cut 50 ns after a +10 µA one, and -9.99 µA for the next whole
+sample, in the single mode with copier B present. sample_a falls 465 ps before write_a there. A channel whose enable was low since power-up reads -20.4 µA, below
 the valid range, until the first whole sample (an earlier run on the schematic core). The sequencer's latches have no reset, so the first read after power-up is
 not valid either: a latch that powers up the other way with enable high skips the first Phi1.
 In the single mode vout rests near vref during Phi1, because copier A's idle current now comes
