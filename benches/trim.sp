@@ -10,66 +10,101 @@ iin 0 iin 0
 .control
 save v(vout) v(vref) v(replica_top) v(replica_bottom) i(vreplica)
 
-* Successive approximation from the top bit, both copiers at once in the interleaved cal mode.
+* Successive approximation from the top bit, both copiers at once in the interleaved cal mode,
+* in one transient as the firmware runs it: the run pauses at each read, the code of that copier
+* is decided and its next trial set, and the run resumes. A copier's code register takes its
+* input only while that copier writes, so a code set during its read holds for its next write.
 * A higher code adds more current into y and lowers vout, so a trial bit stays while vout is
-* still at or above vref. Each trial alters the code sources and runs again from t = 0 in the
-* same process: A writes in the first Phi1 and reads 2 us into Phi2, B reads 2 us into the next
-* Phi1. The ADC's averaging is not modelled, since transients carry no noise.
+* still at or above vref. The ADC's averaging is not modelled, since transients carry no noise.
+*   copier A: writes in phi1 of period k (0.1 us + 5k), read 2 us into phi2, at 4.6 us + 5k
+*   copier B: writes in phi2 of period k (2.6 us + 5k), read 2 us into phi1, at 7.1 us + 5k
+* After B's last read cal falls in the gap at 37.55 us, B writes its first normal sample in
+* phi2 (read at 42.1 us) and A in the next phi1 (read at 44.6 us).
 setplot const
 let supply_level = supply
 let code_a = 0
 let code_b = 0
+let trial_a = 64
+let trial_b = 64
 compose weights values 1 2 4 8 16 32 64
 alter vinterleave dc = $&supply_level
 alter vcal dc = $&supply_level
-foreach bit 6 5 4 3 2 1 0
-  setplot const
-  let trial_a = code_a + weights[$bit]
-  let trial_b = code_b + weights[$bit]
-  foreach index 0 1 2 3 4 5 6
-    let level_a = supply_level * (floor(trial_a / weights[$index]) - 2 * floor(trial_a / weights[$index] / 2))
-    let level_b = supply_level * (floor(trial_b / weights[$index]) - 2 * floor(trial_b / weights[$index] / 2))
-    alter vtrim_a$index dc = $&level_a
-    alter vtrim_b$index dc = $&level_b
-  end
-  tran 5n 7.2u 0 100n
-  meas tran read_a find v(vout) at=4.6u
-  meas tran read_b find v(vout) at=7.1u
-  meas tran reference find v(vref) at=7.1u
-  set this_plot = "$curplot"
-  setplot const
-  let step_a = {$this_plot}.read_a - {$this_plot}.reference
-  let step_b = {$this_plot}.read_b - {$this_plot}.reference
-  echo "trial $&trial_a $&trial_b: vout - vref $&step_a $&step_b V"
-  if step_a ge 0
-    let code_a = trial_a
-  end
-  if step_b ge 0
-    let code_b = trial_b
-  end
-end
-setplot const
-print code_a code_b
-
-* normal operation with the codes found, zero input, both reads of the second period
 foreach index 0 1 2 3 4 5 6
-  let level_a = supply_level * (floor(code_a / weights[$index]) - 2 * floor(code_a / weights[$index] / 2))
-  let level_b = supply_level * (floor(code_b / weights[$index]) - 2 * floor(code_b / weights[$index] / 2))
+  let level_a = supply_level * (floor(trial_a / weights[$index]) - 2 * floor(trial_a / weights[$index] / 2))
+  let level_b = supply_level * (floor(trial_b / weights[$index]) - 2 * floor(trial_b / weights[$index] / 2))
   alter vtrim_a$index dc = $&level_a
   alter vtrim_b$index dc = $&level_b
 end
+foreach pause 4.6u 7.1u 9.6u 12.1u 14.6u 17.1u 19.6u 22.1u 24.6u 27.1u 29.6u 32.1u 34.6u 37.1u 37.55u
+  stop when time = $pause
+end
+tran 5n 44.7u 0 100n
+
+foreach bit 6 5 4 3 2 1 0
+  * paused at copier A's read of this trial
+  set search_plot = "$curplot"
+  let last = length(time) - 1
+  let read_time = time[last]
+  let step = v(vout)[last] - v(vref)[last]
+  setplot const
+  let read_time = {$search_plot}.read_time
+  let step_a = {$search_plot}.step
+  echo "A trial $&trial_a at $&read_time s: vout - vref $&step_a V"
+  if step_a ge 0
+    let code_a = trial_a
+  end
+  let trial_a = code_a
+  if $bit gt 0
+    let trial_a = code_a + weights[$bit - 1]
+  end
+  foreach index 0 1 2 3 4 5 6
+    let level_a = supply_level * (floor(trial_a / weights[$index]) - 2 * floor(trial_a / weights[$index] / 2))
+    alter vtrim_a$index dc = $&level_a
+  end
+  setplot $search_plot
+  resume
+
+  * paused at copier B's read of this trial
+  let last = length(time) - 1
+  let read_time = time[last]
+  let step = v(vout)[last] - v(vref)[last]
+  setplot const
+  let read_time = {$search_plot}.read_time
+  let step_b = {$search_plot}.step
+  echo "B trial $&trial_b at $&read_time s: vout - vref $&step_b V"
+  if step_b ge 0
+    let code_b = trial_b
+  end
+  let trial_b = code_b
+  if $bit gt 0
+    let trial_b = code_b + weights[$bit - 1]
+  end
+  foreach index 0 1 2 3 4 5 6
+    let level_b = supply_level * (floor(trial_b / weights[$index]) - 2 * floor(trial_b / weights[$index] / 2))
+    alter vtrim_b$index dc = $&level_b
+  end
+  setplot $search_plot
+  resume
+end
+
+* paused in the gap after B's last read: normal operation with the codes found, zero input
+setplot const
 alter vcal dc = 0
-tran 5n 12.2u 0 100n
-meas tran replica_top_level find v(replica_top) at=12.1u
-meas tran replica_bottom_level find v(replica_bottom) at=12.1u
+print code_a code_b
+setplot $search_plot
+resume
+
+meas tran replica_top_level find v(replica_top) at=44.6u
+meas tran replica_bottom_level find v(replica_bottom) at=44.6u
 let replica_drop = replica_top_level - replica_bottom_level
-meas tran replica_current find i(vreplica) at=12.1u
-meas tran vref_level find v(vref) at=12.1u
+meas tran replica_current find i(vreplica) at=44.6u
+meas tran vref_b find v(vref) at=42.1u
+meas tran vref_a find v(vref) at=44.6u
 let r_ohm = replica_drop / abs(replica_current)
-meas tran held_a find v(vout) at=9.6u
-meas tran held_b find v(vout) at=12.1u
-let offset_a_na = (held_a - vref_level) / r_ohm * 1e9
-let offset_b_na = (held_b - vref_level) / r_ohm * 1e9
+meas tran held_b find v(vout) at=42.1u
+meas tran held_a find v(vout) at=44.6u
+let offset_a_na = (held_a - vref_a) / r_ohm * 1e9
+let offset_b_na = (held_b - vref_b) / r_ohm * 1e9
 let offset_trimmed_na = offset_a_na
 if abs(offset_b_na) gt abs(offset_a_na)
   let offset_trimmed_na = offset_b_na

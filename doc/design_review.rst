@@ -297,8 +297,11 @@ channel. Every row is closed by the test or run named beside it.
      - The trim search needs 5,000 to 9,000 us of whole-channel time, and each ngspice process
        costs about 6 CPU-s to start.
      - CPU budget
-     - Each sample's search runs in one ngspice process. The codes are set by altering their
-       sources between transients, which needs no new parse.
+     - Each sample's search runs in one ngspice process and in one transient, which pauses at
+       each copier's read while the bench decides that bit and alters the code sources, then
+       resumes. A process costs about 20 CPU-s to start with both copiers (the kit's models for
+       820 devices), so the sampled rows of the modes run their 30 samples at tt, and their
+       samples at ss_cold and ff_hot stay on signoff/pending
      - trim, with its run time and CI's wall time in the README
    * - I6
      - A unit of 2.4 to 5 nA cannot be mirrored from vbp, since it needs L of 47 to 100 um at
