@@ -300,8 +300,9 @@ channel. Every row is closed by the test or run named beside it.
      - Each sample's search runs in one ngspice process and in one transient, which pauses at
        each copier's read while the bench decides that bit and alters the code sources, then
        resumes. A process costs about 20 CPU-s to start with both copiers (the kit's models for
-       820 devices), so the sampled rows of the modes run their 30 samples at tt, and their
-       samples at ss_cold and ff_hot stay on signoff/pending
+       820 devices), so CI runs the rows of the modes at tt and the nominal samples of the
+       offsets at every corner, and ``make modes`` runs them at every corner with their 30
+       samples (signoff/modes). signoff/pending lists what CI leaves to it
      - trim, with its run time and CI's wall time in the README
    * - I6
      - A unit of 2.4 to 5 nA cannot be mirrored from vbp, since it needs L of 47 to 100 um at
