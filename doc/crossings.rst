@@ -24,9 +24,14 @@ the locked file that these benches print is held to the same limit at every cros
 offset 300 nA as mean ± 3 sigma of the 30 fixed-seed samples. The three over-range rows of
 ``signoff/chancopier.toml`` keep their limits too (pin within 0.3 V of the rails at ±40 uA, and
 the first sample in range within 1 %). Two more rows are the project's own. The I_B compliance of
-the bias block keeps its ±20 nA over the sweep from 0.60 V to 1.05 V, and the OTA's DC loop gain
-on its own bench (``benches/ota_block.sp``) must reach the 60 dB that the error budget gives the
-OTA.
+the bias block keeps its ±20 nA over the sweep from 0.60 V to the top of I_B's range in the
+read (1.10 V), and the OTA's DC loop gain on its own bench (``benches/ota_block.sp``) must reach
+the 60 dB that the error budget gives the OTA. The rows of the modes' blocks that are cheap to
+run go to every crossing too: bias_headroom (every bias device 30 mV or more above its V_dsat),
+the vpark follower's phase margin (55 degrees) and error (±50 mV), and S_out's on-resistance at
+±10 µA (4 kΩ or less). The whole-channel rows run in the single mode with copier B, the steering
+and the trim DACs present; the interleaved mode and the trim search are not run at the
+crossings yet.
 
 Seven crossings pair the fast and slow corners with the other supply, temperature or passives:
 

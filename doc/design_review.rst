@@ -270,7 +270,8 @@ channel. Every row is closed by the test or run named beside it.
        another 0.4 uA into Y.
      - Blocks offset and function
      - S_park is a transmission gate to vpark, a local copy of vref, never to vdd.
-     - offset, function and offset_b at ff_hot with both copiers present; steer_out_leakage
+     - offset, function and offset_b_nominal at ff_hot with both copiers present (offset_b with
+       its 30 samples in make modes); steer_out_leakage
    * - I2
      - The pin floated in the interleaved mode whenever neither copier wrote (enable rising
        just after phi2, overlapping phases, power-up).

@@ -444,9 +444,10 @@ while the phase edges still set break points. Both times were taken while other 
 machine. hold_error_pct read 0.03762865 % in every run. The noise bench
 switches back to the default solver, because ngspice has no noise analysis under KLU.
 
-The figures were checked at a fifth of that step (tran 1n, largest step 10 ns) on the
-schematic netlists, against the signoff run of signoff/chancopier.toml on 2026-12-23
-(largest step 50 ns):
+The figures were checked at a fifth of that step (tran 1n, largest step 10 ns) against a
+signoff run of signoff/chancopier.toml on 2026-12-23 (largest step 50 ns), with the extracted
+core and the other blocks as schematics. That run came before S_in became a transmission gate
+and before the largest step went to 100 ns:
 
 .. list-table::
    :header-rows: 1
@@ -491,6 +492,36 @@ schematic netlists, against the signoff run of signoff/chancopier.toml on 2026-1
 The settling figures sit below 0.006 %, where the two steps differ by a few thousandths of a
 percentage point against a limit of 0.1 %, and every other figure moves by under 2 %. The trim
 search found codes 65 and 65 at both steps.
+
+The largest step is now 100 ns, and the netlists are the final ones. At tt the check was made
+again at a fifth of it (tran 1n, largest step 20 ns, ``signoff sim`` of a copy of the benches,
+nominal sample), against the fresh-clone CI run of 2026-12-23 at 310c191 (the trim search against
+a ``signoff sim`` of the same deck at 100 ns). The corners were not run again at the fifth step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt
+     - 100 ns
+     - 20 ns
+   * - func, hold_error_pct (%)
+     - 0.03749
+     - 0.03749
+   * - func_interleaved, hold_error_pct (%)
+     - 0.03666
+     - 0.03666
+   * - nl_interleaved, nl_pct (%)
+     - 0.003483
+     - 0.003469
+   * - settle_interleaved, error_pct (%)
+     - 0.003346
+     - 0.003388
+   * - settle_interleaved, final_error_pct (%)
+     - 0.03568
+     - 0.03569
+   * - trim, offset_a_na and offset_b_na (nA), search in one transient
+     - -5.362, -5.407
+     - -5.360, -5.415
 
 Trim DAC zero from the sink's drain voltage
 -------------------------------------------
@@ -575,3 +606,34 @@ it as unknown too, so pd is checked once the steering is known. A faulty select 
 during the bench's own fault trials oscillated at zero delay and wrote a 2 GB log. The logic
 bench has no time limit of its own, so such a fault stops only at signoff's time-out, which
 fails the row.
+
+Signoff run over CI's time with the modes
+-----------------------------------------
+(the whole ``.ci/run`` in a fresh clone, 8 cores)
+
+With the rows of the modes at every corner, offset_b and the trim search with 30 samples each,
+the fresh-clone CI run of 2026-12-23 passed every row but took 95 minutes of wall time: 75 for
+the rows of signoff/chancopier.toml, 14 for its three faults and 5 for signoff/chancopier_core.toml.
+The trim search alone took 23,000 s of the rows' run time, 255 s a sample, and offset_b 3,800 s.
+A whole-channel ngspice process now spends about 20 CPU-s before its first time step: a deck
+without the channel loads in 0.5 s, and the kit's models are expanded once for each of the
+channel's 820 devices, 475 of them the sequencer's kit cells (264 in the two code registers).
+Every phase edge then costs about 200 time points (offset_b at tt, 1,149 accepted points in
+12.2 us, 25 % of the steps rejected), so a period costs about 10 CPU-s. The search ran each of
+its seven trials as a transient of its own from the operating point.
+
+Two changes leave the circuit and every limit alone. The search now runs in one transient that
+pauses at each copier's read, sets that copier's next trial, and resumes: 44.7 us and one
+operating point against 62.6 us and eight, 145 s a sample at tt against 233 s under the same
+load, and offset_a_na read -5.362 nA against -5.360 nA at a fifth of the step (nominal sample,
+tt). CI runs the rows of the modes at tt, and the nominal samples of offset_b and of the
+trimmed offset at every corner, while ``make modes`` (signoff/modes) runs the rows at every corner
+with their 30 samples, outside CI. signoff/pending lists each row that CI leaves to it, with
+its figures from the run above. The locked rows keep every corner and their samples.
+
+With both changes the fresh-clone CI run of 2026-12-23 passed in 37 minutes (2,218 s): 18.6
+for the rows, 12.9 for the faults and about 5 for the core. It is still over the 30 minutes that
+we keep CI to. The faults take most of the rest, since sink_narrow runs the model bench again at
+each corner, about 6 minutes a corner, two corners at a time. What is left to cut is the
+channel's own cost: the code registers' 264 kit-cell devices, and the model bench's whole-channel
+sweep, which repeats the nl bench's.

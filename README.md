@@ -144,7 +144,7 @@ Every command that simulates takes its conditions from make variables:
 | VDD, TEMP, PASSIVES | Supply 1.62 to 1.98 V, temperature -40 to 85 C, passives typical, high or low, for a process. Default 1.8, 27 and typical | bench and nl |
 | OUT_OF_RANGE | 1 runs a supply or temperature outside the ranges above, with a warning beside the figures | bench and nl |
 | BENCH | A bench of `signoff/chancopier.toml` | sim |
-| JOBS | Cores for signoff, default all | core and crossings |
+| JOBS | Cores for signoff, default all | core, crossings and modes |
 
 A signoff corner is loaded exactly as signoff loads it, so `make bench CORNER=ss_cold` gives the
 func figures of the signoff run at ss_cold, and `make bench CORNER=ss VDD=1.62 TEMP=-40
@@ -164,6 +164,7 @@ command also checks the kit under `PDK_ROOT` and the tools it runs before its fi
 | `make flow` | The sequencer through the stock OpenROAD flow, with timing at the slow and fast corners |
 | `make noise` | The `.noise` estimate at the three signoff corners, in `build/noise` |
 | `make crossings` | The channel at the 23 crossings of `doc/crossings.rst`, outside CI |
+| `make modes` | The rows of the interleaved mode and the trim at the three signoff corners, offset_b and the trim search with their 30 samples, outside CI (`signoff/modes/`) |
 | `make datasheet` | `doc/datasheet.md`, its plots and the results above, from the signoff runs that `.ci/run`, `make test` or `make core` leave in `build/signoff` |
 | `make png` | The layout picture |
 
@@ -258,33 +259,51 @@ Every bench is a plain ngspice deck of the whole channel, except bias and core_n
 period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 pF behind 500 Ω
 (`benches/fixture/`). The transimpedance R is taken from a replica of R_F in the same run.
 
-| Bench | Figure | Run | Time at tt |
+| Bench | Figure | Run | CPU time at tt |
 |---|---|---|---|
-| func | hold_error_pct | Eight held levels with full-scale steps both ways, the input moved 0.4 µs into each read, 45 µs | 12.5 s |
-| nl | nl_pct, endpoint_dev_pct | 21 levels, vout 2 µs into each read, cubic fit and the points' own end-point line by `benches/post.tcl`, 110 µs | 23.8 s |
-| offset | offset_na | Zero input, held output referred to the input by `benches/post.tcl`, 30 seeded samples | 17.9 s (30 runs) |
-| droop | droop_na | A 10 µs read, change over 2.4 µs from 2 µs into it | 4.0 s |
-| settle | error_pct, final_error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read, and the end of the read against `vref + R_F × level` | 7.8 s |
-| stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 2.2 s |
-| stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 2.6 s |
-| startup | start_us | Supply and iref ramp in 1 µs with enable low, time until the bias lines stay within 1 mV | 4.4 s |
-| supply | idd_ua | Average supply current over two whole periods, iref included | 4.9 s |
-| bias | ib_delta_na | The bias block alone, I_B swept from 0.60 V (below the lowest V_G) to 1.05 V, its largest change against 1.05 V | 0.8 s |
-| over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs | 6.9 s |
-| core_nl | nl_pct, endpoint_dev_pct, held_error_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 22.2 s |
-| model | nl_model_pct, nl_transistor_pct, nl_match_pp, thd_dbc | Block runs of the core and the OTA for the model's parameters, its own 21-level transistor sweep, the model on the same levels and the 4096-read record (`scripts/model_bench.tcl`, `doc/model.rst`) | 62 s |
-| logic | failures, unknown_outputs | The sequencer's logic bench and reset test in Icarus, on the RTL and on the synthesised cells (`scripts/logic_bench.tcl`) | 16 s |
-| flow | violations, worst_slack_ns | The sequencer through ORFS on sky130hd, then timed at the slow and fast Liberty corners with 5 % derates (`scripts/flow.tcl`) | 116 s |
-| noise | the datasheet's noise table | `.noise` of the static read configuration by block, and the noise that the write configuration freezes on G (T_mem, I_B and S_s among it). No row, so `make noise` runs it | 3.5 s |
+| func | hold_error_pct | Eight held levels with full-scale steps both ways, the input moved 0.4 µs into each read, 45 µs | 149 s |
+| nl | nl_pct, endpoint_dev_pct | 21 levels, vout 2 µs into each read, cubic fit and the points' own end-point line by `benches/post.tcl`, 110 µs | 283 s |
+| offset | offset_na | Zero input, held output referred to the input by `benches/post.tcl`, 30 seeded samples | 963 s (30 runs) |
+| droop | droop_na | A 10 µs read, change over 2.4 µs from 2 µs into it | 37 s (ff_hot) |
+| settle | error_pct, final_error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read, and the end of the read against `vref + R_F × level` | 49 s |
+| stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 12 s |
+| stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 23 s |
+| startup | start_us | Supply and iref ramp in 1 µs with enable low, time until the bias lines stay within 1 mV | 29 s |
+| supply | idd_ua | Average supply current over two whole periods, iref included | 45 s |
+| bias | ib_delta_na, bias_headroom_mv, ib_b_off_na | The bias block alone: I_B swept from 0.60 V (below the lowest V_G) to 1.10 V (I_B's highest node in the read, with S_out in series), its largest change against the top of the sweep; the least V_DS less V_dsat over the bias devices; copier B's I_B with interleave low; the trim references and vpark | 7 s |
+| over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs in each of the single mode, the interleaved mode and cal, the worst of the three | 247 s |
+| core_nl | nl_pct, endpoint_dev_pct, held_error_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 249 s |
+| model | nl_model_pct, nl_transistor_pct, nl_match_pp, thd_dbc | Block runs of the core and the OTA for the model's parameters, its own 21-level transistor sweep, the model on the same levels and the 4096-read record (`scripts/model_bench.tcl`, `doc/model.rst`) | 374 s |
+| logic | failures, unknown_outputs | The sequencer's logic bench and reset test in Icarus, on the RTL and on the synthesised cells (`scripts/logic_bench.tcl`) | 5 s |
+| flow | violations, worst_slack_ns | The sequencer through ORFS on sky130hd, then timed at the slow and fast Liberty corners with 5 % derates (`scripts/flow.tcl`) | 129 s |
+| func_interleaved | hold_error_pct | The interleaved mode: held levels read by both copiers in turn, with full-scale steps between them, 47.2 µs | 160 s |
+| nl_interleaved | nl_pct | The 21 levels, each held a whole period so that both copiers read it, the worse copier's NL by `benches/post.tcl`, 112.2 µs | 332 s |
+| settle_interleaved | error_pct, final_error_pct | Full-scale steps between the copiers, error 2 µs after each phase edge against the end of the read, 27.6 µs | 108 s |
+| offset_b | offset_na | Copier B untrimmed at zero input, its second read, 12.2 µs; the nominal sample in CI, 30 samples in `make modes` | 48 s |
+| supply_interleaved | idd_ua | Average supply current over whole periods with both copiers alternating, 15.1 µs | 48 s |
+| trim_dac | trim_step_na, trim_range_na, trim_dnl_lsb | The trim DAC alone over its 128 codes, fed by the bias and loaded as in the channel | 58 s |
+| trim | offset_trimmed_na, spur_dbc | The firmware's search of both codes in cal, in one transient that pauses at each read to set the next trial, then zero input in normal operation with the codes found, 44.7 µs; the nominal sample in CI, 30 samples in `make modes` | 143 s |
+| steer | s_out_ohm, s_out_leak_na, s_in_leak_na | One copier's steering switches alone: S_out carrying ±10 µA of read current, and the leakage of the open switches | under 1 s |
+| stab_vpark | phase_margin_deg, vpark_error_mv | The vpark follower: its error from vref over its load range, and its loop by Tian's method | 3 s |
+| noise | the datasheet's noise table | `.noise` of the static read configuration by block, and the noise that the write configuration freezes on G (T_mem, I_B and S_s among it). No row, so `make noise` runs it | about 30 s a corner (`make noise` on 2026-12-23, with other runs on the machine) |
 
-Every transient runs under Gear at reltol 1e-4 (see `doc/failures.rst`). The times are wall
-seconds of `signoff sim` at tt on one thread with the extracted core, including about 1 s of
-set-up, taken while a crossings run used three other cores. The whole-channel transient runs at
-about 0.25 CPU-seconds per simulated microsecond (func and nl), against a budget of 4
-CPU-seconds. The whole `.ci/run` took 277 s of wall time (934 CPU-seconds) on 8 cores in a fresh
-clone on 2026-12-23: 109 s for the spec rows of signoff/chancopier.toml (the model and flow
-benches are the longest) and 129 s for its three faults, then 28 s for core_nl, with DRC, LVS,
-extraction and the core's fault taking under 10 s.
+Every transient runs under Gear at reltol 1e-4, with a largest step of 100 ns (see
+`doc/failures.rst`). The times are the seconds from a run's deck to its log in the signoff run
+of signoff/chancopier.toml that `.ci/run` made in a fresh clone on 2026-12-23, with eight
+benches at a time on 8 cores; each run is one ngspice thread, so they are about its CPU time.
+core_nl is from signoff/chancopier_core.toml in the same run. A whole-channel ngspice process
+spends about 20 CPU-seconds before its first time step (the kit's models expanded for the
+channel's 820 devices), and a period of the phases costs about 10 CPU-seconds after that.
+
+That `.ci/run` took 37 minutes of wall time on 8 cores (2,218 s), over the 30 minutes that we
+keep it to: under a minute for the build and the tcltest suite, 18.6 for the rows of
+signoff/chancopier.toml, 12.9 for its three faults (the model bench again at each corner for
+sink_narrow, about 6 minutes a corner and two corners at a time) and about 5 for
+signoff/chancopier_core.toml. Its runs add up to about 12,000 CPU-seconds, so a 2-core machine
+needs about 100 minutes of CI's 120. CI runs the rows of the modes at tt and the nominal
+samples of offset_b and of the trim search at every corner; `make modes` runs those rows at
+every corner, offset_b and the trim search with 30 samples each (about 20,000 CPU-seconds,
+most of it the 90 searches), and `signoff/pending` lists what CI leaves to it.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
