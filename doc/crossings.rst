@@ -89,44 +89,49 @@ weakest at fs and the low supply, a combination that no signoff corner reaches.
 Results
 -------
 
-The table below is from ``make crossings`` of 2026-12-23, with the core drawn and extracted and
-the bias, OTA and sequencer as schematics, under Gear at reltol 1e-4. signoff's run ended in
-SIGNOFF PASS, with every figure met. ``scripts/crossings_table.tcl`` wrote the table from that
-run's ``values.csv``, and the offset column gives mean - 3 sigma and mean + 3 sigma. The run took
-14.7 minutes of wall time with four benches at a time (52 CPU-minutes), most of it the 690
-offset samples.
+The table below is from ``make crossings JOBS=8`` of 2026-12-23, with the core drawn and
+extracted and the bias, steering, trim DACs, OTA and sequencer as schematics, under Gear at
+reltol 1e-4. signoff's run ended in SIGNOFF PASS, with all 17 rows met at every crossing,
+bias_headroom among them. ``scripts/crossings_table.tcl`` wrote the table from that run's
+``values.csv``, and the offset column gives mean - 3 sigma and mean + 3 sigma. The run took
+82 minutes of wall time (4,855 s for its rows) with eight benches at a time, the first half
+beside other runs, most of it the 690 offset samples and over_range in its three modes.
 
-========================  ============  ========  ============  ==========  ======================  ==========================  =================  ==================  ==================  ===============  ======================  =======================  =======================
-Corner                    function (%)  nl (%)    settling (%)  droop (nA)  ota_phase_margin (deg)  cascode_phase_margin (deg)  bias_startup (us)  ib_compliance (nA)  ota_loop_gain (dB)  offset (nA)      over_range_pin_low (V)  over_range_pin_high (V)  over_range_recovery (%)
-========================  ============  ========  ============  ==========  ======================  ==========================  =================  ==================  ==================  ===============  ======================  =======================  =======================
-ss_cold_high_vdd          0.1015        0.006255  0.01249       1.031       80.37                   80.08                       1.793              -4.739              76.64               -101.8 to 75.05  -0.02164                -1.085                   0.09396
-ss_hot_low_vdd            0.04994       0.004171  0.01585       1.28        71.81                   79.27                       1.945              -8.395              71.08               -87.48 to 79.87  -0.02379                -0.6581                  0.04257
-ff_cold_low_vdd           0.0553        0.003949  0.01223       0.9929      81.26                   79.2                        1.956              -5.798              72.69               -85.93 to 75.71  -0.01866                -0.7391                  0.04772
-ff_hot_low_vdd_rc_high    0.07          0.003372  0.01599       1.145       79.23                   80.87                       2.442              -12.29              61.22               -59.4 to 75.88   -0.0202                 -0.7633                  0.04994
-ss_cold_rc_low            0.115         0.00976   0.01388       1.103       71.07                   77                          1.76               -9.246              75.21               -118.6 to 88.34  -0.0217                 -0.5982                  0.1066
-sf                        0.04749       0.004319  0.01009       0.8331      76.45                   80.29                       1.942              -4.279              76.25               -87.69 to 78.78  -0.01913                -0.9558                  0.04013
-fs                        0.03818       0.005099  0.01091       0.8609      73.76                   78.6                        1.916              -5.191              75.38               -83.32 to 79     -0.02293                -0.8924                  0.03082
-sf_cold_low_vdd_rc_high   0.09002       0.004206  0.01088       0.8776      91.74                   81.49                       2.17               -4.809              70.72               -86.69 to 64.44  -0.0197                 -0.749                   0.08325
-sf_cold_low_vdd_rc_low    0.09632       0.005888  0.01331       1.102       72.67                   79.09                       1.804              -7.501              74.66               -111.7 to 89.14  -0.01812                -0.7507                  0.08764
-sf_hot_low_vdd_rc_high    0.03196       0.002487  0.01396       1.137       80.79                   81.9                        2.177              -8.025              65.62               -70.77 to 72.09  -0.02083                -0.7721                  0.0148
-sf_hot_low_vdd_rc_low     0.04143       0.003965  0.01732       1.388       65.51                   79.39                       1.731              -8.962              73.4                -93.99 to 96.01  -0.01662                -0.7718                  0.01599
-sf_cold_high_vdd_rc_high  0.07046       0.004599  0.01082       0.8776      91.85                   81.64                       2.042              -3.17               76.32               -84.42 to 66.77  -0.01866                -1.132                   0.06369
-sf_cold_high_vdd_rc_low   0.0813        0.006233  0.01337       1.102       72.72                   79.3                        1.719              -5.642              76.44               -110.1 to 90.84  -0.01705                -1.132                   0.07295
-sf_hot_high_vdd_rc_high   0.02385       0.003585  0.01392       1.113       81.65                   81.96                       2.106              -2.735              76.48               -71.19 to 71.49  -0.0196                 -1.142                   0.008289
-sf_hot_high_vdd_rc_low    0.03446       0.004869  0.01725       1.419       65.84                   79.49                       1.696              -5.052              76.81               -94.34 to 95.57  -0.0153                 -1.142                   0.01009
-fs_cold_low_vdd_rc_high   0.05789       0.0167    0.01029       0.6519      87.74                   77.59                       2.08               -5.672              70.05               -81.9 to 64.76   -0.02295                -0.534                   0.04187
-fs_cold_low_vdd_rc_low    0.05609       0.0234    0.01399       1.068       69.85                   74.4                        1.754              -9.959              75.04               -105.2 to 89.93  -0.02131                -0.5573                  0.03355
-fs_hot_low_vdd_rc_high    0.07347       0.00733   0.01722       1.161       77.58                   79.52                       2.477              -11.49              61.05               -64.71 to 74.73  -0.02435                -0.6505                  0.04711
-fs_hot_low_vdd_rc_low     0.09442       0.009865  0.01885       1.451       63.62                   76.65                       1.883              -13.56              69.91               -85.99 to 99.6   -0.02015                -0.6544                  0.06154
-fs_cold_high_vdd_rc_high  0.06168       0.004695  0.01149       0.9278      87.91                   80.01                       1.907              -3.305              76.79               -80.45 to 66.12  -0.02203                -1.076                   0.05479
-fs_cold_high_vdd_rc_low   0.06911       0.006387  0.01425       1.135       69.91                   77.35                       1.597              -6.981              76.95               -104.6 to 90.48  -0.02036                -1.075                   0.06077
-fs_hot_high_vdd_rc_high   0.06225       0.009626  0.01671       1.161       78.69                   80.09                       2.262              -3.129              69.5                -66.13 to 72.96  -0.02326                -1.084                   0.03581
-fs_hot_high_vdd_rc_low    0.08464       0.01149   0.01879       1.451       64.02                   77.39                       1.752              -6.646              70.07               -87.32 to 98.01  -0.01899                -1.084                   0.05163
-========================  ============  ========  ============  ==========  ======================  ==========================  =================  ==================  ==================  ===============  ======================  =======================  =======================
+========================  ============  ========  ============  ==========  ======================  ==========================  =================  ==================  ==================  ========================  ================  ==========================  ==================  ===============  ======================  =======================  =======================
+Corner                    function (%)  nl (%)    settling (%)  droop (nA)  ota_phase_margin (deg)  cascode_phase_margin (deg)  bias_startup (us)  ib_compliance (nA)  bias_headroom (mV)  vpark_phase_margin (deg)  vpark_error (mV)  steer_out_resistance (Ohm)  ota_loop_gain (dB)  offset (nA)      over_range_pin_low (V)  over_range_pin_high (V)  over_range_recovery (%)
+========================  ============  ========  ============  ==========  ======================  ==========================  =================  ==================  ==================  ========================  ================  ==========================  ==================  ===============  ======================  =======================  =======================
+ss_cold_high_vdd          0.09249       0.006595  0.0001167     1.001       77.24                   79.88                       2.408              -7.787              84.62               78.94                     25.47             513.5                       76.64               -73.7 to 54.81   -0.02485                -0.9138                  0.09087
+ss_hot_low_vdd            0.05175       0.004451  0.001202      1.224       67.92                   79.31                       2.572              -9.17               109.5               78.92                     -34.43            1340                        71.08               -61.74 to 58.43  -0.03291                -0.5895                  0.04591
+ff_cold_low_vdd           0.04565       0.004104  0.0003291     0.9929      78.37                   78.99                       2.234              -8.792              79.4                77.58                     -26.07            881.9                       72.69               -60.36 to 58.06  -0.02117                -0.6038                  0.04303
+ff_hot_low_vdd_rc_high    0.06735       0.003654  0.001466      1.145       76.88                   80.76                       2.307              -11.12              65.63               78.8                      30.66             869.5                       61.22               -40.53 to 58     -0.02625                -0.6345                  0.07352
+ss_cold_rc_low            0.114         0.00978   7.42e-05      1.103       67.67                   76.96                       2.404              -9.735              85.06               78.13                     -30.61            1547                        75.21               -86.56 to 62.54  -0.0267                 -0.5392                  0.1098
+sf                        0.04027       0.004815  0.0003926     0.8053      72.63                   80.2                        2.513              -6.225              98.37               78.89                     -28.66            682.9                       76.25               -61.18 to 59.46  -0.02601                -0.8053                  0.03596
+fs                        0.03513       0.005059  0.0007466     0.8609      70.48                   78.45                       2.378              -5.269              104.9               77.05                     30.27             774.1                       75.38               -58.21 to 58.75  -0.02602                -0.7499                  0.0336
+sf_cold_low_vdd_rc_high   0.0756        0.004616  0.0004782     0.8776      89.02                   81.26                       2.437              -9.661              83.21               80.26                     -30.38            1733                        70.72               -61.86 to 50.03  -0.0243                 -0.6026                  0.07322
+sf_cold_low_vdd_rc_low    0.08898       0.006343  0.0001178     1.102       69.17                   78.96                       2.488              -9.661              83.21               78.41                     -30.38            1733                        74.66               -79.71 to 65.67  -0.0243                 -0.6029                  0.08581
+sf_hot_low_vdd_rc_high    0.03852       0.00302   0.001188      1.113       77.49                   81.82                       2.486              -8.793              108.2               80.02                     -33.84            1197                        65.62               -49.04 to 55.02  -0.02931                -0.6464                  0.0437
+sf_hot_low_vdd_rc_low     0.04152       0.004613  0.0007503     1.388       60.82                   79.53                       2.591              -8.793              108.2               78.15                     -33.84            1197                        73.4                -65.18 to 70.88  -0.02931                -0.6464                  0.04022
+sf_cold_high_vdd_rc_high  0.05792       0.005379  0.0005178     0.8776      89.03                   81.44                       2.437              -7.826              84.31               80.11                     -24.2             360.3                       76.32               -60.37 to 51.56  -0.02256                -0.958                   0.05629
+sf_cold_high_vdd_rc_low   0.07646       0.007021  3.789e-05     1.102       69.13                   79.19                       2.467              -7.826              84.31               78.24                     -24.2             360.3                       76.44               -78.89 to 66.52  -0.02257                -0.9581                  0.07412
+sf_hot_high_vdd_rc_high   0.03344       0.004274  0.001088      1.113       78                      81.89                       2.508              -4.716              110.9               79.85                     32.67             426.4                       76.48               -48.8 to 55.2    -0.02727                -1.006                   0.03967
+sf_hot_high_vdd_rc_low    0.03511       0.005709  0.0004188     1.388       61.29                   79.63                       2.554              -4.716              110.9               77.96                     32.67             426.4                       76.81               -65.42 to 70.59  -0.02727                -1.006                   0.03265
+fs_cold_low_vdd_rc_high   0.05175       0.01682   0.004756      0.1003      85.51                   77.33                       2.254              -8.795              83.24               78.1                      -26.52            870.1                       70.05               -59.29 to 48.67  -0.02353                -0.4843                  0.04115
+fs_cold_low_vdd_rc_low    0.05576       0.02624   0.001863      0.7679      66.63                   74.29                       2.312              -8.795              83.24               76.09                     -26.52            870.1                       75.04               -76.07 to 64.82  -0.02353                -0.506                   0.05683
+fs_hot_low_vdd_rc_high    0.07195       0.007532  0.001511      1.161       74.89                   79.46                       2.371              -12.34              53.76               78.51                     32.57             970.9                       61.05               -44.54 to 56.24  -0.02947                -0.5936                  0.06028
+fs_hot_low_vdd_rc_low     0.08433       0.01056   0.0008669     1.419       59.22                   76.82                       2.533              -12.34              53.76               76.54                     32.57             970.9                       69.91               -59.43 to 72.78  -0.02947                -0.5973                  0.06166
+fs_cold_high_vdd_rc_high  0.05278       0.004743  0.0005903     0.9278      85.59                   79.73                       2.264              -6.068              82.85               77.9                      28.04             403.7                       76.79               -57.61 to 49.95  -0.02189                -0.9017                  0.05128
+fs_cold_high_vdd_rc_low   0.06778       0.006251  0.0001066     1.135       66.69                   77.16                       2.316              -6.068              82.85               75.87                     28.04             403.7                       76.95               -75.09 to 65.27  -0.02189                -0.9017                  0.06594
+fs_hot_high_vdd_rc_high   0.06744       0.009802  0.00117       1.161       75.64                   79.95                       2.429              -3.912              120.8               78.28                     37.07             462.1                       69.5                -44.45 to 56.11  -0.02753                -0.949                   0.06051
+fs_hot_high_vdd_rc_low    0.08007       0.01228   0.0006049     1.482       59.95                   77.43                       2.527              -3.912              120.8               76.27                     37.07             462.1                       70.07               -59.59 to 72.34  -0.02753                -0.9491                  0.06056
+========================  ============  ========  ============  ==========  ======================  ==========================  =================  ==================  ==================  ========================  ================  ==========================  ==================  ===============  ======================  =======================  =======================
 
-23 corners and 322 figures. Extracted: chancopier_core drawn and extracted, with chancopier_bias, chancopier_ota and chancopier_sequencer as schematics. A sampled row gives the two ends of its band.
+23 corners and 414 figures. Extracted: chancopier_core drawn and extracted, with chancopier_bias, chancopier_ota, chancopier_sequencer, chancopier_steer and chancopier_trim as schematics. A sampled row gives the two ends of its band.
 
-The highest NL is at fs, 1.62 V and -40 C (0.023 % with the passives low), still eight times
+Of the rows of the modes' blocks, bias_headroom is least at fs_hot_low_vdd_rc_high (53.8 mV,
+limit 30 mV), S_out's resistance highest at sf_cold_low_vdd_rc_low (1,733 Ohm, limit 4 kOhm), and
+the vpark follower's phase margin least at fs_cold_high_vdd_rc_low (75.9 deg).
+
+The highest NL is at fs, 1.62 V and -40 C (0.026 % with the passives low), still seven times
 under its limit. There the read at +10 uA carries about 30 uA through S_rd, whose NMOS has
 little overdrive at 0.81 V, so R sits 81 mV above D and Mc keeps only about 0.1 V between Y and
 R (an operating point of the static read configuration, extracted core).

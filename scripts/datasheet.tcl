@@ -312,6 +312,23 @@ set sources {
     core_held {extracted core_nl}
     core_nl_points {extracted core_nl}
     ota_loop_gain {schematic ota_block}
+    bias_headroom {schematic bias}
+    ib_b_off {schematic bias}
+    vpark_phase_margin {schematic stab_vpark}
+    vpark_error {schematic stab_vpark}
+    steer_out_resistance {schematic steer}
+    steer_out_leakage {schematic steer}
+    steer_in_leakage {schematic steer}
+    trim_step {schematic trim_dac}
+    trim_range {schematic trim_dac}
+    trim_dnl {schematic trim_dac}
+    function_interleaved {extracted func_interleaved}
+    nl_interleaved {extracted nl_interleaved}
+    settling_interleaved {extracted settle_interleaved}
+    settle_interleaved_level {extracted settle_interleaved}
+    offset_b_nominal {extracted offset_b}
+    supply_interleaved {extracted supply_interleaved}
+    offset_trimmed_nominal {extracted trim}
 }
 
 proc Source {name} {

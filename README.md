@@ -57,11 +57,11 @@ copier's code by successive approximation from the top bit:
    vref, and clear it otherwise.
 4. Clear cal. The codes found hold every later sample.
 
-The channel's noise at the input is about 23 nA rms at tt (the `.noise` estimate of the
+The channel's noise at the input is about 18 nA rms at tt (the `.noise` estimate of the
 datasheet, run D), against a trim step of about 3.4 nA, so one reading cannot decide the lower
 bits. A reading's error moves the decision only when the copier's residual lies within a few
 standard deviations of zero, and the residual halves with each bit. We average 16 readings for
-bits 6 to 4, 256 for bits 3 and 2 and 1024 for bits 1 and 0 (σ of 0.73 nA at the last step,
+bits 6 to 4, 256 for bits 3 and 2 and 1024 for bits 1 and 0 (σ of 0.57 nA at the last step,
 under a quarter of a step). At 200 kS/s per copier the search takes about 13 ms.
 
 In cal the sensor pin sits on the dump replica, so the sensor's own shunt current (about 8 nA
@@ -76,46 +76,63 @@ operation with zero sensor current, with the codes that its search found in cal.
 Every figure below comes from the runs of `doc/datasheet.md`: the signoff run of signoff/chancopier.toml on 2026-12-23 and the
 signoff run of signoff/chancopier_core.toml on 2026-12-23. The worst corner is given, with the margin to the limit and the source of each figure.
 The status is signoff's own. Its table adds "on the schematic" to every status of the channel because
-signoff/chancopier.toml takes chancopier_bias, chancopier_ota and chancopier_sequencer from their schematics. That
+signoff/chancopier.toml takes chancopier_bias, chancopier_ota, chancopier_sequencer, chancopier_steer and chancopier_trim from their schematics. That
 wording is left out here, and the Source column says what each figure was simulated on.
 
 | Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.04346 | % | tt | 0.957 | extracted | func | met |
-| Held output against input over a pattern (function) | at most 1 | 0.1094 | % | ss_cold | 0.891 | extracted | func | met |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007123 | % | ss_cold | 0.183 | extracted | nl | met |
-| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004395 | % | tt | 0.0926 | extracted | nl | met (stretch) |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 97.14 | nA | ff_hot, 3sigma of 30 samples | 203 | extracted | offset | met |
+| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03749 | % | tt | 0.963 | extracted | func | met |
+| Held output against input over a pattern (function) | at most 1 | 0.1007 | % | ss_cold | 0.899 | extracted | func | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007174 | % | ff_hot | 0.183 | extracted | nl | met |
+| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004615 | % | tt | 0.0924 | extracted | nl | met (stretch) |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 73.07 | nA | ff_hot, 3sigma of 30 samples | 227 | extracted | offset | met |
 | Hold droop across the read phase (droop) | at most 40 | 1.434 | nA | ff_hot | 38.6 | extracted | droop | met |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.01789 | % | ff_hot | 0.0821 | extracted | settle | met |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 65.23 | deg | ff_hot | 10.2 | extracted | stab_ota | met |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.35 | deg | ff_hot | 23.3 | extracted | stab_cascode | met |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.086 | us | ss_cold | 2.91 | extracted | startup | met |
-| Supply current (supply_current) | at most 300 | 128.3 | uA | tt | 172 | extracted | supply | met |
-| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -81.47 | dBc | ff_hot | 27.5 | model | model | met |
-| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0001322 | pp | ss_cold | 0.0499 | model against extracted | model | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.0006134 | % | ff_hot | 0.0994 | extracted | settle | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 61.07 | deg | ff_hot | 6.07 | extracted | stab_ota | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.41 | deg | ff_hot | 23.4 | extracted | stab_cascode | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 2.484 | us | ff_hot | 2.52 | extracted | startup | met |
+| Supply current (supply_current) | at most 300 | 160.7 | uA | tt | 139 | extracted | supply | met |
+| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -80.8 | dBc | ff_hot | 26.8 | model | model | met |
+| Model NL against transistor NL (model_nl_match) | at most 0.05 | 9.741e-05 | pp | ff_hot | 0.0499 | model against extracted | model | met |
 | Sequencer bench failures (logic_bench) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | no corner (routed once) | 0 | extracted (routed sequencer) | flow | met |
 | Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | slow Liberty (ss, 1.60 V, 100 °C), setup | 0 | extracted (routed sequencer) | flow | met |
-| I_B at 1.05 V less I_B anywhere from 0.60 V to 1.05 V, largest (ib_compliance) | at least -20, at most 20 | -5.196 | nA | ss_cold | 14.8 | schematic | bias | met |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02343 | V | ss_cold | 0.277 | extracted | over_range | met |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5862 | V | ss_cold | 0.886 | extracted | over_range | met |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.1026 | % | ss_cold | 0.897 | extracted | over_range | met |
-| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1207 | % | ss_cold | 0.879 | extracted | settle | met |
-| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007119 | % | ss_cold | 0.183 | extracted | nl | met |
-| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005583 | % | ss_cold | 0.184 | extracted | core_nl | met |
-| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08371 | % | ss_cold | 0.916 | extracted | core_nl | met |
-| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005619 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| I_B at 1.10 V less I_B anywhere from 0.60 V to 1.10 V, largest (ib_compliance) | at least -20, at most 20 | -9.735 | nA | ss_cold | 10.3 | schematic | bias | met |
+| Least V_DS less V_dsat over the bias devices meant for saturation (bias_headroom) | at least 30 | 85.06 | mV | ss_cold | 55.1 | schematic | bias | met |
+| Copier B's I_B with interleave low (ib_b_off) | at most 1 | 0.001637 | nA | ff_hot | 0.998 | schematic | bias | met |
+| vpark buffer phase margin, 0 and 3 uA load, 0.2 and 1 pF (vpark_phase_margin) | at least 55 | 76.58 | deg | ff_hot | 21.6 | schematic | stab_vpark | met |
+| vpark against vref, 0.5 uA sunk to 3 uA sourced, DC (vpark_error) | at least -50, at most 50 | 35.3 | mV | ff_hot | 14.7 | schematic | stab_vpark | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0267 | V | ss_cold | 0.273 | extracted | over_range | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5275 | V | ss_cold | 0.827 | extracted | over_range | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.0975 | % | ss_cold | 0.902 | extracted | over_range | met |
+| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1009 | % | ss_cold | 0.899 | extracted | settle | met |
+| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007193 | % | ff_hot | 0.183 | extracted | nl | met |
+| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.03666 | % | tt | 0.963 | extracted | func_interleaved | met |
+| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.003483 | % | tt | 0.187 | extracted | nl_interleaved | met |
+| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.003346 | % | tt | 0.0967 | extracted | settle_interleaved | met |
+| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.03569 | % | tt | 0.964 | extracted | settle_interleaved | met |
+| Input-referred offset of copier B, untrimmed, nominal sample; the 30 samples run in signoff/modes (offset_b_nominal) | at least -300, at most 300 | -12.24 | nA | ss_cold | 288 | extracted | offset_b | met |
+| Supply current, interleaved (supply_interleaved) | at most 300 | 198.3 | uA | tt | 102 | extracted | supply_interleaved | met |
+| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.459 | nA | ff_hot | 1.54 | schematic | trim_dac | met |
+| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 211.6 | nA | ss_cold | 61.6 | schematic | trim_dac | met |
+| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.003316 | step | ff_hot | 0.497 | schematic | trim_dac | met |
+| Input-referred offset after the trim search, worse copier, nominal sample; the 30 samples and the fs/2 tone run in signoff/modes (offset_trimmed_nominal) | at least -20, at most 20 | -5.407 | nA | tt | 14.6 | extracted | trim | met |
+| S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1547 | Ohm | ss_cold | 2.45e+03 | schematic | steer | met |
+| Open S_out between Y and a parked y 50 mV below vref (steer_out_leakage) | at most 1 | 0.001798 | nA | ff_hot | 0.998 | schematic | steer | met |
+| Open S_in with 0.1 V across it (steer_in_leakage) | at most 1 | 0.006881 | nA | ff_hot | 0.993 | schematic | steer | met |
+| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005546 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08027 | % | ss_cold | 0.92 | extracted | core_nl | met |
+| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005583 | % | ss_cold | 0.184 | extracted | core_nl | met |
 
 - `signoff run signoff/chancopier.toml` on 2026-12-23: SIGNOFF PASS
 - `signoff run signoff/chancopier_core.toml` on 2026-12-23: SIGNOFF PASS
 
 Planted faults:
 
-- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -20.9887 deg (at least 55) at ff_hot; 3 values from -20.989 to -19.621, 3 outside
-- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.587 dBc (at most -54) at tt; 3 values from -5.5213 to -3.587, 3 outside
-- write_early (signoff/chancopier.toml): caught by spec:logic_bench: 44 count (at most 0) at tt
+- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -23.0564 deg (at least 55) at ff_hot; 3 values from -23.056 to -21.03, 3 outside
+- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7777 dBc (at most -54) at tt; 3 values from -5.5255 to -3.7777, 3 outside
+- write_early (signoff/chancopier.toml): caught by spec:logic_bench: 220 count (at most 0) at tt
 - cmem_via_dropped (signoff/chancopier_core.toml): caught by lvs:chancopier_core: 21 nets in the layout, 20 in the schematic; unmatched nets of the layout: net@(7.635,16.26) (1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain), net@(1.5,24.6)c1 (1 cap_mim_m3_1 top plate); unmatched nets of the schematic: g (1 cap_mim_m3_1 top plate, 1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain)
 <!-- end of results -->
 
@@ -309,11 +326,12 @@ Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop ga
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
 it again before Phi2. Run either with `tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP FOLDER`.
 
-`make crossings` runs the channel's benches, the offset bench with its 30 samples, the bias bench
-and `benches/ota_block.sp` at 23 crossings of process, supply, temperature and passives that the
-signoff corners leave out, among them sf and fs at both supply ends, both temperature ends and
-both passive corners. On four cores it took 14.7 minutes of wall time and 52 CPU-minutes on
-2026-12-23, most of it the 690 offset samples. Its configuration is `signoff/crossings/`, outside
+`make crossings` runs the channel's benches in the single mode, the offset bench with its 30
+samples, the bias, steer and stab_vpark benches and `benches/ota_block.sp` at 23 crossings of
+process, supply, temperature and passives that the signoff corners leave out, among them sf and
+fs at both supply ends, both temperature ends and both passive corners. On 8 cores it took 82
+minutes of wall time on 2026-12-23, the first half beside other runs, most of it the 690 offset
+samples and over_range, and ended in SIGNOFF PASS with bias_headroom among its 17 rows. Its configuration is `signoff/crossings/`, outside
 CI, and its table and the cases it found are in `doc/crossings.rst`.
 
 ## Layout of the repository

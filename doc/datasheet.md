@@ -80,37 +80,54 @@ cells.
 
 Rows of runs A and B, with the worst value over the corners and its margin to the limit.
 The status is signoff's own. Its table adds "on the schematic" to every status of run A because
-signoff/chancopier.toml takes chancopier_bias, chancopier_ota and chancopier_sequencer from their schematics. That
+signoff/chancopier.toml takes chancopier_bias, chancopier_ota, chancopier_sequencer, chancopier_steer and chancopier_trim from their schematics. That
 wording is left out here, and the Source column says what each figure was simulated on.
 
 | Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.04346 | % | tt | 0.957 | extracted | func | met |
-| Held output against input over a pattern (function) | at most 1 | 0.1094 | % | ss_cold | 0.891 | extracted | func | met |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007123 | % | ss_cold | 0.183 | extracted | nl | met |
-| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004395 | % | tt | 0.0926 | extracted | nl | met (stretch) |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 97.14 | nA | ff_hot, 3sigma of 30 samples | 203 | extracted | offset | met |
+| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03749 | % | tt | 0.963 | extracted | func | met |
+| Held output against input over a pattern (function) | at most 1 | 0.1007 | % | ss_cold | 0.899 | extracted | func | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007174 | % | ff_hot | 0.183 | extracted | nl | met |
+| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004615 | % | tt | 0.0924 | extracted | nl | met (stretch) |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 73.07 | nA | ff_hot, 3sigma of 30 samples | 227 | extracted | offset | met |
 | Hold droop across the read phase (droop) | at most 40 | 1.434 | nA | ff_hot | 38.6 | extracted | droop | met |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.01789 | % | ff_hot | 0.0821 | extracted | settle | met |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 65.23 | deg | ff_hot | 10.2 | extracted | stab_ota | met |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.35 | deg | ff_hot | 23.3 | extracted | stab_cascode | met |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.086 | us | ss_cold | 2.91 | extracted | startup | met |
-| Supply current (supply_current) | at most 300 | 128.3 | uA | tt | 172 | extracted | supply | met |
-| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -81.47 | dBc | ff_hot | 27.5 | model | model | met |
-| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0001322 | pp | ss_cold | 0.0499 | model against extracted | model | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.0006134 | % | ff_hot | 0.0994 | extracted | settle | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 61.07 | deg | ff_hot | 6.07 | extracted | stab_ota | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.41 | deg | ff_hot | 23.4 | extracted | stab_cascode | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 2.484 | us | ff_hot | 2.52 | extracted | startup | met |
+| Supply current (supply_current) | at most 300 | 160.7 | uA | tt | 139 | extracted | supply | met |
+| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -80.8 | dBc | ff_hot | 26.8 | model | model | met |
+| Model NL against transistor NL (model_nl_match) | at most 0.05 | 9.741e-05 | pp | ff_hot | 0.0499 | model against extracted | model | met |
 | Sequencer bench failures (logic_bench) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | no corner (routed once) | 0 | extracted (routed sequencer) | flow | met |
 | Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | slow Liberty (ss, 1.60 V, 100 °C), setup | 0 | extracted (routed sequencer) | flow | met |
-| I_B at 1.05 V less I_B anywhere from 0.60 V to 1.05 V, largest (ib_compliance) | at least -20, at most 20 | -5.196 | nA | ss_cold | 14.8 | schematic | bias | met |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02343 | V | ss_cold | 0.277 | extracted | over_range | met |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5862 | V | ss_cold | 0.886 | extracted | over_range | met |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.1026 | % | ss_cold | 0.897 | extracted | over_range | met |
-| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1207 | % | ss_cold | 0.879 | extracted | settle | met |
-| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007119 | % | ss_cold | 0.183 | extracted | nl | met |
-| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005583 | % | ss_cold | 0.184 | extracted | core_nl | met |
-| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08371 | % | ss_cold | 0.916 | extracted | core_nl | met |
-| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005619 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| I_B at 1.10 V less I_B anywhere from 0.60 V to 1.10 V, largest (ib_compliance) | at least -20, at most 20 | -9.735 | nA | ss_cold | 10.3 | schematic | bias | met |
+| Least V_DS less V_dsat over the bias devices meant for saturation (bias_headroom) | at least 30 | 85.06 | mV | ss_cold | 55.1 | schematic | bias | met |
+| Copier B's I_B with interleave low (ib_b_off) | at most 1 | 0.001637 | nA | ff_hot | 0.998 | schematic | bias | met |
+| vpark buffer phase margin, 0 and 3 uA load, 0.2 and 1 pF (vpark_phase_margin) | at least 55 | 76.58 | deg | ff_hot | 21.6 | schematic | stab_vpark | met |
+| vpark against vref, 0.5 uA sunk to 3 uA sourced, DC (vpark_error) | at least -50, at most 50 | 35.3 | mV | ff_hot | 14.7 | schematic | stab_vpark | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0267 | V | ss_cold | 0.273 | extracted | over_range | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5275 | V | ss_cold | 0.827 | extracted | over_range | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.0975 | % | ss_cold | 0.902 | extracted | over_range | met |
+| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1009 | % | ss_cold | 0.899 | extracted | settle | met |
+| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007193 | % | ff_hot | 0.183 | extracted | nl | met |
+| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.03666 | % | tt | 0.963 | extracted | func_interleaved | met |
+| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.003483 | % | tt | 0.187 | extracted | nl_interleaved | met |
+| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.003346 | % | tt | 0.0967 | extracted | settle_interleaved | met |
+| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.03569 | % | tt | 0.964 | extracted | settle_interleaved | met |
+| Input-referred offset of copier B, untrimmed, nominal sample; the 30 samples run in signoff/modes (offset_b_nominal) | at least -300, at most 300 | -12.24 | nA | ss_cold | 288 | extracted | offset_b | met |
+| Supply current, interleaved (supply_interleaved) | at most 300 | 198.3 | uA | tt | 102 | extracted | supply_interleaved | met |
+| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.459 | nA | ff_hot | 1.54 | schematic | trim_dac | met |
+| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 211.6 | nA | ss_cold | 61.6 | schematic | trim_dac | met |
+| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.003316 | step | ff_hot | 0.497 | schematic | trim_dac | met |
+| Input-referred offset after the trim search, worse copier, nominal sample; the 30 samples and the fs/2 tone run in signoff/modes (offset_trimmed_nominal) | at least -20, at most 20 | -5.407 | nA | tt | 14.6 | extracted | trim | met |
+| S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1547 | Ohm | ss_cold | 2.45e+03 | schematic | steer | met |
+| Open S_out between Y and a parked y 50 mV below vref (steer_out_leakage) | at most 1 | 0.001798 | nA | ff_hot | 0.998 | schematic | steer | met |
+| Open S_in with 0.1 V across it (steer_in_leakage) | at most 1 | 0.006881 | nA | ff_hot | 0.993 | schematic | steer | met |
+| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005546 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08027 | % | ss_cold | 0.92 | extracted | core_nl | met |
+| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005583 | % | ss_cold | 0.184 | extracted | core_nl | met |
 
 The logic and flow benches simulate no corner, and signoff files their rows under tt. The flow
 bench places and routes the sequencer once and times it at the PDK's slow and fast Liberty
@@ -120,13 +137,13 @@ Its 0 ns is not a path on the edge. The sequencer's latches are transparent whil
 is high, and a path that arrives while its latch is open borrows time from that phase, which
 the timer reports as a slack of exactly zero. What counts is the time a latch may still borrow
 before it closes, at least 99 ns at either corner, and the hold slack, at least
-0.237 ns.
+0.226 ns.
 
 Planted faults, each a patch applied to a copy:
 
-- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -20.9887 deg (at least 55) at ff_hot; 3 values from -20.989 to -19.621, 3 outside
-- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.587 dBc (at most -54) at tt; 3 values from -5.5213 to -3.587, 3 outside
-- write_early (signoff/chancopier.toml): caught by spec:logic_bench: 44 count (at most 0) at tt
+- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -23.0564 deg (at least 55) at ff_hot; 3 values from -23.056 to -21.03, 3 outside
+- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7777 dBc (at most -54) at tt; 3 values from -5.5255 to -3.7777, 3 outside
+- write_early (signoff/chancopier.toml): caught by spec:logic_bench: 220 count (at most 0) at tt
 - cmem_via_dropped (signoff/chancopier_core.toml): caught by lvs:chancopier_core: 21 nets in the layout, 20 in the schematic; unmatched nets of the layout: net@(7.635,16.26) (1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain), net@(1.5,24.6)c1 (1 cap_mim_m3_1 top plate); unmatched nets of the schematic: g (1 cap_mim_m3_1 top plate, 1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain)
 
 ## Model parameters
@@ -136,44 +153,48 @@ of the extracted core and the OTA (`doc/model.rst`).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A0 | mV | -0.1164 | -0.5654 | 0.2505 |
-| A1 | mV | 359.9 | 385.9 | 327.7 |
-| A2 | mV | 0.0305 | 0.05354 | 0.04115 |
-| A3 | mV | -0.01312 | -0.009475 | -0.01621 |
-| WRITE_LEVEL | mV | 70.52 | 63.88 | 74.85 |
-| LAG0 | ns | 51.29 | 39.01 | 56.3 |
-| LAG1 | ns | -18.65 | -9.301 | -19.43 |
-| LAG2 | ns | 8.739 | 14.27 | 9.029 |
-| GATE0 | ns | 8.652 | 6.642 | 8.671 |
-| GATE1 | ns | -3.133 | -2.92 | -2.973 |
-| GATE2 | ns | 1.442 | 2.619 | 1.368 |
-| SETTLE_TAU | ns | 84.47 | 86.41 | 70.78 |
-| DROOP | nA/µs | -0.3492 | -0.3808 | -0.5917 |
+| A0 | mV | -0.1094 | -0.5066 | 0.1889 |
+| A1 | mV | 359.9 | 385.8 | 327.7 |
+| A2 | mV | 0.03212 | 0.05305 | 0.04589 |
+| A3 | mV | -0.01432 | -0.01195 | -0.01865 |
+| WRITE_LEVEL | mV | 70.26 | 63.66 | 74.41 |
+| LAG0 | ns | 53.46 | 45.45 | 58.29 |
+| LAG1 | ns | -18.63 | -3.298 | -20.06 |
+| LAG2 | ns | 8.936 | 16.64 | 9.504 |
+| GATE0 | ns | 9.012 | 6.747 | 9.179 |
+| GATE1 | ns | -3.344 | -2.446 | -3.251 |
+| GATE2 | ns | 1.537 | 3.145 | 1.513 |
+| SETTLE_TAU | ns | 86.98 | 84.51 | 78.37 |
+| DROOP | nA/µs | -0.3492 | -0.3804 | -0.5875 |
 
 ## Crossings
 
 Run C holds the channel to the limits of its own configuration at 23 crossings of process,
 supply, temperature and passives that the signoff corners leave out (`doc/crossings.rst`),
-322 figures in all, and ended in SIGNOFF PASS. Like run A, it simulates the
-extracted core with the bias, the OTA and the sequencer as schematics, and the Source column
+414 figures in all, and ended in SIGNOFF PASS. Like run A, it simulates the
+extracted core with the bias, the steering, the trim DACs, the OTA and the sequencer as schematics, and the Source column
 has the same meaning. The bias and OTA benches run those blocks alone. signoff's
 "on the schematic" is left out of the status here too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern (function) | at most 1 | 0.115 | % | ss_cold_rc_low | 0.02385 | 0.115 | extracted | met |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.023397 | % | fs_cold_low_vdd_rc_low | 0.0024866 | 0.023397 | extracted | met |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.018846 | % | fs_hot_low_vdd_rc_low | 0.010094 | 0.018846 | extracted | met |
-| Hold droop across the read phase (droop) | at most 40 | 1.4509 | nA | fs_hot_low_vdd_rc_low | 0.65194 | 1.4509 | extracted | met |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 63.618 | deg | fs_hot_low_vdd_rc_low | 63.618 | 91.853 | extracted | met |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 74.396 | deg | fs_cold_low_vdd_rc_low | 74.396 | 81.965 | extracted | met |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.4765 | us | fs_hot_low_vdd_rc_high | 1.5974 | 2.4765 | extracted | met |
-| I_B at 1.05 V less I_B anywhere from 0.60 V to 1.05 V, largest (ib_compliance) | at least -20, at most 20 | -13.565 | nA | fs_hot_low_vdd_rc_low | -13.565 | -2.7348 | schematic | met |
+| Held output against input over a pattern (function) | at most 1 | 0.11397 | % | ss_cold_rc_low | 0.033442 | 0.11397 | extracted | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.02624 | % | fs_cold_low_vdd_rc_low | 0.0030199 | 0.02624 | extracted | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.004756 | % | fs_cold_low_vdd_rc_high | 3.7892e-05 | 0.004756 | extracted | met |
+| Hold droop across the read phase (droop) | at most 40 | 1.4825 | nA | fs_hot_high_vdd_rc_low | 0.1003 | 1.4825 | extracted | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 59.225 | deg | fs_hot_low_vdd_rc_low | 59.225 | 89.027 | extracted | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 74.288 | deg | fs_cold_low_vdd_rc_low | 74.288 | 81.893 | extracted | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 2.5911 | us | sf_hot_low_vdd_rc_low | 2.2335 | 2.5911 | extracted | met |
+| I_B at 1.10 V less I_B anywhere from 0.60 V to 1.10 V, largest (ib_compliance) | at least -20, at most 20 | -12.338 | nA | fs_hot_low_vdd_rc_high | -12.338 | -3.9122 | schematic | met |
+| Least V_DS less V_dsat over the bias's devices (bias_headroom) | at least 30 | 53.764 | mV | fs_hot_low_vdd_rc_high | 53.764 | 120.84 | schematic | met |
+| vpark buffer phase margin, 0 and 3 uA load, 0.2 and 1 pF (vpark_phase_margin) | at least 55 | 75.868 | deg | fs_cold_high_vdd_rc_low | 75.868 | 80.263 | schematic | met |
+| vpark against vref, 0.5 uA sunk to 3 uA sourced, DC (vpark_error) | at least -50, at most 50 | 37.072 | mV | fs_hot_high_vdd_rc_high | -34.432 | 37.072 | schematic | met |
+| S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1732.6 | Ohm | sf_cold_low_vdd_rc_high | 360.35 | 1732.6 | schematic | met |
 | OTA DC loop gain on its own bench, least of -10, 0 and +10 uA (ota_loop_gain) | at least 60 | 61.05 | dB | fs_hot_low_vdd_rc_high | 61.05 | 76.954 | schematic | met |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | -118.65 | nA | ss_cold_rc_low, 3sigma of 30 samples | -118.65 | 99.595 | extracted | met |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02435 | V | fs_hot_low_vdd_rc_high | -0.02435 | -0.015295 | extracted | met |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.53401 | V | fs_cold_low_vdd_rc_high | -1.1423 | -0.53401 | extracted | met |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.10655 | % | ss_cold_rc_low | 0.0082894 | 0.10655 | extracted | met |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | -86.56 | nA | ss_cold_rc_low, 3sigma of 30 samples | -86.56 | 72.778 | extracted | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.032914 | V | ss_hot_low_vdd | -0.032914 | -0.021175 | extracted | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.48431 | V | fs_cold_low_vdd_rc_high | -1.0059 | -0.48431 | extracted | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.10983 | % | ss_cold_rc_low | 0.032646 | 0.10983 | extracted | met |
 
 ## Noise
 
@@ -191,39 +212,41 @@ By block at 0 µA:
 
 | Block | Read, tt | Read, ss_cold | Read, ff_hot | Sampled, tt | Sampled, ss_cold | Sampled, ff_hot |
 |---|---|---|---|---|---|---|
-| T_mem | 8.83 | 8.84 | 9.13 | 7.55 | 7.72 | 7.35 |
-| Mc and its amplifier | 0.598 | 0.509 | 0.703 | 2.3 | 2.46 | 2.3 |
-| Bias (I_B) | 13.6 | 14.2 | 13 | 10.5 | 12.1 | 9.4 |
-| OTA | 5.87 | 5.45 | 6.59 | 0.0656 | 0.0812 | 0.0561 |
-| R_F | 1.25 | 1.01 | 1.55 | 0.00979 | 0.00916 | 0.0111 |
-| Other core devices | 0.0492 | 0.0969 | 0.0489 | 8.74 | 7.64 | 9.02 |
+| T_mem | 8.82 | 8.83 | 9.1 | 7.54 | 7.59 | 7.34 |
+| Mc and its amplifier | 0.591 | 0.501 | 0.702 | 2.3 | 2.46 | 2.3 |
+| Bias (I_B) | 7.42 | 6.96 | 8.17 | 5.19 | 5.32 | 5.09 |
+| OTA | 5.81 | 5.43 | 6.49 | 0.0056 | 0.00796 | 0.00498 |
+| R_F | 1.25 | 1.01 | 1.54 | 0.000132 | 0.000249 | 0.00012 |
+| Steering switches | 0.0852 | 0.114 | 0.0687 | 2.3 | 1.41 | 2.53 |
+| Trim DACs | 0.973 | 0.822 | 1.14 | 0.025 | 0.0263 | 0.0249 |
+| Other core devices | 0.0496 | 0.0935 | 0.0491 | 8.31 | 7.08 | 8.59 |
 
 By input current:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Read path at -10 µA | 15.9 | 16.2 | 16 |
-| Read path at 0 µA | 17.3 | 17.7 | 17.3 |
-| Read path at +10 µA | 18.5 | 18.9 | 18.4 |
-| Sampled at -10 µA | 12 | 13 | 11.1 |
-| Sampled at 0 µA | 15.8 | 16.4 | 15.1 |
-| Sampled at +10 µA | 18.5 | 18.3 | 17.9 |
-| Total at -10 µA | 20 | 20.8 | 19.5 |
-| Total at 0 µA | 23.4 | 24.1 | 23 |
-| Total at +10 µA | 26.1 | 26.4 | 25.7 |
+| Read path at -10 µA | 11.1 | 10.3 | 12.4 |
+| Read path at 0 µA | 13 | 12.6 | 14 |
+| Read path at +10 µA | 14.7 | 14.4 | 15.4 |
+| Sampled at -10 µA | 8.7 | 8.65 | 8.58 |
+| Sampled at 0 µA | 12.8 | 12 | 12.8 |
+| Sampled at +10 µA | 15.6 | 13.5 | 15.8 |
+| Total at -10 µA | 14.1 | 13.5 | 15.1 |
+| Total at 0 µA | 18.2 | 17.4 | 19 |
+| Total at +10 µA | 21.4 | 19.7 | 22.1 |
 | kT/C at -10 µA | 6.85 | 6.59 | 7 |
 | kT/C at 0 µA | 10.5 | 10.1 | 10.8 |
 | kT/C at +10 µA | 12.9 | 12.6 | 13.4 |
 
 At 0 µA and tt, the gate capacitance is 1.8 pF, T_mem's gm is
-218 µS and the read bandwidth is 3.17 MHz. One LSB of an 8-bit
+218 µS and the read bandwidth is 3.19 MHz. One LSB of an 8-bit
 conversion of the 20 µA span is 78 nA.
 
 ## Power
 
 The supply current, iref included, averaged over two whole periods is
-128.3 µA at tt, 1.8 V and 27 °C (extracted, run A, supply bench).
-That is 231 µW. The specification sets the
+160.7 µA at tt, 1.8 V and 27 °C (extracted, run A, supply bench).
+That is 289 µW. The specification sets the
 limit at typical only, and the other corners are not run.
 
 ## Area
