@@ -71,13 +71,13 @@ build/netlist/chancopier_sequencer.spice: build/sequencer/chancopier_sequencer.v
 	@mkdir -p $(@D)
 	tclsh scripts/verilog_to_spice.tcl $< $(CELLS_SPICE) chancopier_sequencer $@
 
-# drawn core from the kit's device generators. Magic exits 0 even when its script fails,
+# drawn leaves from the kit's device generators. Magic exits 0 even when its script fails,
 # so the GDS itself is checked
-build/layout/chancopier_core.gds: layout/chancopier_core.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	$(MAGIC) $< > build/layout/magic.log 2>&1 < /dev/null
-	@test -s $@ || { echo "no GDS from $<, see build/layout/magic.log"; exit 1; }
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no GDS from $<, see build/layout/$*.log"; exit 1; }
 
 # the drawn core's netlist for plain ngspice runs, as signoff extracts it
 extract: build/extracted/chancopier_core.spice
