@@ -31,13 +31,13 @@ GIVEN = $(strip $(foreach name,$(1),\
 
 # a target's variables, tools, kit and inputs, before its build and its first simulation
 CHECKS := check-bench check-nl check-model check-thd check-sim check-core check-noise \
-	check-crossings check-modes check-png check-datasheet
+	check-crossings check-png check-datasheet
 PRECHECK = @command -v tclsh >/dev/null || { echo "make $*: tclsh is not installed"; exit 1; }; \
 	PYTHON_EXE='$(PYTHON_EXE)' tclsh scripts/precheck.tcl $*
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build extract bench nl logic test tcltest signoff pending sim noise plots datasheet crossings modes core png model thd flow clean
+.PHONY: all build extract bench nl logic test tcltest signoff pending sim noise plots datasheet crossings core png model thd flow clean
 .PHONY: $(CHECKS)
 .DELETE_ON_ERROR:
 
@@ -47,7 +47,7 @@ check-bench check-nl check-model check-thd: check-%:
 	$(PRECHECK) $(call GIVEN,$(CONDITIONS))
 check-sim: check-%:
 	$(PRECHECK) $(call GIVEN,$(CONDITIONS) BENCH)
-check-core check-crossings check-modes: check-%:
+check-core check-crossings: check-%:
 	$(PRECHECK) $(call GIVEN,JOBS)
 check-noise check-png check-datasheet: check-%:
 	$(PRECHECK)
@@ -165,16 +165,6 @@ crossings: check-crossings build
 	tclsh scripts/crossings_table.tcl build/crossings/signoff/spec/values.csv \
 		> build/crossings/table.rst || status=1; \
 	cat build/crossings/table.rst; \
-	exit $$status
-
-# the rows of the modes at the three signoff corners, the sampled ones with their 30 samples,
-# outside CI for their run time, on JOBS cores
-MODES := signoff/modes/chancopier_modes
-modes: check-modes build
-	@mkdir -p build/modes; status=0; \
-	signoff run $(MODES).toml -j $(JOBS) --out build/modes/signoff || status=1; \
-	if [ -s build/modes/signoff/spec/table.md ]; then cat build/modes/signoff/spec/table.md; \
-	else echo "make modes: signoff left no table"; status=1; fi; \
 	exit $$status
 
 # the sequencer through ORFS, as signoff's flow bench runs it

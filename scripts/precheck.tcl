@@ -9,7 +9,7 @@ namespace import ::chancopier::conditions::*
 cd $root
 
 set target [lindex $argv 0]
-set targets {bench nl model thd sim core noise crossings modes png datasheet}
+set targets {bench nl model thd sim core noise crossings png datasheet}
 if {$target ni $targets} {
     puts stderr "usage: tclsh scripts/precheck.tcl [join $targets |] ?NAME=VALUE ...?"
     exit 2
@@ -73,7 +73,7 @@ if {[catch {
             set report "$bench bench at corner [dict get $conditions corner]:\
                 [describe $conditions]; $source"
         }
-        core - crossings - modes {
+        core - crossings {
             if {[dict exists $variables JOBS]} {
                 set jobs [dict get $variables JOBS]
                 if {$jobs eq ""} {

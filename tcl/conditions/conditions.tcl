@@ -34,7 +34,6 @@ namespace eval ::chancopier::conditions {
         datasheet {}
         noise {}
         crossings {JOBS}
-        modes {JOBS}
         png {}
     }
 
@@ -48,7 +47,6 @@ namespace eval ::chancopier::conditions {
         sim {tclsh ngspice}
         noise {tclsh ngspice}
         crossings {tclsh ngspice}
-        modes {tclsh ngspice}
         png {python-klayout}
         core {tclsh ngspice netgen klayout iverilog vvp openroad patch}
         datasheet {tclsh tcllib ngspice gnuplot python-klayout}
