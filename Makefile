@@ -20,6 +20,7 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CELLS_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 LEAVES := chancopier_bias chancopier_core chancopier_ota chancopier_steer chancopier_trim
+DRAWN := chancopier_core chancopier_steer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/chancopier_sequencer.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -52,7 +53,7 @@ check-core check-crossings: check-%:
 check-noise check-png check-datasheet: check-%:
 	$(PRECHECK)
 
-build: $(NETLISTS) build/layout/chancopier_core.gds
+build: $(NETLISTS) $(DRAWN:%=build/layout/%.gds)
 
 # analog leaves, from their schematics
 build/netlist/chancopier_core.spice: xschem/memory_cell.sch xschem/regulated_cascode.sch xschem/memory_cell.sym xschem/regulated_cascode.sym
@@ -79,16 +80,16 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no GDS from $<, see build/layout/$*.log"; exit 1; }
 
-# the drawn core's netlist for plain ngspice runs, as signoff extracts it
-extract: build/extracted/chancopier_core.spice
+# the drawn blocks' netlists for plain ngspice runs, as signoff extracts them
+extract: $(DRAWN:%=build/extracted/%.spice)
 
-build/extracted/chancopier_core.spice: build/layout/chancopier_core.gds build/netlist/chancopier_core.spice
-	signoff extract signoff/chancopier_core.toml chancopier_core
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
+	signoff extract signoff/$*.toml $*
 
-# picture of the drawn core for the docs
-png: check-png doc/chancopier_core_layout.png
+# pictures of the drawn blocks for the docs
+png: check-png $(DRAWN:%=doc/%_layout.png)
 
-doc/chancopier_core_layout.png: build/layout/chancopier_core.gds scripts/layout_png.py
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # whole channel at a process, supply, temperature and passives, or at a signoff corner, in

@@ -1,4 +1,4 @@
-# Picture of the drawn core, run by make png to write doc/chancopier_core_layout.png
+# Picture of a drawn block, run by make png to write doc/NAME_layout.png
 import datetime
 import os
 import sys
@@ -33,6 +33,7 @@ TEXT_UM = 1.1
 LABEL_PITCH_UM = 1.5
 CHARACTER_UM = 0.85
 LEADER_UM = 0.08
+LANE_UM = 0.7
 SCALE_BAR_UM = 10.0
 
 
@@ -78,18 +79,57 @@ def annotate(layout, cell, box, source):
     notes = cell.shapes(layout.layer(*NOTE_LAYER))
     marks = cell.shapes(layout.layer(*MARK_LAYER))
 
-    # pin names in a column on either side, with a leader to each pin
+    # Pin names in a column on either side. Each leader runs level from its pin to the cell's
+    # edge and bends to its name only outside the cell, so leaders never cross. A pin goes to
+    # the nearer side whose path is clear of the other pins, and where neither is, its leader
+    # first steps up or down to the nearest free height.
     middle = box.center().x
-    for side in ("left", "right"):
-        column = [pin for pin in pins(layout, cell) if (pin[1] < middle) == (side == "left")]
-        heights = spread([pin[2] for pin in column], box.bottom + 0.5, box.top - 0.5)
+    every = pins(layout, cell)
+    columns = {"left": [], "right": []}
+    taken = []
+
+    def clear(name, x, run, side):
+        if any(abs(other_run - run) < LANE_UM for other_run in taken):
+            return False
+        for other, other_x, other_y in every:
+            if other == name or abs(other_y - run) >= LANE_UM:
+                continue
+            if (other_x < x) == (side == "left"):
+                return False
+        return True
+
+    for name, x, y in sorted(every, key=lambda pin: min(pin[1] - box.left, box.right - pin[1])):
+        near = "left" if x < middle else "right"
+        far = "right" if near == "left" else "left"
+        choice = None
+        for step in range(0, 40):
+            for run in ((y,) if step == 0 else (y + step * LANE_UM / 2, y - step * LANE_UM / 2)):
+                if not box.bottom < run < box.top:
+                    continue
+                for side in (near, far):
+                    if clear(name, x, run, side):
+                        choice = (side, run)
+                        break
+                if choice:
+                    break
+            if choice:
+                break
+        if choice is None:
+            sys.exit(f"layout_png: no free leader for pin {name}")
+        taken.append(choice[1])
+        columns[choice[0]].append((choice[1], name, x, y))
+
+    for side, column in columns.items():
         if side == "left":
             edge, end, halign = box.left - 1.0, box.left - 2.0, db.HAlign.HAlignRight
         else:
             edge, end, halign = box.right + 1.0, box.right + 2.0, db.HAlign.HAlignLeft
-        for (name, x, y), height in zip(column, heights):
+        column.sort()
+        heights = spread([run for run, _, _, _ in column], box.bottom - 1.0, box.top + 0.5)
+        for (run, name, x, y), height in zip(column, heights):
             marks.insert(db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3))
-            leader = [db.DPoint(x, y), db.DPoint(edge, height), db.DPoint(end, height)]
+            leader = [db.DPoint(x, y), db.DPoint(x, run), db.DPoint(edge, run),
+                      db.DPoint(end, height)]
             marks.insert(db.DPath(leader, LEADER_UM))
             text(notes, name, end + (-0.4 if side == "left" else 0.4), height,
                  halign, db.VAlign.VAlignCenter)
@@ -147,7 +187,9 @@ def main():
     view.max_hier()
     longest = max(len(pin[0]) for pin in pins(layout, cell))
     margin = 3.0 + longest * CHARACTER_UM * TEXT_UM
-    frame = db.DBox(box.left - margin, box.bottom - 6.5, box.right + margin, box.top + 4.0)
+    caption = len(f"Drawn layout, {gds}, 2000-01-01") * CHARACTER_UM * TEXT_UM
+    right = max(box.right + margin, box.left + caption + 1.0)
+    frame = db.DBox(box.left - margin, box.bottom - 6.5, right, box.top + 4.0)
     height_px = round(WIDTH_PX * frame.height() / frame.width())
     view.zoom_box(frame)
     view.save_image(png, WIDTH_PX, height_px)

@@ -53,14 +53,14 @@ namespace eval ::chancopier::conditions {
     }
     variable unbuilt_targets {thd}
 
-    # the blocks of a plain whole-channel run: the drawn core's extraction, the others'
+    # the blocks of a plain whole-channel run: the drawn blocks' extractions, the others'
     # schematics and the synthesised sequencer
     variable channel_netlists {
         build/netlist/chancopier_bias.spice
         build/extracted/chancopier_core.spice
         build/netlist/chancopier_ota.spice
         build/netlist/chancopier_sequencer.spice
-        build/netlist/chancopier_steer.spice
+        build/extracted/chancopier_steer.spice
         build/netlist/chancopier_trim.spice
     }
 }
@@ -445,8 +445,9 @@ proc ::chancopier::conditions::tag {conditions} {
 
 # which blocks are extracted and which are schematics, in the whole channel's runs
 proc ::chancopier::conditions::source_text {} {
-    return "both copiers' core chancopier_core extracted from its layout; bias, steering, trim DACs,\
-        OTA and sequencer from their schematics (the sequencer as synthesised sky130_fd_sc_hd cells)"
+    return "both copiers' core chancopier_core and steering chancopier_steer extracted from their layouts;\
+        bias, trim DACs, OTA and sequencer from their schematics (the sequencer as synthesised\
+        sky130_fd_sc_hd cells)"
 }
 
 # PDK_ROOT and PDK from the environment, or the machine's defaults
@@ -520,7 +521,7 @@ proc ::chancopier::conditions::kit_lines {pdk_root pdk process res cap} {
 
 # The lines that follow a whole-channel deck's title in a plain ngspice run: the kit at the
 # conditions' process and passives, temperature, options, parameters, the kit's cells and the
-# blocks' netlists under ROOT (the core extracted, the others schematics).
+# blocks' netlists under ROOT (the drawn blocks extracted, the others schematics).
 proc ::chancopier::conditions::channel_preamble {conditions pdk_root pdk root} {
     variable channel_netlists
     set lines [kit_lines $pdk_root $pdk [dict get $conditions process] \
