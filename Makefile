@@ -20,7 +20,7 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CELLS_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 LEAVES := chancopier_bias chancopier_core chancopier_ota chancopier_steer chancopier_trim
-DRAWN := chancopier_core chancopier_steer
+DRAWN := chancopier_core chancopier_steer chancopier_trim
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/chancopier_sequencer.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -53,7 +53,7 @@ check-core check-crossings: check-%:
 check-noise check-png check-datasheet: check-%:
 	$(PRECHECK)
 
-build: $(NETLISTS) $(DRAWN:%=build/layout/%.gds)
+build: $(NETLISTS) $(DRAWN:%=build/layout/%.gds) build/extracted/chancopier_trim.merged.spice
 
 # analog leaves, from their schematics
 build/netlist/chancopier_core.spice: xschem/memory_cell.sch xschem/regulated_cascode.sch xschem/memory_cell.sym xschem/regulated_cascode.sym
@@ -81,10 +81,14 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@test -s $@ || { echo "no GDS from $<, see build/layout/$*.log"; exit 1; }
 
 # the drawn blocks' netlists for plain ngspice runs, as signoff extracts them
-extract: $(DRAWN:%=build/extracted/%.spice)
+extract: $(DRAWN:%=build/extracted/%.spice) build/extracted/chancopier_trim.merged.spice
 
 build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
 	signoff extract signoff/$*.toml $*
+
+# the trim DAC's unit array as one line a group, which the channel simulates
+build/extracted/chancopier_trim.merged.spice: build/extracted/chancopier_trim.spice scripts/merge_parallel.tcl
+	tclsh scripts/merge_parallel.tcl $< $@
 
 # pictures of the drawn blocks for the docs
 png: check-png $(DRAWN:%=doc/%_layout.png)

@@ -137,3 +137,87 @@ The drawn core widens the offset's 3 sigma by about 30 % and moves its mean by a
 it doubles to triples the NL, which is still 25 times under its limit. The core alone (core_nl,
 the held current read into its real neighbours) is in the datasheet, from ``signoff run
 signoff/chancopier_core.toml``.
+
+Steering block
+--------------
+
+Each copier's steering switches are drawn by ``layout/chancopier_steer.tcl``, 18.3 x 14.9 um
+(272.4 um2, 50.2 fF of extracted wiring, from the signoff run of signoff/chancopier_steer.toml on
+2026-12-23). One row holds the switches, each transmission gate's nfet and pfet side by side,
+with S_out and S_park together under y. The signal tracks (iin, y and dump nearest the row, then
+pin, out and vpark, then vdd) run on metal3 above the row, and the control buses run below it,
+with in and write nearest the row and cal, cal_n and clamp furthest off. No control wire crosses
+iin or y. The inverters, the clamp's gate switch and its pull-down sit in a row at the bottom.
+
+.. image:: chancopier_steer_layout.png
+
+The coupling that reaches iin and y comes from the switches' own gates beside their drains, so
+the layout cannot take it away. A vss shield between the buses and the row moved these figures
+by less than 0.001 fF and was left out. In fF, from ``signoff extract`` of the same layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Control net
+     - To y
+     - To iin
+   * - write
+     - 0.482
+     - 0
+   * - write_n
+     - 0.230
+     - 0.002
+   * - in
+     - 0
+     - 0.235
+   * - in_n
+     - 0
+     - 0.357
+   * - cal, cal_n
+     - 0
+     - 0
+   * - clamp
+     - 0
+     - 0.001
+
+Trim DAC
+--------
+
+Each copier's trim DAC is drawn by ``layout/chancopier_trim.tcl``, 290.2 x 136.7 um (39,668 um2,
+from the lvs figure of the signoff run of signoff/chancopier_trim.toml on 2026-12-23). Its unit is
+a stack of four 0.42/20 pfets, so the 207 stacks of the reference (64), the seven bits (127) and
+the copy (16) fill most of the area. Each stack is one kit cell with four series fingers, placed
+again for every stack in 3 columns of 69 rows.
+
+.. image:: chancopier_trim_layout.png
+
+* The array is common centroid: bit 0 sits at the centre, and every other group fills pairs of
+  places mirrored through the centre, so each group's centroid is the array's and each group
+  spreads over the rows like the whole array.
+* Dummy rows run above and below the array, and each row ends in a dummy finger on both sides.
+  Every dummy's strips and gate go to vdd.
+* Each group's strips join its own vertical metal2 bus, and the buses of the three columns meet
+  on metal3, so the nodes between the series fingers are shared by the group as in the
+  schematic.
+* One n-tap ring surrounds the array, with five n-tap rows across it placed symmetrically about
+  the centre row, since every p-diffusion must lie within 15 um of an n-tap.
+* The seven switch pairs sit under the middle column. The code lines run on metal3 between the
+  array and the switches, with the inverters under the first column, far from y. y runs on
+  metal3 below the switches and reaches the sink's drains in about 20 um.
+* The sink mirror is seven rows of nfet stacks (dummy, sink, sink, reference, sink, sink,
+  dummy) in its own p-tap ring.
+
+Magic extracts every finger as its own transistor, 1,050 in all with 174 dummies. Simulated as
+extracted, the DAC's own bench ran 14 times slower than the schematic (468 against 33 CPU-s at
+tt, ``signoff sim`` on 2026-12-23), and the channel holds two DACs. ``scripts/merge_parallel.tcl``
+therefore merges the transistors of equal model, size, gate and bulk between the same two nodes
+into one line each (74 lines), with their junction areas averaged and every extracted
+capacitance kept, and every configuration simulates that netlist (``extracted`` of the cell).
+The DAC's bench then takes 45 CPU-s, and trim_step reads 3.41885 nA at tt on the schematic, on
+Magic's netlist and on the merged one.
+
+The load that the DAC puts on y at code 64 is 152 fF extracted (``trim_y_cap_ff`` of the DAC's
+bench at tt), against 24 fF on the schematic with its wire estimates. Most of it is the bus of
+bit 6, which the closed switch puts onto y and which spans the whole array over the reference
+gates. Every row of the channel holds with it (the signoff run of signoff/chancopier.toml).
+Moving the switched buses up to metal3 would lower it and was not tried.

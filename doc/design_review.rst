@@ -270,8 +270,8 @@ channel. Every row is closed by the test or run named beside it.
        another 0.4 uA into Y.
      - Blocks offset and function
      - S_park is a transmission gate to vpark, a local copy of vref, never to vdd.
-     - offset, function and offset_b_nominal at ff_hot with both copiers present (offset_b with
-       its 30 samples in make modes); steer_out_leakage
+     - offset, function and offset_b with its 30 samples at ff_hot with both copiers present;
+       steer_out_leakage
    * - I2
      - The pin floated in the interleaved mode whenever neither copier wrote (enable rising
        just after phi2, overlapping phases, power-up).
@@ -301,9 +301,8 @@ channel. Every row is closed by the test or run named beside it.
      - Each sample's search runs in one ngspice process and in one transient, which pauses at
        each copier's read while the bench decides that bit and alters the code sources, then
        resumes. A process costs about 20 CPU-s to start with both copiers (the kit's models for
-       820 devices), so CI runs the rows of the modes at tt and the nominal samples of the
-       offsets at every corner, and ``make modes`` runs them at every corner with their 30
-       samples (signoff/modes). signoff/pending lists what CI leaves to it
+       820 devices). CI runs every row of the modes at every corner, offset_b, offset_trimmed
+       and interleave_spur with their 30 samples
      - trim, with its run time and CI's wall time in the README
    * - I6
      - A unit of 2.4 to 5 nA cannot be mirrored from vbp, since it needs L of 47 to 100 um at

@@ -282,7 +282,11 @@ proc Status {status} {
     return [string map {" on the schematic" ""} $status]
 }
 
-# Every row's source and bench. Extracted is the drawn core extracted with the other blocks as
+# the drawn blocks, each with its own configuration; the channel simulates them extracted
+set drawn {chancopier_core chancopier_steer chancopier_trim}
+set blocks {chancopier_bias chancopier_core chancopier_ota chancopier_sequencer chancopier_steer chancopier_trim}
+
+# Every row's source and bench. Extracted is the drawn blocks extracted with the other blocks as
 # schematics.
 set sources {
     function_tt {extracted func}
@@ -316,18 +320,25 @@ set sources {
     ib_b_off {schematic bias}
     vpark_phase_margin {schematic stab_vpark}
     vpark_error {schematic stab_vpark}
-    steer_out_resistance {schematic steer}
-    steer_out_leakage {schematic steer}
-    steer_in_leakage {schematic steer}
-    trim_step {schematic trim_dac}
-    trim_range {schematic trim_dac}
-    trim_dnl {schematic trim_dac}
+    steer_out_resistance {extracted steer}
+    steer_out_leakage {extracted steer}
+    steer_in_leakage {extracted steer}
+    trim_step {extracted trim_dac}
+    trim_range {extracted trim_dac}
+    trim_dnl {extracted trim_dac}
     function_interleaved {extracted func_interleaved}
     nl_interleaved {extracted nl_interleaved}
     settling_interleaved {extracted settle_interleaved}
     settle_interleaved_level {extracted settle_interleaved}
-    offset_b_nominal {extracted offset_b}
+    offset_b {extracted offset_b}
     supply_interleaved {extracted supply_interleaved}
+    offset_trimmed {extracted trim}
+    interleave_spur {extracted trim}
+    mode_change_pin_low {extracted mode_change}
+    mode_change_pin_high {extracted mode_change}
+    mode_change_valid {extracted mode_change}
+    offset_trim_drift {extracted trim_drift}
+    offset_b_nominal {extracted offset_b}
     offset_trimmed_nominal {extracted trim}
 }
 
@@ -336,6 +347,20 @@ proc Source {name} {
         Fail "row $name has no source in scripts/datasheet.tcl"
     }
     return [dict get $::sources $name]
+}
+
+# benches that simulate one block alone
+set alone {trim_dac chancopier_trim steer chancopier_steer}
+
+# A row's source in RUN: a bench of one block alone is extracted only where RUN took that
+# block from its layout
+proc RunSource {run name} {
+    lassign [Source $name] tag bench
+    if {$tag eq "extracted" && [dict exists $::alone $bench]
+            && [dict get $::alone $bench] ni [dict get $run netlists extracted]} {
+        set tag schematic
+    }
+    return [list $tag $bench]
 }
 
 # Rows of the logic and flow benches, which simulate no corner although signoff files them
@@ -354,7 +379,7 @@ proc SpecTable {runs corner_names} {
     foreach run $runs {
         foreach row [dict get $run rows] {
             set name [dict get $row name]
-            lassign [Source $name] tag bench
+            lassign [RunSource $run $name] tag bench
             set where [dict get $row where]
             if {[dict exists $corner_names $name]} {
                 set where [dict get $corner_names $name]
@@ -412,16 +437,31 @@ proc Phrase {names} {
     return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
-# A run whose figures the datasheet calls extracted must have simulated the drawn core
+# A run whose figures the datasheet calls extracted must have simulated the drawn blocks
 # extracted and every other block as a schematic.
 proc CheckExtracted {run} {
     set netlists [dict get $run netlists]
-    if {[dict get $netlists extracted] ne "chancopier_core"} {
-        Fail "[Relative [dict get $run folder]] simulated [Phrase [dict get $netlists extracted]] extracted, and the datasheet says the core alone"
+    if {[lsort [dict get $netlists extracted]] ne [lsort $::drawn]} {
+        Fail "[Relative [dict get $run folder]] simulated [Phrase [dict get $netlists extracted]] extracted, and the datasheet says [Phrase $::drawn]"
     }
-    if {[lsort [dict get $netlists schematic]] ne {chancopier_bias chancopier_ota chancopier_sequencer chancopier_steer chancopier_trim}} {
-        Fail "[Relative [dict get $run folder]] simulated [Phrase [dict get $netlists schematic]] as schematics, and the datasheet says the bias, the OTA, the sequencer, the steering switches and the trim DACs"
+    set others [lmap block $::blocks {expr {$block in $::drawn ? [continue] : $block}}]
+    if {[lsort [dict get $netlists schematic]] ne $others} {
+        Fail "[Relative [dict get $run folder]] simulated [Phrase [dict get $netlists schematic]] as schematics, and the datasheet says [Phrase $others]"
     }
+}
+
+# The waits of the mode_change bench at CORNER, from its log in the run at FOLDER
+proc ModeWaits {folder corner} {
+    set path [file join $folder spec mode_change $corner run.log]
+    set text [ReadText $path "the mode_change bench of the signoff run writes it"]
+    set waits {}
+    foreach name {b_first_valid_us cal_first_valid_us normal_first_valid_us single_first_valid_us} {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            Fail "[Relative $path] gives no $name"
+        }
+        dict set waits $name $value
+    }
+    return $waits
 }
 
 # Flow bench
@@ -581,7 +621,10 @@ proc Main {arguments} {
     set hint "run make test (or .ci/run), then make datasheet"
     set channel [ReadRun [file join $build signoff chancopier] signoff/chancopier.toml $hint]
     set core [ReadRun [file join $build signoff chancopier_core] signoff/chancopier_core.toml $hint]
+    set steer [ReadRun [file join $build signoff chancopier_steer] signoff/chancopier_steer.toml $hint]
+    set trim [ReadRun [file join $build signoff chancopier_trim] signoff/chancopier_trim.toml $hint]
     set runs [list $channel $core]
+    set block_runs [list $steer $trim]
     CheckExtracted $channel
     if {[dict get $core netlists extracted] ne "chancopier_core"} {
         Fail "the core run did not simulate the extracted core"
@@ -600,8 +643,10 @@ proc Main {arguments} {
 
     set crossings [ReadRun $crossings_folder signoff/crossings/chancopier_crossings.toml \
         "make datasheet runs make crossings when its run is missing"]
-    CheckExtracted $crossings
     set crossing_count [llength [dict get $crossings corners]]
+    if {"chancopier_core" ni [dict get $crossings netlists extracted]} {
+        Fail "the crossings run did not simulate the extracted core"
+    }
 
     set flow [ReadFlow [dict get $channel folder]]
     lassign [dict get $flow worst] worst_check worst_corner worst_slack
@@ -622,7 +667,7 @@ proc Main {arguments} {
         dict set parameters $corner [ReadValues $path "the model bench of the signoff run writes it"]
     }
 
-    foreach picture {chancopier_core_layout chancopier_nl chancopier_settle chancopier_loop_ota
+    foreach picture {chancopier_core_layout chancopier_steer_layout chancopier_trim_layout chancopier_nl chancopier_settle chancopier_loop_ota
             chancopier_loop_cascode chancopier_thd_model} {
         set path [file join $root doc $picture.png]
         if {![file exists $path]} {
@@ -635,7 +680,8 @@ proc Main {arguments} {
 
     set channel_run "signoff run of signoff/chancopier.toml on [dict get $channel date]"
     set core_run "signoff run of signoff/chancopier_core.toml on [dict get $core date]"
-    set schematics [Phrase [dict get $channel netlists schematic]]
+    set schematic_blocks [dict get $channel netlists schematic]
+    set schematics [Phrase $schematic_blocks]
     set status_note [list \
         "The status is signoff's own. Its table adds \"on the schematic\" to every status of run A because" \
         "signoff/chancopier.toml takes $schematics from their schematics. That" \
@@ -653,15 +699,19 @@ proc Main {arguments} {
         "sensor current of up to \u00b110 \u00b5A is written into a second-generation current copier during Phi1 and" \
         "held on the copier's gate during Phi2, then read through a regulated cascode into a" \
         "transimpedance OTA, which hands the SAR ADC \`vref + R_F \u00d7 iin\` on its 2 pF input." ""
-    Put "Every figure is tagged with its source. *Extracted* means the copier core drawn by" \
-        "\`layout/chancopier_core.tcl\` and extracted with its wiring capacitance, with the bias, the OTA" \
-        "and the sequencer as schematics. *Schematic* means no drawn part, and *model* means the" \
+    set scripts [Phrase [lmap block $::drawn {string cat "\`layout/$block.tcl\`"}]]
+    Put "Every figure is tagged with its source. *Extracted* means the blocks drawn by" \
+        "$scripts and extracted with their wiring capacitance (the trim DAC's parallel unit devices" \
+        "merged by \`scripts/merge_parallel.tcl\`), with [Phrase $schematic_blocks]" \
+        "as schematics. *Schematic* means no drawn part, and *model* means the" \
         "real-number model \`model/chancopier.sv\` with its parameters from block runs of the extracted" \
         "core. The runs are:" ""
     Put "- A: $channel_run, SIGNOFF [dict get $channel verdict]" \
         "- B: $core_run, SIGNOFF [dict get $core verdict]" \
         "- C: \`make crossings\`, signoff run of signoff/crossings/chancopier_crossings.toml on [dict get $crossings date], SIGNOFF [dict get $crossings verdict]" \
-        "- D: \`make noise\`, \`signoff sim\` of the noise bench at each corner on [dict get $noise_dates [lindex $corner_names 0]]" ""
+        "- D: \`make noise\`, \`signoff sim\` of the noise bench at each corner on [dict get $noise_dates [lindex $corner_names 0]]" \
+        "- E: signoff run of signoff/chancopier_steer.toml on [dict get $steer date], SIGNOFF [dict get $steer verdict]" \
+        "- F: signoff run of signoff/chancopier_trim.toml on [dict get $trim date], SIGNOFF [dict get $trim verdict]" ""
 
     Put "## Ports" ""
     Put "| Port | Direction | Range | Function |" \
@@ -672,8 +722,11 @@ proc Main {arguments} {
         "| vref | analog in | 1.00 V | Output zero and OTA reference |" \
         "| phi1, phi2 | digital in | 200 kS/s | Non-overlapping phases, Phi1 samples and Phi2 reads |" \
         "| enable | digital in | level | Low sends the sensor to the dump node and idles the read path |" \
-        "| vout | analog out | 0.64 to 1.36 V at typical R_F | \`vref + R_F \u00d7 iin\`, valid from 2 \u00b5s after phi2 rises until phi1 rises |" ""
-    Put "The subcircuit is \`chancopier vdd vss iin iref vref phi1 phi2 enable vout\`." ""
+        "| vout | analog out | 0.64 to 1.36 V at typical R_F | \`vref + R_F \u00d7 iin\`, valid from 2 \u00b5s after phi2 rises until phi1 rises, and in the interleaved mode also from 2 \u00b5s after phi1 rises until phi2 rises |" \
+        "| interleave | digital in | level | High: copiers A and B alternate, 400 kS/s. Low: copier A alone |" \
+        "| cal | digital in | level | High: the sensor goes to the dump replica, and each read shows that copier's offset with its trim |" \
+        "| trim_a0 to trim_a6, trim_b0 to trim_b6 | digital in | levels | Offset-binary trim codes of copiers A and B, code 64 adds no current. A copier's register follows its inputs while enable is low or while that copier writes |" ""
+    Put "The subcircuit is \`chancopier vdd vss iin iref vref phi1 phi2 enable vout interleave cal trim_a0 ... trim_a6 trim_b0 ... trim_b6\`." ""
 
     Put "## Operating conditions" ""
     Put "| Condition | Value |" \
@@ -699,6 +752,34 @@ proc Main {arguments} {
         "sample within one Phi1. The logic bench checks every case on the RTL and on the synthesised" \
         "cells." ""
 
+    Put "### Mode changes" ""
+    Put "interleave and cal can change at any time. A change in mid-phase can cut or skip the sample" \
+        "in progress, and the reads after it show that sample until a whole one has been taken. The" \
+        "mode_change bench of run A holds +5 \u00b5A at the input and makes each change at a bad instant:" \
+        "interleave rises 0.1 \u00b5s before phi2 falls, so copier B writes for 0.1 \u00b5s only, cal rises and" \
+        "falls in the middle of copier A's write, and interleave falls in the middle of A's write and" \
+        "B's read. The table gives the time from each change to the first read from which every later" \
+        "read is valid, that is within 0.1 % of the span of \`vref + R_F \u00d7 iin\`, or in cal of the" \
+        "copier's settled offset (extracted)." ""
+    set waits {}
+    foreach corner $corner_names {
+        dict set waits $corner [ModeWaits [dict get $channel folder] $corner]
+    }
+    Put "| Change | First valid read after | [join [lmap corner $corner_names {string cat "$corner (\u00b5s)"}] { | }] |" \
+        "|---|---|[string repeat ---| [llength $corner_names]]"
+    foreach {name change read} {
+        b_first_valid_us "interleave rises" "copier B's first read"
+        cal_first_valid_us "cal rises" "the first offset read"
+        normal_first_valid_us "cal falls" "the first read of the input"
+        single_first_valid_us "interleave falls" "copier A's first read alone"
+    } {
+        set cells [lmap corner $corner_names {Number [dict get $waits $corner $name] 3}]
+        Put "| $change | $read | [join $cells { | }] |"
+    }
+    Put ""
+    Put "The sensor pin stays between [Number [dict get [RowValues $channel mode_change_pin_low] worst] 3] V and" \
+        "[Number [dict get [RowValues $channel mode_change_pin_high] worst] 3] V below vdd through every change (run A)." ""
+
     Put "## Specification" ""
     Put "Rows of runs A and B, with the worst value over the corners and its margin to the limit." \
         {*}$status_note ""
@@ -722,7 +803,7 @@ proc Main {arguments} {
             "[Number [expr {min($slow_hold, $fast_hold)}] 3] ns." ""
     }
     Put "Planted faults, each a patch applied to a copy:" ""
-    Put [FaultList $runs] ""
+    Put [FaultList [concat $runs $block_runs]] ""
 
     Put "## Model parameters" ""
     Put "The model's parameters at each corner, written by the model bench of run A from block runs" \
@@ -743,14 +824,14 @@ proc Main {arguments} {
     Put "## Crossings" ""
     Put "Run C holds the channel to the limits of its own configuration at $crossing_count crossings of process," \
         "supply, temperature and passives that the signoff corners leave out (\`doc/crossings.rst\`)," \
-        "[dict get $crossings count] figures in all, and ended in SIGNOFF [dict get $crossings verdict]. Like run A, it simulates the" \
-        "extracted core with the bias, the steering, the trim DACs, the OTA and the sequencer as schematics, and the Source column" \
+        "[dict get $crossings count] figures in all, and ended in SIGNOFF [dict get $crossings verdict]. Like run A, it simulates" \
+        "[Phrase [dict get $crossings netlists extracted]] extracted and [Phrase [dict get $crossings netlists schematic]] as schematics, and the Source column" \
         "has the same meaning. The bias and OTA benches run those blocks alone. signoff's" \
         "\"on the schematic\" is left out of the status here too." ""
     set lines [list "| Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |" \
         "|---|---|---|---|---|---|---|---|---|"]
     foreach row [dict get $crossings rows] {
-        lassign [Source [dict get $row name]] tag bench
+        lassign [RunSource $crossings [dict get $row name]] tag bench
         lappend lines [format "| %s (%s) | %s | %s | %s | %s | %s | %s | %s | %s |" [dict get $row about] \
             [dict get $row name] [dict get $row limit] [Number [dict get $row worst] 5] [dict get $row unit] \
             [dict get $row where] [Number [dict get $row least] 5] [Number [dict get $row greatest] 5] \
@@ -812,9 +893,16 @@ proc Main {arguments} {
     Put "The drawn core (copier, switches, C_mem and the regulated cascode) covers" \
         "[Number [Figure $core chancopier_core.area_um2]] \u00b5m\u00b2, with" \
         "[Number [Figure $core chancopier_core.wiring_fF] 3] fF of extracted wiring capacitance (run B)." \
-        "The bias, the OTA and the sequencer are not drawn. The picture is drawn by \`make png\` from" \
-        "the GDS that \`layout/chancopier_core.tcl\` writes, with the pins named at the sides." ""
+        "Each copier's steering block covers [Number [Figure $steer chancopier_steer.area_um2]] \u00b5m\u00b2, with" \
+        "[Number [Figure $steer chancopier_steer.wiring_fF] 3] fF of extracted wiring capacitance (run E)," \
+        "and its trim DAC [Number [Figure $trim chancopier_trim.area_um2]] \u00b5m\u00b2, with" \
+        "[Number [Figure $trim chancopier_trim.wiring_fF] 3] fF (run F). The DAC's unit array of 207 stacks of four 0.42/20 \u00b5m" \
+        "pfets takes most of that (\`doc/core_layout.rst\`)." \
+        "[Phrase $schematic_blocks] are not drawn. The pictures are drawn by \`make png\` from" \
+        "the GDS that each block's script writes, with the pins named at the sides." ""
     Put "!\[Drawn core\](chancopier_core_layout.png)" ""
+    Put "!\[Drawn steering block\](chancopier_steer_layout.png)" ""
+    Put "!\[Drawn trim DAC\](chancopier_trim_layout.png)" ""
 
     Put "## Curves" ""
     Put "Drawn by \`scripts/plots.tcl\` from run A. NL against input at the three corners (extracted):" ""
@@ -840,11 +928,11 @@ proc Main {arguments} {
         "" \
         [SpecTable $runs $corner_cells] \
         "" \
-        [Verdicts $runs] \
+        [Verdicts [concat $runs $block_runs]] \
         "" \
         "Planted faults:" \
         "" \
-        [FaultList $runs] \
+        [FaultList [concat $runs $block_runs]] \
         ""] \n]
 
     if {$out ne ""} {

@@ -35,6 +35,9 @@ CHARACTER_UM = 0.85
 LEADER_UM = 0.08
 LANE_UM = 0.7
 SCALE_BAR_UM = 10.0
+# the sizes above suit a cell up to this size, and a larger cell scales them by whole steps
+CELL_UM = 60.0
+S = 1.0
 
 
 def pins(layout, cell):
@@ -58,12 +61,12 @@ def pins(layout, cell):
 def spread(heights, bottom, top):
     placed = []
     for height in heights:
-        floor = placed[-1] + LABEL_PITCH_UM if placed else bottom
+        floor = placed[-1] + S * LABEL_PITCH_UM if placed else bottom
         placed.append(max(height, floor))
     ceiling = top
     for index in range(len(placed) - 1, -1, -1):
         placed[index] = min(placed[index], ceiling)
-        ceiling = placed[index] - LABEL_PITCH_UM
+        ceiling = placed[index] - S * LABEL_PITCH_UM
     return placed
 
 
@@ -71,7 +74,7 @@ def text(shapes, string, x, y, halign, valign):
     label = db.DText(string, db.DTrans(db.DVector(x, y)))
     label.halign = halign
     label.valign = valign
-    label.size = TEXT_UM
+    label.size = S * TEXT_UM
     shapes.insert(label)
 
 
@@ -89,10 +92,10 @@ def annotate(layout, cell, box, source):
     taken = []
 
     def clear(name, x, run, side):
-        if any(abs(other_run - run) < LANE_UM for other_run in taken):
+        if any(abs(other_run - run) < S * LANE_UM for other_run in taken):
             return False
         for other, other_x, other_y in every:
-            if other == name or abs(other_y - run) >= LANE_UM:
+            if other == name or abs(other_y - run) >= S * LANE_UM:
                 continue
             if (other_x < x) == (side == "left"):
                 return False
@@ -103,7 +106,7 @@ def annotate(layout, cell, box, source):
         far = "right" if near == "left" else "left"
         choice = None
         for step in range(0, 40):
-            for run in ((y,) if step == 0 else (y + step * LANE_UM / 2, y - step * LANE_UM / 2)):
+            for run in ((y,) if step == 0 else (y + step * S * LANE_UM / 2, y - step * S * LANE_UM / 2)):
                 if not box.bottom < run < box.top:
                     continue
                 for side in (near, far):
@@ -121,29 +124,29 @@ def annotate(layout, cell, box, source):
 
     for side, column in columns.items():
         if side == "left":
-            edge, end, halign = box.left - 1.0, box.left - 2.0, db.HAlign.HAlignRight
+            edge, end, halign = box.left - S * 1.0, box.left - S * 2.0, db.HAlign.HAlignRight
         else:
-            edge, end, halign = box.right + 1.0, box.right + 2.0, db.HAlign.HAlignLeft
+            edge, end, halign = box.right + S * 1.0, box.right + S * 2.0, db.HAlign.HAlignLeft
         column.sort()
-        heights = spread([run for run, _, _, _ in column], box.bottom - 1.0, box.top + 0.5)
+        heights = spread([run for run, _, _, _ in column], box.bottom - S * 1.0, box.top + S * 0.5)
         for (run, name, x, y), height in zip(column, heights):
-            marks.insert(db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3))
+            marks.insert(db.DBox(x - S * 0.3, y - S * 0.3, x + S * 0.3, y + S * 0.3))
             leader = [db.DPoint(x, y), db.DPoint(x, run), db.DPoint(edge, run),
                       db.DPoint(end, height)]
-            marks.insert(db.DPath(leader, LEADER_UM))
-            text(notes, name, end + (-0.4 if side == "left" else 0.4), height,
+            marks.insert(db.DPath(leader, S * LEADER_UM))
+            text(notes, name, end + (-S * 0.4 if side == "left" else S * 0.4), height,
                  halign, db.VAlign.VAlignCenter)
 
     # scale bar and source under the cell, and the cell's size above it
-    bar_y = box.bottom - 2.5
-    marks.insert(db.DBox(box.left, bar_y, box.left + SCALE_BAR_UM, bar_y + 0.5))
-    for x in (box.left, box.left + SCALE_BAR_UM):
-        marks.insert(db.DBox(x - 0.1, bar_y - 0.4, x + 0.1, bar_y + 0.9))
-    text(notes, f"{SCALE_BAR_UM:g} um", box.left + SCALE_BAR_UM + 1.0, bar_y + 0.25,
+    bar_y = box.bottom - S * 2.5
+    marks.insert(db.DBox(box.left, bar_y, box.left + S * SCALE_BAR_UM, bar_y + S * 0.5))
+    for x in (box.left, box.left + S * SCALE_BAR_UM):
+        marks.insert(db.DBox(x - S * 0.1, bar_y - S * 0.4, x + S * 0.1, bar_y + S * 0.9))
+    text(notes, f"{S * SCALE_BAR_UM:g} um", box.left + S * (SCALE_BAR_UM + 1.0), bar_y + S * 0.25,
          db.HAlign.HAlignLeft, db.VAlign.VAlignCenter)
     text(notes, f"{cell.name}, {box.width():.1f} x {box.height():.1f} um",
-         box.center().x, box.top + 1.5, db.HAlign.HAlignCenter, db.VAlign.VAlignBottom)
-    text(notes, source, box.left, bar_y - 2.5, db.HAlign.HAlignLeft, db.VAlign.VAlignCenter)
+         box.center().x, box.top + S * 1.5, db.HAlign.HAlignCenter, db.VAlign.VAlignBottom)
+    text(notes, source, box.left, bar_y - S * 2.5, db.HAlign.HAlignLeft, db.VAlign.VAlignCenter)
 
 
 def main():
@@ -163,6 +166,8 @@ def main():
     box = cell.dbbox()
     if box.empty():
         sys.exit(f"layout_png: {gds} holds an empty top cell")
+    global S
+    S = max(1.0, round(max(box.width(), box.height()) / CELL_UM))
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(gds), datetime.timezone.utc)
     annotate(layout, cell, box, f"Drawn layout, {gds}, {stamp:%Y-%m-%d}")
     view.clear_layers()
@@ -186,10 +191,10 @@ def main():
 
     view.max_hier()
     longest = max(len(pin[0]) for pin in pins(layout, cell))
-    margin = 3.0 + longest * CHARACTER_UM * TEXT_UM
-    caption = len(f"Drawn layout, {gds}, 2000-01-01") * CHARACTER_UM * TEXT_UM
-    right = max(box.right + margin, box.left + caption + 1.0)
-    frame = db.DBox(box.left - margin, box.bottom - 6.5, right, box.top + 4.0)
+    margin = S * (3.0 + longest * CHARACTER_UM * TEXT_UM)
+    caption = S * len(f"Drawn layout, {gds}, 2000-01-01") * CHARACTER_UM * TEXT_UM
+    right = max(box.right + margin, box.left + caption + S * 1.0)
+    frame = db.DBox(box.left - margin, box.bottom - S * 6.5, right, box.top + S * 4.0)
     height_px = round(WIDTH_PX * frame.height() / frame.width())
     view.zoom_box(frame)
     view.save_image(png, WIDTH_PX, height_px)

@@ -1622,28 +1622,3 @@ C {devices/lab_pin.sym} 4840 360 0 1 {name=l288 sig_type=std_logic lab=vss}
 T {16 units (55 nA) set the sink, and four times that (64 units) is taken from y, so code 64 gives zero.
 2/80 as four 2/20 in series. The sink reference sits at 0.67 V and the sink at y (1.0 V),
 and the long channel holds the error from that difference to about 1 nA} 3940 -240 0 0 0.25 0.25 {}
-T {Wire estimates} -420 1150 0 0 0.3 0.3 {}
-C {devices/capa.sym} -400 1250 0 0 {name=Cw_y
-m=1
-value=5f
-device="wire estimate"}
-N -400 1220 -400 1200 {lab=y}
-C {devices/lab_pin.sym} -400 1200 1 1 {name=l289 sig_type=std_logic lab=y}
-N -400 1280 -400 1300 {lab=vss}
-C {devices/lab_pin.sym} -400 1300 3 1 {name=l290 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -200 1250 0 0 {name=Cw_reference
-m=1
-value=10f
-device="wire estimate"}
-N -200 1220 -200 1200 {lab=reference}
-C {devices/lab_pin.sym} -200 1200 1 1 {name=l291 sig_type=std_logic lab=reference}
-N -200 1280 -200 1300 {lab=vss}
-C {devices/lab_pin.sym} -200 1300 3 1 {name=l292 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1250 0 0 {name=Cw_sink_gate
-m=1
-value=5f
-device="wire estimate"}
-N 0 1220 0 1200 {lab=sink_gate}
-C {devices/lab_pin.sym} 0 1200 1 1 {name=l293 sig_type=std_logic lab=sink_gate}
-N 0 1280 0 1300 {lab=vss}
-C {devices/lab_pin.sym} 0 1300 3 1 {name=l294 sig_type=std_logic lab=vss}

@@ -61,7 +61,7 @@ namespace eval ::chancopier::conditions {
         build/netlist/chancopier_ota.spice
         build/netlist/chancopier_sequencer.spice
         build/extracted/chancopier_steer.spice
-        build/netlist/chancopier_trim.spice
+        build/extracted/chancopier_trim.merged.spice
     }
 }
 
@@ -445,9 +445,9 @@ proc ::chancopier::conditions::tag {conditions} {
 
 # which blocks are extracted and which are schematics, in the whole channel's runs
 proc ::chancopier::conditions::source_text {} {
-    return "both copiers' core chancopier_core and steering chancopier_steer extracted from their layouts;\
-        bias, trim DACs, OTA and sequencer from their schematics (the sequencer as synthesised\
-        sky130_fd_sc_hd cells)"
+    return "both copiers' core chancopier_core, steering chancopier_steer and trim DAC chancopier_trim\
+        extracted from their layouts (the DAC's parallel devices merged); bias, OTA and sequencer\
+        from their schematics (the sequencer as synthesised sky130_fd_sc_hd cells)"
 }
 
 # PDK_ROOT and PDK from the environment, or the machine's defaults

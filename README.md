@@ -64,6 +64,11 @@ standard deviations of zero, and the residual halves with each bit. We average 1
 bits 6 to 4, 256 for bits 3 and 2 and 1024 for bits 1 and 0 (σ of 0.57 nA at the last step,
 under a quarter of a step). At 200 kS/s per copier the search takes about 13 ms.
 
+The trim does not follow temperature. With the codes found at 27 °C, a trimmed copier's offset
+at -40 °C or 85 °C moves by the offset_trim_drift figure of the results, about 5 nA, or 0.08 nA
+for each degree. The firmware should therefore trim again once the temperature has moved by
+about 40 °C since the last search, which moves the offset by about one trim step.
+
 In cal the sensor pin sits on the dump replica, so the sensor's own shunt current (about 8 nA
 through 100 MΩ at 0.8 V) goes to the dump and not into the copier. The trimmed offset in normal
 operation therefore keeps that current as a mean, about -8 nA at tt. Firmware that knows the
@@ -137,10 +142,15 @@ Planted faults:
 <!-- end of results -->
 
 The full datasheet, with the crossings, noise, power, area and the main curves, is
-`doc/datasheet.md`. The crossings outside CI are in `doc/crossings.rst`, and the drawn core, its parasitics and a comparison with its schematic are
-in `doc/core_layout.rst`.
+`doc/datasheet.md`. The crossings outside CI are in `doc/crossings.rst`, and the drawn core, the
+steering block and the trim DAC, their parasitics and a comparison of the core with its
+schematic are in `doc/core_layout.rst`.
 
 ![Drawn core](doc/chancopier_core_layout.png)
+
+![Drawn steering block](doc/chancopier_steer_layout.png)
+
+![Drawn trim DAC](doc/chancopier_trim_layout.png)
 
 ## Getting started
 
@@ -181,11 +191,10 @@ command also checks the kit under `PDK_ROOT` and the tools it runs before its fi
 | `make flow` | The sequencer through the stock OpenROAD flow, with timing at the slow and fast corners |
 | `make noise` | The `.noise` estimate at the three signoff corners, in `build/noise` |
 | `make crossings` | The channel at the 23 crossings of `doc/crossings.rst`, outside CI |
-| `make modes` | The rows of the interleaved mode and the trim at the three signoff corners, offset_b and the trim search with their 30 samples, outside CI (`signoff/modes/`) |
 | `make datasheet` | `doc/datasheet.md`, its plots and the results above, from the signoff runs that `.ci/run`, `make test` or `make core` leave in `build/signoff` |
-| `make png` | The layout picture |
+| `make png` | The pictures of the drawn blocks |
 
-bench and nl use the extracted core, which `make extract` writes, for both copiers, with the bias, steering, trim DACs, OTA and sequencer
+bench and nl use the extracted core and steering blocks, which `make extract` writes, for both copiers, with the bias, trim DACs, OTA and sequencer
 from their schematics. Their runs go to `build/run/BENCH_PROCESS_VDD_TEMP_PASSIVES`, and bench,
 nl, model and thd replace an earlier result only when the new run succeeds. `make model` and
 `make thd` need only the build.
