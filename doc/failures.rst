@@ -637,3 +637,34 @@ we keep CI to. The faults take most of the rest, since sink_narrow runs the mode
 each corner, about 6 minutes a corner, two corners at a time. What is left to cut is the
 channel's own cost: the code registers' 264 kit-cell devices, and the model bench's whole-channel
 sweep, which repeats the nl bench's.
+
+Drawn trim DAC too slow to simulate
+-----------------------------------
+(chancopier_trim, extracted)
+
+Magic extracts every finger of the DAC's unit array as its own transistor, 1,050 in all, 174 of
+them dummies. The DAC's own bench then ran 468 CPU-s at tt against 33 s on the schematic
+(``signoff sim`` of signoff/chancopier_trim.toml, 2026-12-23), and over 30 minutes at
+ff_hot, where the first full run of that configuration stopped at signoff's 30-minute limit.
+Both copiers carry a DAC, so every whole-channel bench would have slowed down the same way.
+``scripts/merge_parallel.tcl`` now merges the transistors of equal model, size, gate and bulk
+between the same two nodes into one line with m set to their count (74 lines), and every
+configuration simulates that netlist as the cell's ``extracted``. The capacitances stay as Magic
+extracted them. The bench takes 35 s at tt and 397 s at ff_hot, where each of the 129 codes of
+its DC sweep starts again with gmin stepping, and trim_step reads 3.41885 nA at tt on the
+schematic, on Magic's netlist and on the merged one. A whole-channel bench costs about 16 %
+more than with the DAC's schematic (func_interleaved at tt, 65 against 56 s).
+
+The DAC's load on y at code 64 came out at 152 fF against the 5 fF wire estimate of the
+schematic (24 fF in all with the devices). Most of it is bit 6's steering bus, which spans the
+array over the reference gates and which the closed switch hangs on y. Every row still holds, so
+the bus stays on metal2.
+
+mode_change bench without figures
+---------------------------------
+(benches/mode_change.sp, ngspice control language)
+
+The bench's first form gave no figures: ``repeat $&count`` inside the loop over the four mode
+changes read the vector before the loop body had set it, because ngspice substitutes a nested
+``repeat`` count when it reads the outer block. The reads of each change now run in a ``while``
+loop, whose condition is evaluated on each pass.
