@@ -86,7 +86,10 @@ extract: $(DRAWN:%=build/extracted/%.spice) build/extracted/chancopier_trim.merg
 build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
 	signoff extract signoff/$*.toml $*
 
-# the trim DAC's unit array as one line a group, which the channel simulates
+# the trim DAC's unit array as one line a group, which every configuration simulates
+build/extracted/chancopier_trim.spice: build/layout/chancopier_trim.gds build/netlist/chancopier_trim.spice
+	signoff extract -D merged= signoff/chancopier_trim.toml chancopier_trim
+
 build/extracted/chancopier_trim.merged.spice: build/extracted/chancopier_trim.spice scripts/merge_parallel.tcl
 	tclsh scripts/merge_parallel.tcl $< $@
 

@@ -335,13 +335,15 @@ Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop ga
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
 it again before Phi2. Run either with `tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP FOLDER`.
 
-`make crossings` runs the channel's benches in the single mode, the offset bench with its 30
-samples, the bias, steer and stab_vpark benches and `benches/ota_block.sp` at 23 crossings of
-process, supply, temperature and passives that the signoff corners leave out, among them sf and
-fs at both supply ends, both temperature ends and both passive corners. On 8 cores it took 82
-minutes of wall time on 2026-12-23, the first half beside other runs, most of it the 690 offset
-samples and over_range, and ended in SIGNOFF PASS with bias_headroom among its 17 rows. Its configuration is `signoff/crossings/`, outside
-CI, and its table and the cases it found are in `doc/crossings.rst`.
+`make crossings` runs the channel's benches in both modes, the offset bench with its 30
+samples, the trim DAC's bench and the trim search's nominal sample, and the bias, steer and
+stab_vpark benches and `benches/ota_block.sp` at 23 crossings of process, supply, temperature
+and passives that the signoff corners leave out, among them sf and fs at both supply ends, both
+temperature ends and both passive corners. On 4 cores beside other runs it took 84 minutes of
+wall time on 2026-12-23, most of it the 690 offset samples, over_range and the interleaved
+benches, and ended in SIGNOFF PASS with all 26 rows met at every crossing. That run simulated
+the trim DAC as a schematic, before it was drawn. Its configuration is `signoff/crossings/`,
+outside CI, and its table and the cases it found are in `doc/crossings.rst`.
 
 ## Layout of the repository
 
