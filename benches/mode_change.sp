@@ -32,7 +32,8 @@ meas tran supply_level find v(vdd) at=69.6u
 let pin_over_vdd_v = pin_high - supply_level
 
 * A reads at 5k + 4.6 us and B at 5k + 7.1 us. A read counts within 0.1 % of the span of
-* vref + R x 5 uA, or in cal within 0.1 % of that copier's last read in cal.
+* vref + R x 5 uA. In cal it counts within 0.1 % of that copier's last read in cal, while that
+* read shows an offset within the untrimmed limit of 300 nA.
 meas tran cal_level_a find v(vout) at=44.6u
 meas tran cal_level_b find v(vout) at=42.1u
 let normal_level = vref_level + r_ohm * 5u
@@ -60,6 +61,11 @@ repeat 4
       end
     end
     let error_pct = abs(held - expected) / span * 100
+    if change eq 1
+      if abs(expected - vref_level) / r_ohm gt 300n
+        let error_pct = 100
+      end
+    end
     echo "change $&change read at $&at: vout $&held, error $&error_pct %"
     if error_pct lt 0.1
       if first lt 0
