@@ -352,13 +352,7 @@ set ports [list \
     write_n m3 0.9 $write_n \
     r m2 [expr {[lindex $trackX(r) 1] - 0.15}] [trackY r] \
     rs m2 [expr {[lindex $trackX(rs) 0] + 0.15}] [trackY rs]]
-set index 1
-foreach {name layer x y} $ports {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
-    incr index
-}
+label_ports $ports
 
 gds write chancopier_core.gds
 quit -noprompt

@@ -224,13 +224,7 @@ set ports [list vdd m3 {*}[labelAt vdd] vss m1 0 0 pin m3 {*}[labelAt pin] iin m
     y m3 {*}[labelAt y] out m3 {*}[labelAt out] vpark m3 {*}[labelAt vpark] dump m3 {*}[labelAt dump] \
     vbn m2 [expr {$vbnX - 0.1}] $vbnY in m3 {*}[labelAt in] write m3 {*}[labelAt write] \
     write_n m3 {*}[labelAt write_n] cal m3 {*}[labelAt cal]]
-set index 1
-foreach {name layer x y} $ports {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
-    incr index
-}
+label_ports $ports
 
 gds write chancopier_steer.gds
 quit -noprompt

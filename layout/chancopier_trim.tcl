@@ -382,13 +382,7 @@ set ports [list \
 for {set k 0} {$k < 7} {incr k} {
     lappend ports code$k m3 [expr {$codeLeft + 0.3}] [codeY $k]
 }
-set index 1
-foreach {name layer x y} $ports {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
-    incr index
-}
+label_ports $ports
 
 gds write chancopier_trim.gds
 quit -noprompt

@@ -147,3 +147,14 @@ proc bar {name y strips {x1 {}} {x2 {}}} {
     if {$x2 eq {}} {set x2 [tcl::mathfunc::max {*}$xs]}
     hwire m2 $y $x1 $x2
 }
+
+# ports as {name layer x y ...}, labelled and numbered in that order
+proc label_ports {ports} {
+    set index 1
+    foreach {name layer x y} $ports {
+        box values ${x}um ${y}um ${x}um ${y}um
+        label $name c $layer
+        port make $index
+        incr index
+    }
+}
