@@ -25,53 +25,67 @@ Vy y 0 dc 1.0 ac 1
 Vpark park 0 1.0
 Xtrim vdd_trim 0 reference y park code0 code1 code2 code3 code4 code5 code6 chancopier_trim
 
-* code bits from one swept source
-Vcode code 0 0
-Bcode0 code0 0 v = {vdd}*(floor(v(code) + 0.001) - 2*floor(v(code)/2 + 0.001))
-Bcode1 code1 0 v = {vdd}*(floor(v(code)/2 + 0.001) - 2*floor(v(code)/4 + 0.001))
-Bcode2 code2 0 v = {vdd}*(floor(v(code)/4 + 0.001) - 2*floor(v(code)/8 + 0.001))
-Bcode3 code3 0 v = {vdd}*(floor(v(code)/8 + 0.001) - 2*floor(v(code)/16 + 0.001))
-Bcode4 code4 0 v = {vdd}*(floor(v(code)/16 + 0.001) - 2*floor(v(code)/32 + 0.001))
-Bcode5 code5 0 v = {vdd}*(floor(v(code)/32 + 0.001) - 2*floor(v(code)/64 + 0.001))
-Bcode6 code6 0 v = {vdd}*(floor(v(code)/64 + 0.001) - 2*floor(v(code)/128 + 0.001))
+* Code bits as a register drives them, counting from 0 to 127 with one code every 0.5 us and
+* 10 ns edges. A DC sweep of the codes restarted with gmin stepping at every code, which took
+* 350 s at ff_hot on the drawn DAC.
+.csparam supply = {vdd}
+Vcode0 code0 0 dc 0 pulse(0 {vdd} 0.5u 10n 10n 0.49u 1u)
+Vcode1 code1 0 dc 0 pulse(0 {vdd} 1u 10n 10n 0.99u 2u)
+Vcode2 code2 0 dc 0 pulse(0 {vdd} 2u 10n 10n 1.99u 4u)
+Vcode3 code3 0 dc 0 pulse(0 {vdd} 4u 10n 10n 3.99u 8u)
+Vcode4 code4 0 dc 0 pulse(0 {vdd} 8u 10n 10n 7.99u 16u)
+Vcode5 code5 0 dc 0 pulse(0 {vdd} 16u 10n 10n 15.99u 32u)
+Vcode6 code6 0 dc 0 pulse(0 {vdd} 32u 10n 10n 31.99u 64u)
 
 .control
-set num_threads=1
 save i(vy) i(vreference) i(vsupply) v(reference)
 
 * The transient fallback of op is turned off, because its 10 us run would hand back the
-* reference line unsettled (it needs about 100 us) as an operating point. A point that fails
-* then stops the run with an error.
+* reference line unsettled (it needs about 100 us) as an operating point.
 optran 1 1 1 0 0 0
 
-dc vcode 0 127 1
-let points = length(i(vy))
-if points eq 128
-  let current = i(vy)*1e9
-  let trim_step_na = (current[127] - current[0])/127
-  let steps = current[1,127] - current[0,126]
-  let trim_dnl_lsb = vecmax(abs(steps - trim_step_na))/trim_step_na
-  let trim_range_na = abs(current[0])
-  if abs(current[127]) lt trim_range_na
-    let trim_range_na = abs(current[127])
-  end
-  let trim_zero_na = current[64]
-  let trim_reference_na = mean(i(vreference))*1e9
-  let trim_supply_na = vecmax(i(vsupply) - i(vreference))*1e9
-  let trim_reference_v = mean(v(reference))
-  echo "trim_step_na = $&trim_step_na"
-  echo "trim_range_na = $&trim_range_na"
-  echo "trim_dnl_lsb = $&trim_dnl_lsb"
-  echo "trim_zero_na = $&trim_zero_na"
-  echo "trim_reference_na = $&trim_reference_na"
-  echo "trim_supply_na = $&trim_supply_na"
-  echo "trim_reference_v = $&trim_reference_v"
-else
-  echo "trim_dac: the sweep stopped after $&points of 128 codes, no figures"
+* Each code is read 0.45 us after it is set, so the DNL includes the reference and sink lines'
+* recovery from the code change (0.07 to 0.1 step, against 0.003 step from a DC sweep).
+tran 5n 64u 0 50n
+let current = vector(128)
+let reference_current = vector(128)
+let supply_current = vector(128)
+let reference_level = vector(128)
+let code = 0
+while code lt 128
+  let at = code * 0.5u + 0.45u
+  meas tran sample_y find i(vy) at=$&at
+  meas tran sample_reference find i(vreference) at=$&at
+  meas tran sample_supply find i(vsupply) at=$&at
+  meas tran sample_level find v(reference) at=$&at
+  let current[code] = sample_y * 1e9
+  let reference_current[code] = sample_reference
+  let supply_current[code] = sample_supply
+  let reference_level[code] = sample_level
+  let code = code + 1
 end
 
+let trim_step_na = (current[127] - current[0])/127
+let steps = current[1,127] - current[0,126]
+let trim_dnl_lsb = vecmax(abs(steps - trim_step_na))/trim_step_na
+let trim_range_na = abs(current[0])
+if abs(current[127]) lt trim_range_na
+  let trim_range_na = abs(current[127])
+end
+let trim_zero_na = current[64]
+let trim_reference_na = mean(reference_current)*1e9
+let trim_supply_na = vecmax(supply_current - reference_current)*1e9
+let trim_reference_v = mean(reference_level)
+echo "trim_step_na = $&trim_step_na"
+echo "trim_range_na = $&trim_range_na"
+echo "trim_dnl_lsb = $&trim_dnl_lsb"
+echo "trim_zero_na = $&trim_zero_na"
+echo "trim_reference_na = $&trim_reference_na"
+echo "trim_supply_na = $&trim_supply_na"
+echo "trim_reference_v = $&trim_reference_v"
+
 * load on y at code 64
-alter vcode dc = 64
+alter vcode6 dc = $&supply
 ac lin 1 1meg 1meg
 let trim_y_cap_ff = -imag(i(vy))/(2*pi*1e6)*1e15
 echo "trim_y_cap_ff = $&trim_y_cap_ff"
