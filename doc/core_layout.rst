@@ -213,8 +213,8 @@ tt, ``signoff sim`` on 2026-12-23), and the channel holds two DACs. ``scripts/me
 therefore merges the transistors of equal model, size, gate and bulk between the same two nodes
 into one line each (74 lines), with their junction areas averaged and every extracted
 capacitance kept, and every configuration simulates that netlist (``extracted`` of the cell).
-The DAC's bench then takes 45 CPU-s, and trim_step reads 3.41885 nA at tt on the schematic, on
-Magic's netlist and on the merged one.
+trim_step reads 3.41885 nA at tt on the schematic, on Magic's netlist and on the merged one
+(the DAC's DC sweep of that day, which later became a transient count, ``doc/failures.rst``).
 
 The load that the DAC puts on y at code 64 is 152 fF extracted (``trim_y_cap_ff`` of the DAC's
 bench at tt), against 24 fF on the schematic with its wire estimates. Most of it is the bus of

@@ -638,6 +638,17 @@ each corner, about 6 minutes a corner, two corners at a time. What is left to cu
 channel's own cost: the code registers' 264 kit-cell devices, and the model bench's whole-channel
 sweep, which repeats the nl bench's.
 
+The 37 minutes were measured beside other runs on the same machine. The same commit took about
+12 minutes of wall time for its signoff runs on an idle machine, so ``make modes`` was removed
+and CI runs every row of the modes at every corner, offset_b, offset_trimmed and
+interleave_spur with their 30 samples. With the steering block and the trim DAC drawn and
+extracted, the fresh-clone CI run of 2026-12-23 then took 36 minutes (2,158 s) on an idle
+machine, 27 of them for the rows, and about 14,400 CPU-s in all. The sampled rows at every
+corner take most of it: the trim search 6,600 CPU-s for its 90 runs, offset_b 1,600 and the
+locked offset 1,300, each run about a third slower with eight at a time than alone. This is
+still over the 30 minutes, and signoff/pending lists it. What is left to cut is each run's
+start (about 20 CPU-s) and the search's seven trials.
+
 Drawn trim DAC too slow to simulate
 -----------------------------------
 (chancopier_trim, extracted)
@@ -650,9 +661,15 @@ Both copiers carry a DAC, so every whole-channel bench would have slowed down th
 ``scripts/merge_parallel.tcl`` now merges the transistors of equal model, size, gate and bulk
 between the same two nodes into one line with m set to their count (74 lines), and every
 configuration simulates that netlist as the cell's ``extracted``. The capacitances stay as Magic
-extracted them. The bench takes 35 s at tt and 397 s at ff_hot, where each of the 129 codes of
-its DC sweep starts again with gmin stepping, and trim_step reads 3.41885 nA at tt on the
-schematic, on Magic's netlist and on the merged one. A whole-channel bench costs about 16 %
+extracted them. trim_step then read 3.41885 nA at tt on the schematic, on Magic's netlist and on
+the merged one. The bench still took 397 s at ff_hot, because its DC sweep of the codes began
+every code again with gmin stepping. It now counts through the codes in one transient, one code
+every 0.5 us with 10 ns edges as a register drives them, and takes about 22 s at every corner
+(``tclsh scripts/run_deck.tcl``, 2026-12-23). trim_step reads 3.41963 nA at tt and 3.4595 nA at
+ff_hot against 3.41885 and 3.45878 nA from the sweep, and 3.45949 nA at a fifth of the time
+step. trim_dnl, read 0.45 us after each code change, now includes the reference and sink lines'
+recovery from the change: 0.07 to 0.1 step against 0.003 step from the sweep, with 0.5 step
+allowed. Holding each code for 2 us lowered it only to 0.073 step at tt. A whole-channel bench costs about 16 %
 more than with the DAC's schematic (func_interleaved at tt, 65 against 56 s).
 
 The DAC's load on y at code 64 came out at 152 fF against the 5 fF wire estimate of the

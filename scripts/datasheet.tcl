@@ -184,11 +184,12 @@ proc ReadCsv {path} {
 }
 
 # corners of a run's figures, in the order signoff wrote them; a sampled row's where is
-# "CORNER, statistic"
+# "CORNER, statistic", or "CORNER sample N" for a row that every sample must meet
 proc RunCorners {records} {
     set corners {}
     foreach record $records {
         set corner [lindex [split [lindex $record 1] ,] 0]
+        regsub { sample [0-9]+$} $corner {} corner
         if {$corner ni $corners} {
             lappend corners $corner
         }
@@ -777,8 +778,9 @@ proc Main {arguments} {
         Put "| $change | $read | [join $cells { | }] |"
     }
     Put ""
-    Put "The sensor pin stays between [Number [dict get [RowValues $channel mode_change_pin_low] worst] 3] V and" \
-        "[Number [dict get [RowValues $channel mode_change_pin_high] worst] 3] V below vdd through every change (run A)." ""
+    set pin_high [dict get [RowValues $channel mode_change_pin_high] worst]
+    Put "Through every change the sensor pin stays at [Number [dict get [RowValues $channel mode_change_pin_low] worst] 3] V or more, and" \
+        "[Number [expr {-$pin_high}] 3] V or more below vdd (run A, extracted)." ""
 
     Put "## Specification" ""
     Put "Rows of runs A and B, with the worst value over the corners and its margin to the limit." \
@@ -895,8 +897,8 @@ proc Main {arguments} {
         "[Number [Figure $core chancopier_core.wiring_fF] 3] fF of extracted wiring capacitance (run B)." \
         "Each copier's steering block covers [Number [Figure $steer chancopier_steer.area_um2]] \u00b5m\u00b2, with" \
         "[Number [Figure $steer chancopier_steer.wiring_fF] 3] fF of extracted wiring capacitance (run E)," \
-        "and its trim DAC [Number [Figure $trim chancopier_trim.area_um2]] \u00b5m\u00b2, with" \
-        "[Number [Figure $trim chancopier_trim.wiring_fF] 3] fF (run F). The DAC's unit array of 207 stacks of four 0.42/20 \u00b5m" \
+        "and its trim DAC [format %.0f [Figure $trim chancopier_trim.area_um2]] \u00b5m\u00b2, with" \
+        "[format %.2f [expr {[Figure $trim chancopier_trim.wiring_fF] / 1000.0}]] pF (run F). The DAC's unit array of 207 stacks of four 0.42/20 \u00b5m" \
         "pfets takes most of that (\`doc/core_layout.rst\`)." \
         "[Phrase $schematic_blocks] are not drawn. The pictures are drawn by \`make png\` from" \
         "the GDS that each block's script writes, with the pins named at the sides." ""

@@ -81,24 +81,24 @@ operation with zero sensor current, with the codes that its search found in cal.
 Every figure below comes from the runs of `doc/datasheet.md`: the signoff run of signoff/chancopier.toml on 2026-12-23 and the
 signoff run of signoff/chancopier_core.toml on 2026-12-23. The worst corner is given, with the margin to the limit and the source of each figure.
 The status is signoff's own. Its table adds "on the schematic" to every status of the channel because
-signoff/chancopier.toml takes chancopier_bias, chancopier_ota, chancopier_sequencer, chancopier_steer and chancopier_trim from their schematics. That
+signoff/chancopier.toml takes chancopier_bias, chancopier_ota and chancopier_sequencer from their schematics. That
 wording is left out here, and the Source column says what each figure was simulated on.
 
 | Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03749 | % | tt | 0.963 | extracted | func | met |
-| Held output against input over a pattern (function) | at most 1 | 0.1007 | % | ss_cold | 0.899 | extracted | func | met |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007174 | % | ff_hot | 0.183 | extracted | nl | met |
-| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004615 | % | tt | 0.0924 | extracted | nl | met (stretch) |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 73.07 | nA | ff_hot, 3sigma of 30 samples | 227 | extracted | offset | met |
-| Hold droop across the read phase (droop) | at most 40 | 1.434 | nA | ff_hot | 38.6 | extracted | droop | met |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.0006134 | % | ff_hot | 0.0994 | extracted | settle | met |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 61.07 | deg | ff_hot | 6.07 | extracted | stab_ota | met |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.41 | deg | ff_hot | 23.4 | extracted | stab_cascode | met |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.484 | us | ff_hot | 2.52 | extracted | startup | met |
+| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03638 | % | tt | 0.964 | extracted | func | met |
+| Held output against input over a pattern (function) | at most 1 | 0.09971 | % | ss_cold | 0.9 | extracted | func | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.00712 | % | ss_cold | 0.183 | extracted | nl | met |
+| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004516 | % | tt | 0.0925 | extracted | nl | met (stretch) |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 65.59 | nA | ff_hot, 3sigma of 30 samples | 234 | extracted | offset | met |
+| Hold droop across the read phase (droop) | at most 40 | 1.464 | nA | ff_hot | 38.5 | extracted | droop | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.000797 | % | tt | 0.0992 | extracted | settle | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 58.44 | deg | ff_hot | 3.44 | extracted | stab_ota | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.56 | deg | ff_hot | 23.6 | extracted | stab_cascode | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 2.424 | us | ff_hot | 2.58 | extracted | startup | met |
 | Supply current (supply_current) | at most 300 | 160.7 | uA | tt | 139 | extracted | supply | met |
-| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -80.8 | dBc | ff_hot | 26.8 | model | model | met |
-| Model NL against transistor NL (model_nl_match) | at most 0.05 | 9.741e-05 | pp | ff_hot | 0.0499 | model against extracted | model | met |
+| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -80.79 | dBc | ff_hot | 26.8 | model | model | met |
+| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0003021 | pp | ff_hot | 0.0497 | model against extracted | model | met |
 | Sequencer bench failures (logic_bench) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | no corner (routed once) | 0 | extracted (routed sequencer) | flow | met |
@@ -108,37 +108,46 @@ wording is left out here, and the Source column says what each figure was simula
 | Copier B's I_B with interleave low (ib_b_off) | at most 1 | 0.001637 | nA | ff_hot | 0.998 | schematic | bias | met |
 | vpark buffer phase margin, 0 and 3 uA load, 0.2 and 1 pF (vpark_phase_margin) | at least 55 | 76.58 | deg | ff_hot | 21.6 | schematic | stab_vpark | met |
 | vpark against vref, 0.5 uA sunk to 3 uA sourced, DC (vpark_error) | at least -50, at most 50 | 35.3 | mV | ff_hot | 14.7 | schematic | stab_vpark | met |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0267 | V | ss_cold | 0.273 | extracted | over_range | met |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5275 | V | ss_cold | 0.827 | extracted | over_range | met |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.0975 | % | ss_cold | 0.902 | extracted | over_range | met |
-| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1009 | % | ss_cold | 0.899 | extracted | settle | met |
-| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007193 | % | ff_hot | 0.183 | extracted | nl | met |
-| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.03666 | % | tt | 0.963 | extracted | func_interleaved | met |
-| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.003483 | % | tt | 0.187 | extracted | nl_interleaved | met |
-| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.003346 | % | tt | 0.0967 | extracted | settle_interleaved | met |
-| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.03569 | % | tt | 0.964 | extracted | settle_interleaved | met |
-| Input-referred offset of copier B, untrimmed, nominal sample; the 30 samples run in signoff/modes (offset_b_nominal) | at least -300, at most 300 | -12.24 | nA | ss_cold | 288 | extracted | offset_b | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02619 | V | ss_cold | 0.274 | extracted | over_range | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5287 | V | ss_cold | 0.829 | extracted | over_range | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09867 | % | ss_cold | 0.901 | extracted | over_range | met |
+| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1002 | % | ss_cold | 0.9 | extracted | settle | met |
+| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007018 | % | ss_cold | 0.183 | extracted | nl | met |
+| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.1026 | % | ss_cold | 0.897 | extracted | func_interleaved | met |
+| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.005584 | % | ss_cold | 0.184 | extracted | nl_interleaved | met |
+| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.006162 | % | ff_hot | 0.0938 | extracted | settle_interleaved | met |
+| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.09867 | % | ss_cold | 0.901 | extracted | settle_interleaved | met |
+| Input-referred offset of copier B, untrimmed, mean +- 3 sigma (offset_b) | at least -300, at most 300 | 72.32 | nA | ff_hot, 3sigma of 30 samples | 228 | extracted | offset_b | met |
 | Supply current, interleaved (supply_interleaved) | at most 300 | 198.3 | uA | tt | 102 | extracted | supply_interleaved | met |
-| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.459 | nA | ff_hot | 1.54 | schematic | trim_dac | met |
-| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 211.6 | nA | ss_cold | 61.6 | schematic | trim_dac | met |
-| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.003316 | step | ff_hot | 0.497 | schematic | trim_dac | met |
-| Input-referred offset after the trim search, worse copier, nominal sample; the 30 samples and the fs/2 tone run in signoff/modes (offset_trimmed_nominal) | at least -20, at most 20 | -5.407 | nA | tt | 14.6 | extracted | trim | met |
-| S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1547 | Ohm | ss_cold | 2.45e+03 | schematic | steer | met |
-| Open S_out between Y and a parked y 50 mV below vref (steer_out_leakage) | at most 1 | 0.001798 | nA | ff_hot | 0.998 | schematic | steer | met |
-| Open S_in with 0.1 V across it (steer_in_leakage) | at most 1 | 0.006881 | nA | ff_hot | 0.993 | schematic | steer | met |
-| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005546 | % | ss_cold | 0.184 | extracted | core_nl | met |
-| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08027 | % | ss_cold | 0.92 | extracted | core_nl | met |
-| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005583 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.459 | nA | ff_hot | 1.54 | extracted | trim_dac | met |
+| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 211.7 | nA | ss_cold | 61.7 | extracted | trim_dac | met |
+| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.09691 | step | ss_cold | 0.403 | extracted | trim_dac | met |
+| Input-referred offset after the trim search, worse copier, mean +- 3 sigma (offset_trimmed) | at least -20, at most 20 | -9.498 | nA | tt, 3sigma of 30 samples | 10.5 | extracted | trim | met |
+| fs/2 tone of the trimmed copiers against a 9 uA sine, from half their offset difference (interleave_spur) | at most -60 | -66.3 | dBc | tt sample 11 | 6.3 | extracted | trim | met |
+| Sensor pin through the mode changes at +5 uA, lowest voltage (mode_change_pin_low) | at least -0.3 | 0.5833 | V | ff_hot | 0.883 | extracted | mode_change | met |
+| Sensor pin through the mode changes at +5 uA, highest voltage above vdd (mode_change_pin_high) | at most 0.3 | -0.7927 | V | ss_cold | 1.09 | extracted | mode_change | met |
+| Longest wait from a change of interleave or cal to the first read from which every read is valid (mode_change_valid) | at most 10 | 7.2 | us | tt | 2.8 | extracted | mode_change | met |
+| Largest change of a trimmed copier's offset from 27 C to -40 C or 85 C, codes found at 27 C (offset_trim_drift) | at most 20 | 5.298 | nA | ss_cold | 14.7 | extracted | trim_drift | met (stretch) |
+| S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1506 | Ohm | ss_cold | 2.49e+03 | extracted | steer | met |
+| Open S_out between Y and a parked y 50 mV below vref (steer_out_leakage) | at most 1 | 0.000597 | nA | tt | 0.999 | extracted | steer | met |
+| Open S_in with 0.1 V across it (steer_in_leakage) | at most 1 | 0.006683 | nA | ff_hot | 0.993 | extracted | steer | met |
+| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005523 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08032 | % | ss_cold | 0.92 | extracted | core_nl | met |
+| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005543 | % | ss_cold | 0.184 | extracted | core_nl | met |
 
 - `signoff run signoff/chancopier.toml` on 2026-12-23: SIGNOFF PASS
 - `signoff run signoff/chancopier_core.toml` on 2026-12-23: SIGNOFF PASS
+- `signoff run signoff/chancopier_steer.toml` on 2026-12-23: SIGNOFF PASS
+- `signoff run signoff/chancopier_trim.toml` on 2026-12-23: SIGNOFF PASS
 
 Planted faults:
 
-- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -23.0564 deg (at least 55) at ff_hot; 3 values from -23.056 to -21.03, 3 outside
-- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7777 dBc (at most -54) at tt; 3 values from -5.5255 to -3.7777, 3 outside
+- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -23.0116 deg (at least 55) at ff_hot; 3 values from -23.012 to -19.407, 3 outside
+- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7715 dBc (at most -54) at tt; 3 values from -5.5557 to -3.7715, 3 outside
+- trim_diode_short (signoff/chancopier.toml): caught by spec:trim_range: 114.033 nA (at least 150) at ff_hot; 3 values from 114.03 to 128, 3 outside
 - write_early (signoff/chancopier.toml): caught by spec:logic_bench: 220 count (at most 0) at tt
 - cmem_via_dropped (signoff/chancopier_core.toml): caught by lvs:chancopier_core: 21 nets in the layout, 20 in the schematic; unmatched nets of the layout: net@(7.635,16.26) (1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain), net@(1.5,24.6)c1 (1 cap_mim_m3_1 top plate); unmatched nets of the schematic: g (1 cap_mim_m3_1 top plate, 1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain)
+- steer_out_strip (signoff/chancopier_steer.toml): caught by lvs:chancopier_steer: in the layout, port y lacks 1 pfet_01v8_lvt source/drain; in the layout, port out also has 1 pfet_01v8_lvt source/drain
 <!-- end of results -->
 
 The full datasheet, with the crossings, noise, power, area and the main curves, is
@@ -239,7 +248,10 @@ from vpark and not from the OTA.
 
 Copier B's first read after interleave rises may be cut, and its bias needs about 1.3 µs to
 settle (B's I_B within 0.1 %, from the bias block's own run), so the first valid sample of
-copier B is its second read. After power-up the trim DACs' reference line needs about 100 µs to
+copier B is its second read. The datasheet's table of mode changes gives the waits that the
+mode_change bench measured, 7.2 µs from interleave rising 0.1 µs before phi2 falls to copier
+B's first valid read at every corner (extracted, signoff run of signoff/chancopier.toml on
+2026-12-23). After power-up the trim DACs' reference line needs about 100 µs to
 settle (22 pF of gates at 0.22 µA), so trimmed readings are valid from then on.
 
 ## Blocks
@@ -305,31 +317,34 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 | func_interleaved | hold_error_pct | The interleaved mode: held levels read by both copiers in turn, with full-scale steps between them, 47.2 µs | 160 s |
 | nl_interleaved | nl_pct | The 21 levels, each held a whole period so that both copiers read it, the worse copier's NL by `benches/post.tcl`, 112.2 µs | 332 s |
 | settle_interleaved | error_pct, final_error_pct | Full-scale steps between the copiers, error 2 µs after each phase edge against the end of the read, 27.6 µs | 108 s |
-| offset_b | offset_na | Copier B untrimmed at zero input, its second read, 12.2 µs; the nominal sample in CI, 30 samples in `make modes` | 48 s |
+| offset_b | offset_na | Copier B untrimmed at zero input, its second read, 12.2 µs, 30 seeded samples at each corner | 573 s at ss_cold (30 runs) |
 | supply_interleaved | idd_ua | Average supply current over whole periods with both copiers alternating, 15.1 µs | 48 s |
-| trim_dac | trim_step_na, trim_range_na, trim_dnl_lsb | The trim DAC alone over its 128 codes, fed by the bias and loaded as in the channel | 58 s |
-| trim | offset_trimmed_na, spur_dbc | The firmware's search of both codes in cal, in one transient that pauses at each read to set the next trial, then zero input in normal operation with the codes found, 44.7 µs; the nominal sample in CI, 30 samples in `make modes` | 143 s |
-| steer | s_out_ohm, s_out_leak_na, s_in_leak_na | One copier's steering switches alone: S_out carrying ±10 µA of read current, and the leakage of the open switches | under 1 s |
+| trim_dac | trim_step_na, trim_range_na, trim_dnl_lsb | The trim DAC alone, fed by the bias and loaded as in the channel, counting through its 128 codes in one transient, each code read 0.45 µs after it is set, 64 µs | 16 s |
+| trim | offset_trimmed_na, spur_dbc | The firmware's search of both codes in cal, in one transient that pauses at each read to set the next trial, then zero input in normal operation with the codes found, 44.7 µs, 30 seeded samples at each corner | 2,576 s at ss_cold (30 runs, at most 112 s a run) |
+| trim_drift | offset_27_a_na, offset_27_b_na, offset_trim_drift_na | The trim search at 27 °C with the corner's process and supply, then a 12.2 µs read of both copiers at -40 °C and at 85 °C with the codes found, the largest change of either offset | 119 s |
+| mode_change | pin_min_v, pin_over_vdd_v, mode_change_valid_us | +5 µA held while interleave rises 0.1 µs before phi2 falls, cal rises and falls in mid-write and interleave falls in mid-read, 70 µs; the pin over the whole run and the wait from each change to its first valid read | 101 s |
+| steer | s_out_ohm, s_out_leak_na, s_in_leak_na | One copier's drawn steering switches alone, extracted: S_out carrying ±10 µA of read current, and the leakage of the open switches | under 1 s |
 | stab_vpark | phase_margin_deg, vpark_error_mv | The vpark follower: its error from vref over its load range, and its loop by Tian's method | 3 s |
 | noise | the datasheet's noise table | `.noise` of the static read configuration by block, and the noise that the write configuration freezes on G (T_mem, I_B and S_s among it). No row, so `make noise` runs it | about 30 s a corner (`make noise` on 2026-12-23, with other runs on the machine) |
 
 Every transient runs under Gear at reltol 1e-4, with a largest step of 100 ns (see
 `doc/failures.rst`). The times are the seconds from a run's deck to its log in the signoff run
 of signoff/chancopier.toml that `.ci/run` made in a fresh clone on 2026-12-23, with eight
-benches at a time on 8 cores; each run is one ngspice thread, so they are about its CPU time.
-core_nl is from signoff/chancopier_core.toml in the same run. A whole-channel ngspice process
-spends about 20 CPU-seconds before its first time step (the kit's models expanded for the
-channel's 820 devices), and a period of the phases costs about 10 CPU-seconds after that.
+benches at a time on 8 cores, the worst corner where a bench runs at three. Each run is one
+ngspice thread, so they are about its CPU time, but eight runs at a time make each about a
+third slower than alone. core_nl is from signoff/chancopier_core.toml in the same run. A
+whole-channel ngspice process spends about 20 CPU-seconds before its first time step (the
+kit's models set up for the channel's devices), and a period of the phases costs about 10
+CPU-seconds after that.
 
-That `.ci/run` took 37 minutes of wall time on 8 cores (2,218 s), over the 30 minutes that we
-keep it to: under a minute for the build and the tcltest suite, 18.6 for the rows of
-signoff/chancopier.toml, 12.9 for its three faults (the model bench again at each corner for
-sink_narrow, about 6 minutes a corner and two corners at a time) and about 5 for
-signoff/chancopier_core.toml. Its runs add up to about 12,000 CPU-seconds, so a 2-core machine
-needs about 100 minutes of CI's 120. CI runs the rows of the modes at tt and the nominal
-samples of offset_b and of the trim search at every corner; `make modes` runs those rows at
-every corner, offset_b and the trim search with 30 samples each (about 20,000 CPU-seconds,
-most of it the 90 searches), and `signoff/pending` lists what CI leaves to it.
+That `.ci/run` took 36 minutes of wall time on 8 cores (2,158 s), over the 30 minutes that we
+keep it to: about 2 minutes for the build and the tcltest suite, 27 for the rows of
+signoff/chancopier.toml, 6 for its four faults and 2.5 for the configurations of the core, the
+steering block and the trim DAC. Most of the rows' time is the sampled rows at every corner: the
+trim search takes 6,600 CPU-seconds (90 runs), offset_b 1,600 and the locked offset 1,300. The
+runs add up to about 14,400 CPU-seconds as timed under that load, so a 2-core machine would need
+close to CI's 120 minutes. It has not been run on 2 cores. signoff/pending lists CI's time as
+unmet.
 
 Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises

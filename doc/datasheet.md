@@ -8,9 +8,10 @@ sensor current of up to ±10 µA is written into a second-generation current cop
 held on the copier's gate during Phi2, then read through a regulated cascode into a
 transimpedance OTA, which hands the SAR ADC `vref + R_F × iin` on its 2 pF input.
 
-Every figure is tagged with its source. *Extracted* means the copier core drawn by
-`layout/chancopier_core.tcl` and extracted with its wiring capacitance, with the bias, the OTA
-and the sequencer as schematics. *Schematic* means no drawn part, and *model* means the
+Every figure is tagged with its source. *Extracted* means the blocks drawn by
+`layout/chancopier_core.tcl`, `layout/chancopier_steer.tcl` and `layout/chancopier_trim.tcl` and extracted with their wiring capacitance (the trim DAC's parallel unit devices
+merged by `scripts/merge_parallel.tcl`), with chancopier_bias, chancopier_ota and chancopier_sequencer
+as schematics. *Schematic* means no drawn part, and *model* means the
 real-number model `model/chancopier.sv` with its parameters from block runs of the extracted
 core. The runs are:
 
@@ -18,6 +19,8 @@ core. The runs are:
 - B: signoff run of signoff/chancopier_core.toml on 2026-12-23, SIGNOFF PASS
 - C: `make crossings`, signoff run of signoff/crossings/chancopier_crossings.toml on 2026-12-23, SIGNOFF PASS
 - D: `make noise`, `signoff sim` of the noise bench at each corner on 2026-12-23
+- E: signoff run of signoff/chancopier_steer.toml on 2026-12-23, SIGNOFF PASS
+- F: signoff run of signoff/chancopier_trim.toml on 2026-12-23, SIGNOFF PASS
 
 ## Ports
 
@@ -29,9 +32,12 @@ core. The runs are:
 | vref | analog in | 1.00 V | Output zero and OTA reference |
 | phi1, phi2 | digital in | 200 kS/s | Non-overlapping phases, Phi1 samples and Phi2 reads |
 | enable | digital in | level | Low sends the sensor to the dump node and idles the read path |
-| vout | analog out | 0.64 to 1.36 V at typical R_F | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises |
+| vout | analog out | 0.64 to 1.36 V at typical R_F | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises, and in the interleaved mode also from 2 µs after phi1 rises until phi2 rises |
+| interleave | digital in | level | High: copiers A and B alternate, 400 kS/s. Low: copier A alone |
+| cal | digital in | level | High: the sensor goes to the dump replica, and each read shows that copier's offset with its trim |
+| trim_a0 to trim_a6, trim_b0 to trim_b6 | digital in | levels | Offset-binary trim codes of copiers A and B, code 64 adds no current. A copier's register follows its inputs while enable is low or while that copier writes |
 
-The subcircuit is `chancopier vdd vss iin iref vref phi1 phi2 enable vout`.
+The subcircuit is `chancopier vdd vss iin iref vref phi1 phi2 enable vout interleave cal trim_a0 ... trim_a6 trim_b0 ... trim_b6`.
 
 ## Operating conditions
 
@@ -76,28 +82,49 @@ is cut at the drop and held, and that read is not valid either. The sequencer ne
 sample within one Phi1. The logic bench checks every case on the RTL and on the synthesised
 cells.
 
+### Mode changes
+
+interleave and cal can change at any time. A change in mid-phase can cut or skip the sample
+in progress, and the reads after it show that sample until a whole one has been taken. The
+mode_change bench of run A holds +5 µA at the input and makes each change at a bad instant:
+interleave rises 0.1 µs before phi2 falls, so copier B writes for 0.1 µs only, cal rises and
+falls in the middle of copier A's write, and interleave falls in the middle of A's write and
+B's read. The table gives the time from each change to the first read from which every later
+read is valid, that is within 0.1 % of the span of `vref + R_F × iin`, or in cal of the
+copier's settled offset (extracted).
+
+| Change | First valid read after | tt (µs) | ss_cold (µs) | ff_hot (µs) |
+|---|---|---|---|---|
+| interleave rises | copier B's first read | 7.2 | 7.2 | 7.2 |
+| cal rises | the first offset read | 3.3 | 3.3 | 3.3 |
+| cal falls | the first read of the input | 3.3 | 3.3 | 3.3 |
+| interleave falls | copier A's first read alone | 3.3 | 3.3 | 3.3 |
+
+Through every change the sensor pin stays at 0.583 V or more, and
+0.793 V or more below vdd (run A, extracted).
+
 ## Specification
 
 Rows of runs A and B, with the worst value over the corners and its margin to the limit.
 The status is signoff's own. Its table adds "on the schematic" to every status of run A because
-signoff/chancopier.toml takes chancopier_bias, chancopier_ota, chancopier_sequencer, chancopier_steer and chancopier_trim from their schematics. That
+signoff/chancopier.toml takes chancopier_bias, chancopier_ota and chancopier_sequencer from their schematics. That
 wording is left out here, and the Source column says what each figure was simulated on.
 
 | Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03749 | % | tt | 0.963 | extracted | func | met |
-| Held output against input over a pattern (function) | at most 1 | 0.1007 | % | ss_cold | 0.899 | extracted | func | met |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007174 | % | ff_hot | 0.183 | extracted | nl | met |
-| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004615 | % | tt | 0.0924 | extracted | nl | met (stretch) |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 73.07 | nA | ff_hot, 3sigma of 30 samples | 227 | extracted | offset | met |
-| Hold droop across the read phase (droop) | at most 40 | 1.434 | nA | ff_hot | 38.6 | extracted | droop | met |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.0006134 | % | ff_hot | 0.0994 | extracted | settle | met |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 61.07 | deg | ff_hot | 6.07 | extracted | stab_ota | met |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.41 | deg | ff_hot | 23.4 | extracted | stab_cascode | met |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.484 | us | ff_hot | 2.52 | extracted | startup | met |
+| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03638 | % | tt | 0.964 | extracted | func | met |
+| Held output against input over a pattern (function) | at most 1 | 0.09971 | % | ss_cold | 0.9 | extracted | func | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.00712 | % | ss_cold | 0.183 | extracted | nl | met |
+| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004516 | % | tt | 0.0925 | extracted | nl | met (stretch) |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 65.59 | nA | ff_hot, 3sigma of 30 samples | 234 | extracted | offset | met |
+| Hold droop across the read phase (droop) | at most 40 | 1.464 | nA | ff_hot | 38.5 | extracted | droop | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.000797 | % | tt | 0.0992 | extracted | settle | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 58.44 | deg | ff_hot | 3.44 | extracted | stab_ota | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.56 | deg | ff_hot | 23.6 | extracted | stab_cascode | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 2.424 | us | ff_hot | 2.58 | extracted | startup | met |
 | Supply current (supply_current) | at most 300 | 160.7 | uA | tt | 139 | extracted | supply | met |
-| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -80.8 | dBc | ff_hot | 26.8 | model | model | met |
-| Model NL against transistor NL (model_nl_match) | at most 0.05 | 9.741e-05 | pp | ff_hot | 0.0499 | model against extracted | model | met |
+| THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -80.79 | dBc | ff_hot | 26.8 | model | model | met |
+| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0003021 | pp | ff_hot | 0.0497 | model against extracted | model | met |
 | Sequencer bench failures (logic_bench) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | no corner (routed once) | 0 | extracted (routed sequencer) | flow | met |
@@ -107,27 +134,32 @@ wording is left out here, and the Source column says what each figure was simula
 | Copier B's I_B with interleave low (ib_b_off) | at most 1 | 0.001637 | nA | ff_hot | 0.998 | schematic | bias | met |
 | vpark buffer phase margin, 0 and 3 uA load, 0.2 and 1 pF (vpark_phase_margin) | at least 55 | 76.58 | deg | ff_hot | 21.6 | schematic | stab_vpark | met |
 | vpark against vref, 0.5 uA sunk to 3 uA sourced, DC (vpark_error) | at least -50, at most 50 | 35.3 | mV | ff_hot | 14.7 | schematic | stab_vpark | met |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0267 | V | ss_cold | 0.273 | extracted | over_range | met |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5275 | V | ss_cold | 0.827 | extracted | over_range | met |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.0975 | % | ss_cold | 0.902 | extracted | over_range | met |
-| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1009 | % | ss_cold | 0.899 | extracted | settle | met |
-| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007193 | % | ff_hot | 0.183 | extracted | nl | met |
-| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.03666 | % | tt | 0.963 | extracted | func_interleaved | met |
-| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.003483 | % | tt | 0.187 | extracted | nl_interleaved | met |
-| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.003346 | % | tt | 0.0967 | extracted | settle_interleaved | met |
-| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.03569 | % | tt | 0.964 | extracted | settle_interleaved | met |
-| Input-referred offset of copier B, untrimmed, nominal sample; the 30 samples run in signoff/modes (offset_b_nominal) | at least -300, at most 300 | -12.24 | nA | ss_cold | 288 | extracted | offset_b | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02619 | V | ss_cold | 0.274 | extracted | over_range | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5287 | V | ss_cold | 0.829 | extracted | over_range | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09867 | % | ss_cold | 0.901 | extracted | over_range | met |
+| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1002 | % | ss_cold | 0.9 | extracted | settle | met |
+| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007018 | % | ss_cold | 0.183 | extracted | nl | met |
+| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.1026 | % | ss_cold | 0.897 | extracted | func_interleaved | met |
+| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.005584 | % | ss_cold | 0.184 | extracted | nl_interleaved | met |
+| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.006162 | % | ff_hot | 0.0938 | extracted | settle_interleaved | met |
+| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.09867 | % | ss_cold | 0.901 | extracted | settle_interleaved | met |
+| Input-referred offset of copier B, untrimmed, mean +- 3 sigma (offset_b) | at least -300, at most 300 | 72.32 | nA | ff_hot, 3sigma of 30 samples | 228 | extracted | offset_b | met |
 | Supply current, interleaved (supply_interleaved) | at most 300 | 198.3 | uA | tt | 102 | extracted | supply_interleaved | met |
-| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.459 | nA | ff_hot | 1.54 | schematic | trim_dac | met |
-| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 211.6 | nA | ss_cold | 61.6 | schematic | trim_dac | met |
-| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.003316 | step | ff_hot | 0.497 | schematic | trim_dac | met |
-| Input-referred offset after the trim search, worse copier, nominal sample; the 30 samples and the fs/2 tone run in signoff/modes (offset_trimmed_nominal) | at least -20, at most 20 | -5.407 | nA | tt | 14.6 | extracted | trim | met |
-| S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1547 | Ohm | ss_cold | 2.45e+03 | schematic | steer | met |
-| Open S_out between Y and a parked y 50 mV below vref (steer_out_leakage) | at most 1 | 0.001798 | nA | ff_hot | 0.998 | schematic | steer | met |
-| Open S_in with 0.1 V across it (steer_in_leakage) | at most 1 | 0.006881 | nA | ff_hot | 0.993 | schematic | steer | met |
-| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005546 | % | ss_cold | 0.184 | extracted | core_nl | met |
-| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08027 | % | ss_cold | 0.92 | extracted | core_nl | met |
-| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005583 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.459 | nA | ff_hot | 1.54 | extracted | trim_dac | met |
+| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 211.7 | nA | ss_cold | 61.7 | extracted | trim_dac | met |
+| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.09691 | step | ss_cold | 0.403 | extracted | trim_dac | met |
+| Input-referred offset after the trim search, worse copier, mean +- 3 sigma (offset_trimmed) | at least -20, at most 20 | -9.498 | nA | tt, 3sigma of 30 samples | 10.5 | extracted | trim | met |
+| fs/2 tone of the trimmed copiers against a 9 uA sine, from half their offset difference (interleave_spur) | at most -60 | -66.3 | dBc | tt sample 11 | 6.3 | extracted | trim | met |
+| Sensor pin through the mode changes at +5 uA, lowest voltage (mode_change_pin_low) | at least -0.3 | 0.5833 | V | ff_hot | 0.883 | extracted | mode_change | met |
+| Sensor pin through the mode changes at +5 uA, highest voltage above vdd (mode_change_pin_high) | at most 0.3 | -0.7927 | V | ss_cold | 1.09 | extracted | mode_change | met |
+| Longest wait from a change of interleave or cal to the first read from which every read is valid (mode_change_valid) | at most 10 | 7.2 | us | tt | 2.8 | extracted | mode_change | met |
+| Largest change of a trimmed copier's offset from 27 C to -40 C or 85 C, codes found at 27 C (offset_trim_drift) | at most 20 | 5.298 | nA | ss_cold | 14.7 | extracted | trim_drift | met (stretch) |
+| S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1506 | Ohm | ss_cold | 2.49e+03 | extracted | steer | met |
+| Open S_out between Y and a parked y 50 mV below vref (steer_out_leakage) | at most 1 | 0.000597 | nA | tt | 0.999 | extracted | steer | met |
+| Open S_in with 0.1 V across it (steer_in_leakage) | at most 1 | 0.006683 | nA | ff_hot | 0.993 | extracted | steer | met |
+| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005523 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08032 | % | ss_cold | 0.92 | extracted | core_nl | met |
+| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005543 | % | ss_cold | 0.184 | extracted | core_nl | met |
 
 The logic and flow benches simulate no corner, and signoff files their rows under tt. The flow
 bench places and routes the sequencer once and times it at the PDK's slow and fast Liberty
@@ -141,10 +173,12 @@ before it closes, at least 99 ns at either corner, and the hold slack, at least
 
 Planted faults, each a patch applied to a copy:
 
-- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -23.0564 deg (at least 55) at ff_hot; 3 values from -23.056 to -21.03, 3 outside
-- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7777 dBc (at most -54) at tt; 3 values from -5.5255 to -3.7777, 3 outside
+- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -23.0116 deg (at least 55) at ff_hot; 3 values from -23.012 to -19.407, 3 outside
+- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7715 dBc (at most -54) at tt; 3 values from -5.5557 to -3.7715, 3 outside
+- trim_diode_short (signoff/chancopier.toml): caught by spec:trim_range: 114.033 nA (at least 150) at ff_hot; 3 values from 114.03 to 128, 3 outside
 - write_early (signoff/chancopier.toml): caught by spec:logic_bench: 220 count (at most 0) at tt
 - cmem_via_dropped (signoff/chancopier_core.toml): caught by lvs:chancopier_core: 21 nets in the layout, 20 in the schematic; unmatched nets of the layout: net@(7.635,16.26) (1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain), net@(1.5,24.6)c1 (1 cap_mim_m3_1 top plate); unmatched nets of the schematic: g (1 cap_mim_m3_1 top plate, 1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain)
+- steer_out_strip (signoff/chancopier_steer.toml): caught by lvs:chancopier_steer: in the layout, port y lacks 1 pfet_01v8_lvt source/drain; in the layout, port out also has 1 pfet_01v8_lvt source/drain
 
 ## Model parameters
 
@@ -153,48 +187,57 @@ of the extracted core and the OTA (`doc/model.rst`).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A0 | mV | -0.1094 | -0.5066 | 0.1889 |
+| A0 | mV | -0.1091 | -0.5066 | 0.1914 |
 | A1 | mV | 359.9 | 385.8 | 327.7 |
-| A2 | mV | 0.03212 | 0.05305 | 0.04589 |
-| A3 | mV | -0.01432 | -0.01195 | -0.01865 |
+| A2 | mV | 0.03209 | 0.05265 | 0.04587 |
+| A3 | mV | -0.01421 | -0.01206 | -0.01841 |
 | WRITE_LEVEL | mV | 70.26 | 63.66 | 74.41 |
-| LAG0 | ns | 53.46 | 45.45 | 58.29 |
-| LAG1 | ns | -18.63 | -3.298 | -20.06 |
-| LAG2 | ns | 8.936 | 16.64 | 9.504 |
-| GATE0 | ns | 9.012 | 6.747 | 9.179 |
-| GATE1 | ns | -3.344 | -2.446 | -3.251 |
-| GATE2 | ns | 1.537 | 3.145 | 1.513 |
+| LAG0 | ns | 53.44 | 45.55 | 58.27 |
+| LAG1 | ns | -18.66 | -3.064 | -20.09 |
+| LAG2 | ns | 8.95 | 16.74 | 9.52 |
+| GATE0 | ns | 9.07 | 6.793 | 9.255 |
+| GATE1 | ns | -3.375 | -2.362 | -3.282 |
+| GATE2 | ns | 1.551 | 3.198 | 1.528 |
 | SETTLE_TAU | ns | 86.98 | 84.51 | 78.37 |
-| DROOP | nA/µs | -0.3492 | -0.3804 | -0.5875 |
+| DROOP | nA/µs | -0.3488 | -0.3804 | -0.5875 |
 
 ## Crossings
 
 Run C holds the channel to the limits of its own configuration at 23 crossings of process,
 supply, temperature and passives that the signoff corners leave out (`doc/crossings.rst`),
-414 figures in all, and ended in SIGNOFF PASS. Like run A, it simulates the
-extracted core with the bias, the steering, the trim DACs, the OTA and the sequencer as schematics, and the Source column
+621 figures in all, and ended in SIGNOFF PASS. Like run A, it simulates
+chancopier_core and chancopier_steer extracted and chancopier_bias, chancopier_ota, chancopier_sequencer and chancopier_trim as schematics, and the Source column
 has the same meaning. The bias and OTA benches run those blocks alone. signoff's
 "on the schematic" is left out of the status here too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern (function) | at most 1 | 0.11397 | % | ss_cold_rc_low | 0.033442 | 0.11397 | extracted | met |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.02624 | % | fs_cold_low_vdd_rc_low | 0.0030199 | 0.02624 | extracted | met |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.004756 | % | fs_cold_low_vdd_rc_high | 3.7892e-05 | 0.004756 | extracted | met |
-| Hold droop across the read phase (droop) | at most 40 | 1.4825 | nA | fs_hot_high_vdd_rc_low | 0.1003 | 1.4825 | extracted | met |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 59.225 | deg | fs_hot_low_vdd_rc_low | 59.225 | 89.027 | extracted | met |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 74.288 | deg | fs_cold_low_vdd_rc_low | 74.288 | 81.893 | extracted | met |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.5911 | us | sf_hot_low_vdd_rc_low | 2.2335 | 2.5911 | extracted | met |
+| Held output against input over a pattern (function) | at most 1 | 0.11397 | % | ss_cold_rc_low | 0.033679 | 0.11397 | extracted | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.026215 | % | fs_cold_low_vdd_rc_low | 0.0029966 | 0.026215 | extracted | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.0046948 | % | fs_cold_low_vdd_rc_high | 9.2877e-05 | 0.0046948 | extracted | met |
+| Hold droop across the read phase (droop) | at most 40 | 1.4509 | nA | fs_hot_low_vdd_rc_low | 0.1003 | 1.4509 | extracted | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 59.087 | deg | fs_hot_low_vdd_rc_low | 59.087 | 88.884 | extracted | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 74.29 | deg | fs_cold_low_vdd_rc_low | 74.29 | 81.894 | extracted | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 2.5911 | us | sf_hot_low_vdd_rc_low | 2.2626 | 2.5911 | extracted | met |
 | I_B at 1.10 V less I_B anywhere from 0.60 V to 1.10 V, largest (ib_compliance) | at least -20, at most 20 | -12.338 | nA | fs_hot_low_vdd_rc_high | -12.338 | -3.9122 | schematic | met |
 | Least V_DS less V_dsat over the bias's devices (bias_headroom) | at least 30 | 53.764 | mV | fs_hot_low_vdd_rc_high | 53.764 | 120.84 | schematic | met |
 | vpark buffer phase margin, 0 and 3 uA load, 0.2 and 1 pF (vpark_phase_margin) | at least 55 | 75.868 | deg | fs_cold_high_vdd_rc_low | 75.868 | 80.263 | schematic | met |
 | vpark against vref, 0.5 uA sunk to 3 uA sourced, DC (vpark_error) | at least -50, at most 50 | 37.072 | mV | fs_hot_high_vdd_rc_high | -34.432 | 37.072 | schematic | met |
-| S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1732.6 | Ohm | sf_cold_low_vdd_rc_high | 360.35 | 1732.6 | schematic | met |
+| S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1707 | Ohm | sf_cold_low_vdd_rc_high | 335.31 | 1707 | extracted | met |
 | OTA DC loop gain on its own bench, least of -10, 0 and +10 uA (ota_loop_gain) | at least 60 | 61.05 | dB | fs_hot_low_vdd_rc_high | 61.05 | 76.954 | schematic | met |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | -86.56 | nA | ss_cold_rc_low, 3sigma of 30 samples | -86.56 | 72.778 | extracted | met |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.032914 | V | ss_hot_low_vdd | -0.032914 | -0.021175 | extracted | met |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.48431 | V | fs_cold_low_vdd_rc_high | -1.0059 | -0.48431 | extracted | met |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.10983 | % | ss_cold_rc_low | 0.032646 | 0.10983 | extracted | met |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | -95.743 | nA | ss_cold_rc_low, 3sigma of 30 samples | -95.743 | 85.753 | extracted | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.032411 | V | ss_hot_low_vdd | -0.032411 | -0.02066 | extracted | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.48591 | V | fs_cold_low_vdd_rc_high | -1.0064 | -0.48591 | extracted | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.10966 | % | ss_cold_rc_low | 0.033119 | 0.10966 | extracted | met |
+| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.11103 | % | ss_cold_rc_low | 0.033741 | 0.11103 | extracted | met |
+| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.025644 | % | fs_cold_low_vdd_rc_low | 0.0016345 | 0.025644 | extracted | met |
+| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.028836 | % | fs_cold_low_vdd_rc_high | 0.0027206 | 0.028836 | extracted | met |
+| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.11086 | % | ss_cold_rc_low | 0.010281 | 0.11086 | extracted | met |
+| Input-referred offset of copier B, untrimmed, nominal sample (offset_b_nominal) | at least -300, at most 300 | -14.238 | nA | ss_cold_rc_low | -14.238 | 7.9709 | extracted | met |
+| Input-referred offset after the trim search, worse copier, nominal sample (offset_trimmed_nominal) | at least -20, at most 20 | -7.5316 | nA | ss_cold_high_vdd | -7.5316 | -2.2091 | extracted | met |
+| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.5332 | nA | fs_cold_high_vdd_rc_high | 3.3063 | 3.5332 | schematic | met |
+| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 207.32 | nA | ss_hot_low_vdd | 207.32 | 221.5 | schematic | met |
+| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.0049282 | step | fs_hot_low_vdd_rc_high | 0.0022467 | 0.0049282 | schematic | met |
 
 ## Noise
 
@@ -212,28 +255,28 @@ By block at 0 µA:
 
 | Block | Read, tt | Read, ss_cold | Read, ff_hot | Sampled, tt | Sampled, ss_cold | Sampled, ff_hot |
 |---|---|---|---|---|---|---|
-| T_mem | 8.82 | 8.83 | 9.1 | 7.54 | 7.59 | 7.34 |
-| Mc and its amplifier | 0.591 | 0.501 | 0.702 | 2.3 | 2.46 | 2.3 |
-| Bias (I_B) | 7.42 | 6.96 | 8.17 | 5.19 | 5.32 | 5.09 |
-| OTA | 5.81 | 5.43 | 6.49 | 0.0056 | 0.00796 | 0.00498 |
-| R_F | 1.25 | 1.01 | 1.54 | 0.000132 | 0.000249 | 0.00012 |
-| Steering switches | 0.0852 | 0.114 | 0.0687 | 2.3 | 1.41 | 2.53 |
-| Trim DACs | 0.973 | 0.822 | 1.14 | 0.025 | 0.0263 | 0.0249 |
-| Other core devices | 0.0496 | 0.0935 | 0.0491 | 8.31 | 7.08 | 8.59 |
+| T_mem | 8.8 | 8.81 | 9.08 | 7.53 | 7.59 | 7.33 |
+| Mc and its amplifier | 0.585 | 0.496 | 0.695 | 2.3 | 2.46 | 2.3 |
+| Bias (I_B) | 7.32 | 6.88 | 8.08 | 5.18 | 5.31 | 5.07 |
+| OTA | 5.76 | 5.36 | 6.47 | 0.00629 | 0.00787 | 0.00558 |
+| R_F | 1.25 | 1 | 1.54 | 0.000478 | 0.000312 | 0.000579 |
+| Steering switches | 0.106 | 0.133 | 0.0857 | 2.22 | 1.41 | 2.41 |
+| Trim DACs | 0.961 | 0.808 | 1.13 | 0.0214 | 0.0221 | 0.0206 |
+| Other core devices | 0.0466 | 0.0884 | 0.0464 | 8.34 | 7.08 | 8.63 |
 
 By input current:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Read path at -10 µA | 11.1 | 10.3 | 12.4 |
-| Read path at 0 µA | 13 | 12.6 | 14 |
-| Read path at +10 µA | 14.7 | 14.4 | 15.4 |
-| Sampled at -10 µA | 8.7 | 8.65 | 8.58 |
+| Read path at -10 µA | 11 | 10.2 | 12.3 |
+| Read path at 0 µA | 12.9 | 12.5 | 13.9 |
+| Read path at +10 µA | 14.6 | 14.3 | 15.3 |
+| Sampled at -10 µA | 8.7 | 8.65 | 8.57 |
 | Sampled at 0 µA | 12.8 | 12 | 12.8 |
 | Sampled at +10 µA | 15.6 | 13.5 | 15.8 |
-| Total at -10 µA | 14.1 | 13.5 | 15.1 |
-| Total at 0 µA | 18.2 | 17.4 | 19 |
-| Total at +10 µA | 21.4 | 19.7 | 22.1 |
+| Total at -10 µA | 14 | 13.4 | 15 |
+| Total at 0 µA | 18.2 | 17.3 | 18.9 |
+| Total at +10 µA | 21.4 | 19.6 | 22 |
 | kT/C at -10 µA | 6.85 | 6.59 | 7 |
 | kT/C at 0 µA | 10.5 | 10.1 | 10.8 |
 | kT/C at +10 µA | 12.9 | 12.6 | 13.4 |
@@ -254,10 +297,19 @@ limit at typical only, and the other corners are not run.
 The drawn core (copier, switches, C_mem and the regulated cascode) covers
 3015 µm², with
 261 fF of extracted wiring capacitance (run B).
-The bias, the OTA and the sequencer are not drawn. The picture is drawn by `make png` from
-the GDS that `layout/chancopier_core.tcl` writes, with the pins named at the sides.
+Each copier's steering block covers 272.4 µm², with
+50.2 fF of extracted wiring capacitance (run E),
+and its trim DAC 39668 µm², with
+9.76 pF (run F). The DAC's unit array of 207 stacks of four 0.42/20 µm
+pfets takes most of that (`doc/core_layout.rst`).
+chancopier_bias, chancopier_ota and chancopier_sequencer are not drawn. The pictures are drawn by `make png` from
+the GDS that each block's script writes, with the pins named at the sides.
 
 ![Drawn core](chancopier_core_layout.png)
+
+![Drawn steering block](chancopier_steer_layout.png)
+
+![Drawn trim DAC](chancopier_trim_layout.png)
 
 ## Curves
 
