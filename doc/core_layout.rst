@@ -216,8 +216,10 @@ capacitance kept, and every configuration simulates that netlist (``extracted`` 
 trim_step reads 3.41885 nA at tt on the schematic, on Magic's netlist and on the merged one
 (the DAC's DC sweep of that day, which later became a transient count, ``doc/failures.rst``).
 
-The load that the DAC puts on y at code 64 is 152 fF extracted (``trim_y_cap_ff`` of the DAC's
-bench at tt), against 24 fF on the schematic with its wire estimates. Most of it is the bus of
+The load that the DAC puts on y at code 64 is 151 fF extracted (``trim_y_cap_ff`` of trim_dac at
+tt in the signoff run of signoff/chancopier.toml on 2026-12-23, 149 to 151 fF over the corners),
+against 24 fF on the schematic with its wire estimates (``signoff sim`` of trim_dac at tt on the
+same day). Most of it is the bus of
 bit 6, which the closed switch puts onto y and which spans the whole array over the reference
 gates. Every row of the channel holds with it (the signoff run of signoff/chancopier.toml).
 Moving the switched buses up to metal3 would lower it and was not tried.

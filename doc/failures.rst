@@ -672,7 +672,8 @@ recovery from the change: 0.07 to 0.1 step against 0.003 step from the sweep, wi
 allowed. Holding each code for 2 us lowered it only to 0.073 step at tt. A whole-channel bench costs about 16 %
 more than with the DAC's schematic (func_interleaved at tt, 65 against 56 s).
 
-The DAC's load on y at code 64 came out at 152 fF against the 5 fF wire estimate of the
+The DAC's load on y at code 64 came out at 152 fF extracted (``signoff sim`` of trim_dac at tt with
+the merged netlist, 2026-12-23) against the 5 fF wire estimate of the
 schematic (24 fF in all with the devices). Most of it is bit 6's steering bus, which spans the
 array over the reference gates and which the closed switch hangs on y. Every row still holds, so
 the bus stays on metal2.
