@@ -306,7 +306,7 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 | settle | error_pct, final_error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read, and the end of the read against `vref + R_F × level` | 49 s |
 | stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 12 s |
 | stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 23 s |
-| startup | start_us | Supply and iref ramp in 1 µs with enable low, time until the bias lines stay within 1 mV | 29 s |
+| startup | start_us, trim_settle_us | The bias with both trim DACs at code 64, the OTA on vbn and the copiers' ends held at their levels, from a supply, iref and vref ramp of 1 µs (timed from its start) and of 100 µs (timed from its end): the last time that a gate line leaves 1 mV of its operating point or a current output 1 % of its own, and when each DAC's current into y stays within a trim step | 23 s (before the repair) |
 | supply | idd_ua | Average supply current over two whole periods, iref included | 45 s |
 | bias | ib_delta_na, bias_headroom_mv, ib_b_off_na | The bias block alone: I_B swept from 0.60 V (below the lowest V_G) to 1.10 V (I_B's highest node in the read, with S_out in series), its largest change against the top of the sweep; the least V_DS less V_dsat over the bias devices; copier B's I_B with interleave low; the trim references and vpark | 7 s |
 | over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs in each of the single mode, the interleaved mode and cal, the worst of the three | 247 s |
