@@ -20,8 +20,6 @@ Vib_b ib_b 0 {ib_top}
 Vidump idump 0 0.8
 Viidle iidle 0 0.8
 Viidle_b iidle_b 0 0.8
-Vtrim_a itrim_a 0 1.3
-Vtrim_b itrim_b 0 1.3
 Ipark vpark 0 2u
 
 .control
@@ -29,11 +27,12 @@ set num_threads=1
 
 * devices meant for saturation with interleave high; the triode halves of the
 * replica stacks, the lower trim units, the switches and the idle dummy are left out
-set nmos = ( minput_cascode mcopy_cascode mshift_cascode mbn_cascode mbn midle_cascode midle mtrim_diode mtrim_a5 mtrim_b5 mpark_tail mcopy_b_cascode mshift_b_cascode mcn_b_cascode mbn_b_cascode mbn_b midle_b_cascode midle_b )
-set nmos_lvt = ( mpark_plus mpark_minus )
-set pmos_lvt = ( mref mvcp_cascode mib mib_cascode mdump mdump_cascode mbn_source mbn_source_cascode mtrim_source mtrim_source_cascode mpark_source mpark_source_cascode mpark_load_diode mpark_load mref_b mvcp_b_cascode mib_b mib_b_cascode mcn_b_source mbn_b_source mbn_b_source_cascode )
+set nmos = ( minput_cascode mcopy_cascode mshift_cascode mbn_cascode mbn midle_cascode midle mtrim_diode mtrim_replica_sink5 mtrim_tail_a mtrim_tail_b mpark_tail mcopy_b_cascode mshift_b_cascode mcn_b_cascode mbn_b_cascode mbn_b midle_b_cascode midle_b )
+set nmos_lvt = ( mtrim_plus_a mtrim_minus_a mtrim_plus_b mtrim_minus_b mpark_plus mpark_minus )
+set pmos_lvt = ( mref mvcp_cascode mib mib_cascode mdump mdump_cascode mbn_source mbn_source_cascode mtrim_source mtrim_source_cascode mtrim_replica mtrim_load_diode_a mtrim_load_a mtrim_load_diode_b mtrim_load_b mpark_source mpark_source_cascode mpark_load_diode mpark_load mref_b mvcp_b_cascode mib_b mib_b_cascode mcn_b_source mbn_b_source mbn_b_source_cascode )
 
-save i(vdd) i(vib) i(vib_b) i(vidump) i(viidle) i(viidle_b) i(vtrim_a) i(vtrim_b) vbn vpark
+save i(vdd) i(vib) i(vib_b) i(vidump) i(viidle) i(viidle_b) vbn vpark itrim_a itrim_b xbias.trim_replica
+save @m.xbias.xmtrim_replica.msky130_fd_pr__pfet_01v8_lvt[id]
 foreach device $nmos
   save @m.xbias.x{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xbias.x{$device}.msky130_fd_pr__nfet_01v8[vdsat]
 end
@@ -122,8 +121,10 @@ if length(i(vdd)) = 1
   let idump_ua = i(vidump)*1e6
   let iidle_ua = -i(viidle)*1e6
   let ib_b_ua = i(vib_b)*1e6
-  let itrim_a_na = -i(vtrim_a)*1e9
-  let itrim_b_na = -i(vtrim_b)*1e9
+  let trim_replica_na = abs(@m.xbias.xmtrim_replica.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+  let trim_replica_v = v(xbias.trim_replica)
+  let trim_offset_a_mv = (v(itrim_a) - v(xbias.trim_replica))*1000
+  let trim_offset_b_mv = (v(itrim_b) - v(xbias.trim_replica))*1000
   let vbn_v = v(vbn)
   let vpark_v = v(vpark)
   echo "idump_ua = $&idump_ua"
@@ -131,8 +132,10 @@ if length(i(vdd)) = 1
   echo "vbn_v = $&vbn_v"
   echo "idd_internal_ua = $&idd_internal_ua"
   echo "ib_b_ua = $&ib_b_ua"
-  echo "itrim_a_na = $&itrim_a_na"
-  echo "itrim_b_na = $&itrim_b_na"
+  echo "trim_replica_na = $&trim_replica_na"
+  echo "trim_replica_v = $&trim_replica_v"
+  echo "trim_offset_a_mv = $&trim_offset_a_mv"
+  echo "trim_offset_b_mv = $&trim_offset_b_mv"
   echo "vpark_v = $&vpark_v"
 else
   echo "operating point failed, no currents or levels"

@@ -14,8 +14,6 @@ Vib_b ib_b 0 1.0
 Vidump idump 0 0.8
 Viidle iidle 0 0.8
 Viidle_b iidle_b 0 0.8
-Vtrim_a itrim_a 0 1.3
-Vtrim_b itrim_b 0 1.3
 
 * parked copier and trim current, positive out of vpark
 Iload vpark 0 0

@@ -61,8 +61,8 @@ end
 set final = $curplot
 
 * Each line is timed from power-up, the start of a 1 us ramp, and again from the end of a
-* 100 us ramp. The window is long enough for the 100 us that the trim reference once needed.
-* Each transient makes a plot of its own, so the running figures are kept in shell variables.
+* 100 us ramp. The 150 us window measures a slow line rather than cutting it off. Each
+* transient makes a plot of its own, so the running figures are kept in shell variables.
 set start = 0
 set trim_settle = 0
 foreach ramp 1u 100u
@@ -78,7 +78,7 @@ foreach ramp 1u 100u
 
   * gate lines, 1 mV of the final value: about 1 % of a gate's current in strong inversion
   * and 3 % in the DACs' weak inversion
-  foreach line v(vbn) v(vbn_b) v(vpark) v(itrim_a) v(itrim_b) v(xbias.vbp) v(xbias.vcp)
+  foreach line v(vbn) v(vbn_b) v(itrim_a) v(itrim_b) v(xbias.vbp) v(xbias.vcp)
     let final_value = {$final}.$line
     let outside = abs($line - final_value) gt 1m
     let last = vecmax(time * outside) - zero
@@ -91,8 +91,9 @@ foreach ramp 1u 100u
     end
   end
 
-  * current outputs, 1 % of the final current
-  foreach line i(vib) i(vidump) i(viidle) i(vib_b) i(viidle_b)
+  * vpark sets no current: it holds parked drains near vref, so 1 % of its level, as the
+  * current outputs below
+  foreach line v(vpark) i(vib) i(vidump) i(viidle) i(vib_b) i(viidle_b)
     let final_value = {$final}.$line
     let outside = abs($line - final_value) gt 0.01 * abs(final_value)
     let last = vecmax(time * outside) - zero

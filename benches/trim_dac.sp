@@ -19,11 +19,11 @@ Xtrim_b vdd 0 itrim_b park park 0 0 0 0 0 0 vdd chancopier_trim
 
 * DAC under test, with y and its park level held by sources that also measure the current.
 * The park level gets a node of its own because the bias drives vpark from its own buffer.
-Vreference reference itrim_a 0
 Vsupply vdd vdd_trim 0
 Vy y 0 dc 1.0 ac 1
 Vpark park 0 1.0
-Xtrim vdd_trim 0 reference y park code0 code1 code2 code3 code4 code5 code6 chancopier_trim
+Xtrim vdd_trim 0 itrim_a y park code0 code1 code2 code3 code4 code5 code6 chancopier_trim
+Cw_itrim_a itrim_a 0 5f
 
 * Code bits as a register drives them, counting from 0 to 127 with one code every 0.5 us and
 * 10 ns edges. A DC sweep of the codes restarted with gmin stepping at every code, which took
@@ -38,15 +38,16 @@ Vcode5 code5 0 dc 0 pulse(0 {vdd} 16u 10n 10n 15.99u 32u)
 Vcode6 code6 0 dc 0 pulse(0 {vdd} 32u 10n 10n 31.99u 64u)
 
 .control
-save i(vy) i(vreference) i(vsupply) v(reference)
+save i(vy) i(vsupply) v(itrim_a) @m.xbias.xmtrim_replica.msky130_fd_pr__pfet_01v8_lvt[id]
 
-* The transient fallback of op is turned off, because its 10 us run would hand back the
-* reference line unsettled (it needs about 100 us) as an operating point.
+* The transient fallback of op is turned off, so a failed operating point stops the run
+* rather than handing back the end of a 10 us transient.
 optran 1 1 1 0 0 0
 
 * Each code is read 0.45 us after it is set, so the DNL includes the reference and sink lines'
-* recovery from the code change (0.07 to 0.1 step, against 0.003 step from a DC sweep).
+* recovery from the code change.
 tran 5n 64u 0 50n
+let replica_current = @m.xbias.xmtrim_replica.msky130_fd_pr__pfet_01v8_lvt[id]
 let current = vector(128)
 let reference_current = vector(128)
 let supply_current = vector(128)
@@ -55,9 +56,9 @@ let code = 0
 while code lt 128
   let at = code * 0.5u + 0.45u
   meas tran sample_y find i(vy) at=$&at
-  meas tran sample_reference find i(vreference) at=$&at
+  meas tran sample_reference find replica_current at=$&at
   meas tran sample_supply find i(vsupply) at=$&at
-  meas tran sample_level find v(reference) at=$&at
+  meas tran sample_level find v(itrim_a) at=$&at
   let current[code] = sample_y * 1e9
   let reference_current[code] = sample_reference
   let supply_current[code] = sample_supply
@@ -73,8 +74,8 @@ if abs(current[127]) lt trim_range_na
   let trim_range_na = abs(current[127])
 end
 let trim_zero_na = current[64]
-let trim_reference_na = mean(reference_current)*1e9
-let trim_supply_na = vecmax(supply_current - reference_current)*1e9
+let trim_reference_na = abs(mean(reference_current))*1e9
+let trim_supply_na = vecmax(supply_current)*1e9
 let trim_reference_v = mean(reference_level)
 echo "trim_step_na = $&trim_step_na"
 echo "trim_range_na = $&trim_range_na"

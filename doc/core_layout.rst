@@ -183,11 +183,12 @@ by less than 0.001 fF and was left out. In fF, from ``signoff extract`` of the s
 Trim DAC
 --------
 
-Each copier's trim DAC is drawn by ``layout/chancopier_trim.tcl``, 290.2 x 136.7 um (39,668 um2,
-from the lvs figure of the signoff run of signoff/chancopier_trim.toml on 2026-12-23). Its unit is
-a stack of four 0.42/20 pfets, so the 207 stacks of the reference (64), the seven bits (127) and
-the copy (16) fill most of the area. Each stack is one kit cell with four series fingers, placed
-again for every stack in 3 columns of 69 rows.
+Each copier's trim DAC is drawn by ``layout/chancopier_trim.tcl``, 290.2 x 127.8 um (37,085 um2,
+from the lvs figure of the signoff run of signoff/chancopier_trim.toml on 2026-12-24). Its unit is
+a stack of four 0.42/20 pfets, so the 207 stacks of the seven bits (127), the reference that
+feeds the sink (64) and the spares (16) fill most of the area. Each stack is one kit cell with
+four series fingers, placed again for every stack in 3 columns of 69 rows. Every stack's gate is
+on the reference line, which the bias drives.
 
 .. image:: chancopier_trim_layout.png
 
@@ -198,23 +199,24 @@ again for every stack in 3 columns of 69 rows.
   Every dummy's strips and gate go to vdd.
 * Each group's strips join its own vertical metal2 bus, and the buses of the three columns meet
   on metal3, so the nodes between the series fingers are shared by the group as in the
-  schematic.
+  schematic. The gate buses have a metal3 row of their own, which carries the reference port,
+  and the spares' outputs join the vdd buses.
 * One n-tap ring surrounds the array, with five n-tap rows across it placed symmetrically about
   the centre row, since every p-diffusion must lie within 15 um of an n-tap.
 * The seven switch pairs sit under the middle column. The code lines run on metal3 between the
   array and the switches, with the inverters under the first column, far from y. y runs on
-  metal3 below the switches and reaches the sink's drains in about 20 um.
-* The sink mirror is seven rows of nfet stacks (dummy, sink, sink, reference, sink, sink,
-  dummy) in its own p-tap ring.
+  metal3 below the switches and reaches the sink's drains in about 11 um.
+* The reference group's output runs down the middle column to the sink mirror, six rows of
+  1/20 nfet stacks (dummy, sink, diode, diode, sink, dummy) in their own p-tap ring.
 
-Magic extracts every finger as its own transistor, 1,050 in all with 174 dummies. Simulated as
+Magic extracts every finger as its own transistor, 1,046 in all with 174 dummies. Simulated as
 extracted, the DAC's own bench ran 14 times slower than the schematic (468 against 33 CPU-s at
-tt, ``signoff sim`` on 2026-12-23), and the channel holds two DACs. ``scripts/merge_parallel.tcl``
-therefore merges the transistors of equal model, size, gate and bulk between the same two nodes
-into one line each (74 lines), with their junction areas averaged and every extracted
-capacitance kept, and every configuration simulates that netlist (``extracted`` of the cell).
-trim_step reads 3.41885 nA at tt on the schematic, on Magic's netlist and on the merged one
-(the DAC's DC sweep of that day, which later became a transient count, ``doc/failures.rst``).
+tt, ``signoff sim`` on 2026-12-23, with the DAC as drawn then), and the channel holds two DACs.
+``scripts/merge_parallel.tcl`` therefore merges the transistors of equal model, size, gate and
+bulk between the same two nodes into one line each (74 lines), with their junction areas averaged
+and every extracted capacitance kept, and every configuration simulates that netlist
+(``extracted`` of the cell). The reference line carries 4.9 pF of extracted wiring besides the
+gates, and the sink's gate line 0.35 pF (sums of the capacitances that Magic extracted on each net, 2026-12-24).
 
 The load that the DAC puts on y at code 64 is 151 fF extracted (``trim_y_cap_ff`` of trim_dac at
 tt in the signoff run of signoff/chancopier.toml on 2026-12-23, 149 to 151 fF over the corners),

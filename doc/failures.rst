@@ -686,3 +686,39 @@ The bench's first form gave no figures: ``repeat $&count`` inside the loop over 
 changes read the vector before the loop body had set it, because ngspice substitutes a nested
 ``repeat`` count when it reads the outer block. The reads of each change now run in a ``while``
 loop, whose condition is evaluated on each pass.
+
+Trim reference lines slow to start
+----------------------------------
+(startup at the signoff corners; benches/powerup.sp through ``scripts/run_deck.tcl``; a scratch
+copy of the crossings configuration with the startup, stab_trim, bias and trim_dac benches)
+
+Each trim DAC's reference line carried the gates of its 64-unit diode, its 127 units and its
+16-unit copy, about 22 pF, and the supply ramp coupled it up to vdd. Only the bias's 0.22 uA pulled
+it down, at about 11 mV/us, so it came within 1 mV of its operating point 115.8 us after a 1 us
+ramp began at tt, 119.5 us at ss_cold and 113.0 us at ff_hot. The sink followed through the copy
+and its own 2/80 NMOS diode with a lag, and at code 64 the DAC put up to 240 nA into y on the way.
+The whole channel powered up at tt read within one trim step of its settled read only from
+119.6 us on, and up to 197 nA off before that. The startup bench watched vbn, vbp and vcp for 20 us
+and missed it. It now watches every line of the bias, over 150 us after a 1 us and a 100 us ramp.
+
+A diode of unit devices cannot be made fast. A unit carries 3.4 nA on about 0.1 pF of gate, so any
+such diode slews at about 30 mV/us and settles with a time constant near 1 us, whatever its size.
+The units' stacks also answer their gate with a lag of about 130 degrees at 400 kHz, so a first
+attempt that regulated the line through a follower from the reference stack's drain oscillated
+with a period of about 3.5 us. The line is now driven by a five-transistor OTA in the bias from a
+replica of a unit, four 0.42/6 lvt at the 0.22 uA, which settles in tens of ns. The 64 reference
+units feed a 1:1 mirror of 1/20 NMOS stacks that takes their current from y, so the sink follows
+the units through start-up. The 16 copy units are spares.
+
+When the line falls by 0.6 V after the ramp, the inner nodes of the units' stacks fall with it and
+recharge at the units' own nA for 2 to 4 us. Their charge flows back into the line, and the
+buffer's output resistance turns it into a few mV. In a second attempt, with a 20 uA tail, a 16/1
+pair in moderate inversion and 8/4 loads, the line came within 1 mV 4.4 to 5.1 us after power-up,
+and the loads fell 78 mV short of saturation at fs, 1.98 V, 85 C, where the line sits 0.38 V below
+vdd. A 160/1 pair in weak inversion (about 0.35 mS) and 16/2 loads bring the line to 3.1 to 3.6 us
+at the signoff corners and at most 3.7 us over the 23 crossings, and the DACs' current into y to
+within a trim step by 4.7 to 5.3 us (5.8 us at ss, 1.62 V, 85 C). A 30 uA tail would gain about
+0.5 us for 20 uA more. vpark, into which the parked units' current flows, moves by up to 7 mV while
+the stacks recover. It sets drains, not currents, and vpark_error allows 50 mV, so the bench holds
+it to 1 % of its level. From power-up the whole channel's first read is 10 to 76 nA off, and every
+later read is within 0.03 nA of the settled one at the three signoff corners.

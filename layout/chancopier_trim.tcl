@@ -19,7 +19,7 @@ snap internal
 set kinds {
     unit    {pfet_01v8_lvt {w 0.42 l 20 nf 4 topc 1 botc 0} 0.325 0.52}
     finger  {pfet_01v8_lvt {w 0.42 l 20 nf 1 topc 1 botc 0} 0.325 0.52}
-    sink    {nfet_01v8 {w 2 l 20 nf 4 topc 1 botc 0} 0.145 1.13}
+    sink    {nfet_01v8 {w 1 l 5 nf 4 topc 1 botc 0} 0.145 0.63}
     switch  {pfet_01v8_lvt {w 0.42 l 0.35 nf 2 topc 1 botc 0} 0.325 0.52}
     invertp {pfet_01v8 {w 0.42 l 0.5 nf 1 topc 1 botc 0} 0.325 0.52}
     invertn {nfet_01v8 {w 0.42 l 0.5 nf 1 topc 0 botc 1} 0.145 0.65}
@@ -66,14 +66,15 @@ proc stub {x y bx} {
 set finger 20.29
 set gap 0.8
 set pitch 1.3
-set sinkPitch 2.9
+set sinkFinger 5.29
+set sinkPitch 1.9
 set arrayLeft 2.0
 set rows 69
 set columns 3
 
 set pBottom 1.0
-set sinkRow0 [expr {$pBottom + 1.9}]
-set pTop 22.2
+set sinkRow0 [expr {$pBottom + 1.4}]
+set pTop [expr {$sinkRow0 + 5 * $sinkPitch + 1.4}]
 set inverterN [expr {$pTop - 1.2}]
 set vparkLine [expr {$pTop + 0.9}]
 set yLine [expr {$pTop + 1.7}]
@@ -110,8 +111,8 @@ proc innerX {c f g} {
 proc outX {c g} {
     set s3 [expr {[stackX $c] + 3 * $::finger}]
     switch -- [lindex $::groups $g] {
-        copy {return [expr {$s3 + 1.0}]}
-        reference {return [expr {$s3 + 1.8}]}
+        reference {return [expr {$s3 + 1.0}]}
+        copy {return [expr {$s3 + 1.8}]}
         default {return [expr {$s3 + 3.3 + $g * $::switchPitch}]}
     }
 }
@@ -200,8 +201,9 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 
 # group buses: each spans only the rows of its own stacks in that column, and the columns are
-# joined on metal3, one row each. The steering outputs and the copy's also run down from the
-# middle column to their switches and to the sink, so that column always takes part.
+# joined on metal3, one row each. The steering outputs and the reference group's also run down
+# from the middle column to their switches and to the sink, so that column always takes part.
+# The spare copy group has its outputs joined to the vdd buses.
 set middle [expr {$columns / 2}]
 set joins {}
 for {set g 0} {$g < [llength $groups]} {incr g} {
@@ -211,15 +213,22 @@ for {set g 0} {$g < [llength $groups]} {incr g} {
         for {set c 0} {$c < $columns} {incr c} {
             set x [expr {$f < 3 ? [innerX $c $f $g] : [outX $c $g]}]
             set ys [expr {[info exists stacks($c,$g)] ? $stacks($c,$g) : {}}]
-            if {$f == 3 && $c == $middle && $name ne "reference"} {lappend ys $first}
+            if {$f == 3 && $c == $middle && $name ne "copy"} {lappend ys $first}
             if {$ys ne {}} {lappend net $x $ys}
         }
-        if {$f == 3 && $name eq "reference"} {
-            for {set c 0} {$c < $columns} {incr c} {lappend net [gateX $c] $first}
+        if {$f == 3 && $name eq "copy"} {
+            for {set c 0} {$c < $columns} {incr c} {lappend net [vddX $c] $first}
         }
         lappend joins $net
     }
 }
+
+# gate buses, the reference port
+set gates {}
+for {set c 0} {$c < $columns} {incr c} {lappend gates [gateX $c] $first}
+lappend joins $gates
+
+# metal3 join rows about the centre row
 set joined [lmap net $joins {expr {[llength $net] > 2 ? $net : [continue]}}]
 set r [expr {($rows + 2 - [llength $joined]) / 2}]
 foreach net $joins {
@@ -319,56 +328,59 @@ foreach r $tapsAbove {tapline [expr {[rowY $r] + $pitch}]}
 wellring $wellLeft $wellBottom $wellRight $wellTop
 rect nwell [expr {$wellLeft - 0.4}] [expr {$wellBottom - 0.4}] [expr {$wellRight + 0.4}] [expr {$wellTop + 0.4}]
 
-# sink mirror below the middle column: dummy, two sinks, reference, two sinks, dummy
-set sinkX [stackX $middle]
-set sinkRows {dummy sink sink reference sink sink dummy}
-set pRight [expr {$sinkX + 4 * $finger + 0.8}]
+# sink mirror: dummy, sink, two diodes, sink, dummy. The cells' last fingers lie under the
+# reference group's bus, which is sink_gate, and under y, so both outputs are short stubs.
+set sinkGateBus [outX $middle [lsearch $groups reference]]
+set sinkX [expr {$sinkGateBus - 1.0 - 3 * $sinkFinger}]
+set sinkRows {dummy sink reference reference sink dummy}
+set pRight [expr {$sinkX + 4 * $sinkFinger + 0.8}]
 proc sinkY {i} {return [expr {$::sinkRow0 + $i * $::sinkPitch}]}
-set sinkGate 1.275
+set sinkGate 0.775
 set vssX [expr {$sinkX + 1.5}]
-set sinkGateX [expr {$sinkX + $finger + 1.5}]
-set sinkCopyX [outX $middle [lsearch $groups copy]]
+set sinkGateX [expr {$sinkX + $sinkFinger + 1.5}]
 foreach {net f slot} {sink 0 2.5 sink_reference 0 3.5 sink 1 2.5 sink_reference 1 3.5 sink 2 2.5 sink_reference 2 3.5} {
-    set sinkBus($net,$f) [expr {$sinkX + $f * $finger + $slot}]
+    set sinkBus($net,$f) [expr {$sinkX + $f * $sinkFinger + $slot}]
 }
 set sinkOut(sink) $yLeft
-set sinkOut(sink_reference) $sinkCopyX
+set sinkOut(sink_reference) $sinkGateBus
+set sinkRight [expr {$sinkX + 4 * $sinkFinger}]
 set i 0
 foreach kind $sinkRows {
     set y [sinkY $i]
     place sink $sinkX $y
     if {$kind eq "dummy"} {
         hwire m1 $y $sinkX $pRight 0.26
-        hwire m1 [expr {$y + $sinkGate}] [expr {$sinkX + 0.165}] [expr {$sinkX + 4 * $finger - 0.165}] 0.23
+        hwire m1 [expr {$y + $sinkGate}] [expr {$sinkX + 0.165}] [expr {$sinkRight - 0.165}] 0.23
         for {set f 0} {$f < 4} {incr f} {
-            vwire m1 [expr {$sinkX + ($f + 0.5) * $finger}] $y [expr {$y + $sinkGate}] 0.3
+            vwire m1 [expr {$sinkX + ($f + 0.5) * $sinkFinger}] $y [expr {$y + $sinkGate}] 0.3
         }
     } else {
         set net [expr {$kind eq "sink" ? "sink" : "sink_reference"}]
         stub $sinkX $y $vssX
         for {set f 0} {$f < 3} {incr f} {
-            stub [expr {$sinkX + ($f + 1) * $finger}] $y $sinkBus($net,$f)
+            stub [expr {$sinkX + ($f + 1) * $sinkFinger}] $y $sinkBus($net,$f)
         }
-        stub [expr {$sinkX + 4 * $finger}] $y $sinkOut($net)
-        hwire m1 [expr {$y + $sinkGate}] [expr {$sinkX + 0.165}] [expr {$sinkX + 4 * $finger - 0.165}] 0.23
+        stub $sinkRight $y $sinkOut($net)
+        hwire m1 [expr {$y + $sinkGate}] [expr {$sinkX + 0.165}] [expr {$sinkRight - 0.165}] 0.23
         via1 $sinkGateX [expr {$y + $sinkGate}] h
     }
     incr i
 }
 set sinkFirst [sinkY 1]
-set sinkLast [sinkY 5]
+set sinkLast [sinkY 4]
 foreach key [array names sinkBus] {vwire m2 $sinkBus($key) $sinkFirst $sinkLast}
 vwire m2 $vssX $pBottom $pTop
 via1 $vssX $pBottom
 via1 $vssX $pTop
 vwire m2 $sinkGateX $sinkFirst [expr {$sinkLast + $sinkGate}]
-# copy output to the sink's gates, and y down to the sinks
-vwire m2 $sinkCopyX [sinkY 3] $first
+
+# sink_gate down from the array to the diodes and across to the gates, y down to the sinks
+vwire m2 $sinkGateBus [sinkY 2] $first
 vwire m2 $yLeft $sinkFirst $yLine
-set sinkJoin [expr {[sinkY 3] + 0.6 * $sinkPitch}]
-hwire m3 $sinkJoin $sinkGateX $sinkCopyX
+set sinkJoin [expr {[sinkY 3] - 0.5}]
+hwire m3 $sinkJoin $sinkGateX $sinkGateBus
 via2 $sinkGateX $sinkJoin
-via2 $sinkCopyX $sinkJoin
+via2 $sinkGateBus $sinkJoin
 
 ring $wellLeft $pBottom $pRight $pTop
 

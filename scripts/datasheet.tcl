@@ -300,6 +300,8 @@ set sources {
     ota_phase_margin {extracted stab_ota}
     cascode_phase_margin {extracted stab_cascode}
     bias_startup {extracted startup}
+    trim_startup {extracted startup}
+    trim_buffer_phase_margin {extracted stab_trim}
     supply_current {extracted supply}
     thd_model {model model}
     model_nl_match {{model against extracted} model}

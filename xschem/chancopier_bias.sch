@@ -488,7 +488,28 @@ C {lab_pin.sym} 1780 2080 0 0 {name=l94 sig_type=std_logic lab=trim_gate}
 C {lab_pin.sym} 1820 2110 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2080 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {one trim unit} 2020 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mtrim_a5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -260 0 0 {name=Mtrim_replica
+L=6
+W=0.42
+nf=1
+mult=4
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -290 0 1 {name=l401 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 -260 0 0 {name=l402 sig_type=std_logic lab=trim_replica}
+C {lab_pin.sym} 2720 -230 0 1 {name=l403 sig_type=std_logic lab=trim_replica}
+C {lab_pin.sym} 2720 -260 0 1 {name=l404 sig_type=std_logic lab=vdd}
+T {four 0.42/6: the width of a unit
+at a 13th of their length,
+so it settles in tens of ns} 2920 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1040 0 0 {name=Mtrim_replica_sink1
 L=4
 W=1
 nf=1
@@ -502,11 +523,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 -30 0 1 {name=l97 sig_type=std_logic lab=itrim_a}
-C {lab_pin.sym} 2680 0 0 0 {name=l98 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 2720 30 0 1 {name=l99 sig_type=std_logic lab=trim_a4}
-C {lab_pin.sym} 2720 0 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 260 0 0 {name=Mtrim_a4
+C {lab_pin.sym} 2720 1010 0 1 {name=l405 sig_type=std_logic lab=trim_replica_1}
+C {lab_pin.sym} 2680 1040 0 0 {name=l406 sig_type=std_logic lab=trim_gate}
+C {lab_pin.sym} 2720 1070 0 1 {name=l407 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1040 0 1 {name=l408 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 780 0 0 {name=Mtrim_replica_sink2
 L=4
 W=1
 nf=1
@@ -520,11 +541,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 230 0 1 {name=l101 sig_type=std_logic lab=trim_a4}
-C {lab_pin.sym} 2680 260 0 0 {name=l102 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 2720 290 0 1 {name=l103 sig_type=std_logic lab=trim_a3}
-C {lab_pin.sym} 2720 260 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 520 0 0 {name=Mtrim_a3
+C {lab_pin.sym} 2720 750 0 1 {name=l409 sig_type=std_logic lab=trim_replica_2}
+C {lab_pin.sym} 2680 780 0 0 {name=l410 sig_type=std_logic lab=trim_gate}
+C {lab_pin.sym} 2720 810 0 1 {name=l411 sig_type=std_logic lab=trim_replica_1}
+C {lab_pin.sym} 2720 780 0 1 {name=l412 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 520 0 0 {name=Mtrim_replica_sink3
 L=4
 W=1
 nf=1
@@ -538,11 +559,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 490 0 1 {name=l105 sig_type=std_logic lab=trim_a3}
-C {lab_pin.sym} 2680 520 0 0 {name=l106 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 2720 550 0 1 {name=l107 sig_type=std_logic lab=trim_a2}
-C {lab_pin.sym} 2720 520 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 780 0 0 {name=Mtrim_a2
+C {lab_pin.sym} 2720 490 0 1 {name=l413 sig_type=std_logic lab=trim_replica_3}
+C {lab_pin.sym} 2680 520 0 0 {name=l414 sig_type=std_logic lab=trim_gate}
+C {lab_pin.sym} 2720 550 0 1 {name=l415 sig_type=std_logic lab=trim_replica_2}
+C {lab_pin.sym} 2720 520 0 1 {name=l416 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 260 0 0 {name=Mtrim_replica_sink4
 L=4
 W=1
 nf=1
@@ -556,11 +577,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 750 0 1 {name=l109 sig_type=std_logic lab=trim_a2}
-C {lab_pin.sym} 2680 780 0 0 {name=l110 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 2720 810 0 1 {name=l111 sig_type=std_logic lab=trim_a1}
-C {lab_pin.sym} 2720 780 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1040 0 0 {name=Mtrim_a1
+C {lab_pin.sym} 2720 230 0 1 {name=l417 sig_type=std_logic lab=trim_replica_4}
+C {lab_pin.sym} 2680 260 0 0 {name=l418 sig_type=std_logic lab=trim_gate}
+C {lab_pin.sym} 2720 290 0 1 {name=l419 sig_type=std_logic lab=trim_replica_3}
+C {lab_pin.sym} 2720 260 0 1 {name=l420 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mtrim_replica_sink5
 L=4
 W=1
 nf=1
@@ -574,103 +595,214 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 1010 0 1 {name=l113 sig_type=std_logic lab=trim_a1}
-C {lab_pin.sym} 2680 1040 0 0 {name=l114 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 2720 1070 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 1040 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 -30 0 1 {name=l421 sig_type=std_logic lab=trim_replica}
+C {lab_pin.sym} 2680 0 0 0 {name=l422 sig_type=std_logic lab=trim_gate}
+C {lab_pin.sym} 2720 30 0 1 {name=l423 sig_type=std_logic lab=trim_replica_4}
+C {lab_pin.sym} 2720 0 0 1 {name=l424 sig_type=std_logic lab=vss}
 T {five units in series
-carry about 0.22 uA} 2920 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=Mtrim_b5
-L=4
-W=1
+carry about 0.25 uA} 2920 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 0 0 0 {name=Mtrim_load_diode_a
+L=2
+W=16
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0.018125 nrs=0.018125
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 -30 0 1 {name=l425 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3280 0 0 0 {name=l426 sig_type=std_logic lab=trim_mirror_a}
+C {lab_pin.sym} 3320 30 0 1 {name=l427 sig_type=std_logic lab=trim_mirror_a}
+C {lab_pin.sym} 3320 0 0 1 {name=l428 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=Mtrim_load_a
+L=2
+W=16
+nf=1
+mult=1
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0.018125 nrs=0.018125
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -30 0 1 {name=l429 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 0 0 0 {name=l430 sig_type=std_logic lab=trim_mirror_a}
+C {lab_pin.sym} 3620 30 0 1 {name=l431 sig_type=std_logic lab=trim_out_a}
+C {lab_pin.sym} 3620 0 0 1 {name=l432 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 260 0 0 {name=Mtrim_plus_a
+L=1
+W=160
+nf=2
+mult=1
+ad=23.2
+pd=160.58
+as=46.4
+ps=321.16
+nrd=0.0018125 nrs=0.0018125
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 230 0 1 {name=l433 sig_type=std_logic lab=trim_mirror_a}
+C {lab_pin.sym} 3280 260 0 0 {name=l434 sig_type=std_logic lab=trim_replica}
+C {lab_pin.sym} 3320 290 0 1 {name=l435 sig_type=std_logic lab=trim_tail_a}
+C {lab_pin.sym} 3320 260 0 1 {name=l436 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 260 0 0 {name=Mtrim_minus_a
+L=1
+W=160
+nf=2
+mult=1
+ad=23.2
+pd=160.58
+as=46.4
+ps=321.16
+nrd=0.0018125 nrs=0.0018125
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 230 0 1 {name=l437 sig_type=std_logic lab=trim_out_a}
+C {lab_pin.sym} 3580 260 0 0 {name=l438 sig_type=std_logic lab=itrim_a}
+C {lab_pin.sym} 3620 290 0 1 {name=l439 sig_type=std_logic lab=trim_tail_a}
+C {lab_pin.sym} 3620 260 0 1 {name=l440 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3450 520 0 0 {name=Mtrim_tail_a
+L=2
+W=4.25
+nf=1
+mult=2
+ad=1.2325
+pd=9.08
+as=1.2325
+ps=9.08
+nrd=0.068235 nrs=0.068235
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3620 -30 0 1 {name=l117 sig_type=std_logic lab=itrim_b}
-C {lab_pin.sym} 3580 0 0 0 {name=l118 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 3620 30 0 1 {name=l119 sig_type=std_logic lab=trim_b4}
-C {lab_pin.sym} 3620 0 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 260 0 0 {name=Mtrim_b4
-L=4
-W=1
+C {lab_pin.sym} 3470 490 0 1 {name=l441 sig_type=std_logic lab=trim_tail_a}
+C {lab_pin.sym} 3430 520 0 0 {name=l442 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3470 550 0 1 {name=l443 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3470 520 0 1 {name=l444 sig_type=std_logic lab=vss}
+C {vsource.sym} 3450 820 0 0 {name=Vtrim_probe_a value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 3450 790 0 1 {name=l445 sig_type=std_logic lab=itrim_a}
+C {lab_pin.sym} 3450 850 0 1 {name=l446 sig_type=std_logic lab=trim_out_a}
+C {isource.sym} 3650 820 0 0 {name=Itrim_probe_a value="dc 0 ac 0"}
+C {lab_pin.sym} 3650 790 0 1 {name=l447 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3650 850 0 1 {name=l448 sig_type=std_logic lab=itrim_a}
+T {16/2 loads: a V_dsat near 0.1 V fits under a line
+at vdd - 0.38 V (fs, hot)} 3200 -120 0 0 0.2 0.2 {}
+T {lvt 160/1 pair in weak inversion,
+gm about 0.35 mS: the line stays within
+1 mV while the units' stacks recover} 3800 220 0 0 0.2 0.2 {}
+T {two copies of the 4.25/2 vbn generator, 20 uA:
+the line's 27 pF slews at 0.7 V/us} 3650 480 0 0 0.2 0.2 {}
+T {loop break for stab_trim, 0 V and 0 A
+in operation} 3700 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1300 0 0 {name=Mtrim_load_diode_b
+L=2
+W=16
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0.018125 nrs=0.018125
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 1270 0 1 {name=l449 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3280 1300 0 0 {name=l450 sig_type=std_logic lab=trim_mirror_b}
+C {lab_pin.sym} 3320 1330 0 1 {name=l451 sig_type=std_logic lab=trim_mirror_b}
+C {lab_pin.sym} 3320 1300 0 1 {name=l452 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1300 0 0 {name=Mtrim_load_b
+L=2
+W=16
+nf=1
+mult=1
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0.018125 nrs=0.018125
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 1270 0 1 {name=l453 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 1300 0 0 {name=l454 sig_type=std_logic lab=trim_mirror_b}
+C {lab_pin.sym} 3620 1330 0 1 {name=l455 sig_type=std_logic lab=trim_out_b}
+C {lab_pin.sym} 3620 1300 0 1 {name=l456 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 1560 0 0 {name=Mtrim_plus_b
+L=1
+W=160
+nf=2
+mult=1
+ad=23.2
+pd=160.58
+as=46.4
+ps=321.16
+nrd=0.0018125 nrs=0.0018125
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 1530 0 1 {name=l457 sig_type=std_logic lab=trim_mirror_b}
+C {lab_pin.sym} 3280 1560 0 0 {name=l458 sig_type=std_logic lab=trim_replica}
+C {lab_pin.sym} 3320 1590 0 1 {name=l459 sig_type=std_logic lab=trim_tail_b}
+C {lab_pin.sym} 3320 1560 0 1 {name=l460 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1560 0 0 {name=Mtrim_minus_b
+L=1
+W=160
+nf=2
+mult=1
+ad=23.2
+pd=160.58
+as=46.4
+ps=321.16
+nrd=0.0018125 nrs=0.0018125
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 1530 0 1 {name=l461 sig_type=std_logic lab=trim_out_b}
+C {lab_pin.sym} 3580 1560 0 0 {name=l462 sig_type=std_logic lab=itrim_b}
+C {lab_pin.sym} 3620 1590 0 1 {name=l463 sig_type=std_logic lab=trim_tail_b}
+C {lab_pin.sym} 3620 1560 0 1 {name=l464 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3450 1820 0 0 {name=Mtrim_tail_b
+L=2
+W=4.25
+nf=1
+mult=2
+ad=1.2325
+pd=9.08
+as=1.2325
+ps=9.08
+nrd=0.068235 nrs=0.068235
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3620 230 0 1 {name=l121 sig_type=std_logic lab=trim_b4}
-C {lab_pin.sym} 3580 260 0 0 {name=l122 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 3620 290 0 1 {name=l123 sig_type=std_logic lab=trim_b3}
-C {lab_pin.sym} 3620 260 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 520 0 0 {name=Mtrim_b3
-L=4
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3620 490 0 1 {name=l125 sig_type=std_logic lab=trim_b3}
-C {lab_pin.sym} 3580 520 0 0 {name=l126 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 3620 550 0 1 {name=l127 sig_type=std_logic lab=trim_b2}
-C {lab_pin.sym} 3620 520 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=Mtrim_b2
-L=4
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3620 750 0 1 {name=l129 sig_type=std_logic lab=trim_b2}
-C {lab_pin.sym} 3580 780 0 0 {name=l130 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 3620 810 0 1 {name=l131 sig_type=std_logic lab=trim_b1}
-C {lab_pin.sym} 3620 780 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1040 0 0 {name=Mtrim_b1
-L=4
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3620 1010 0 1 {name=l133 sig_type=std_logic lab=trim_b1}
-C {lab_pin.sym} 3580 1040 0 0 {name=l134 sig_type=std_logic lab=trim_gate}
-C {lab_pin.sym} 3620 1070 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3620 1040 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {as itrim_a} 3820 1000 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3470 1790 0 1 {name=l465 sig_type=std_logic lab=trim_tail_b}
+C {lab_pin.sym} 3430 1820 0 0 {name=l466 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3470 1850 0 1 {name=l467 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3470 1820 0 1 {name=l468 sig_type=std_logic lab=vss}
+C {vsource.sym} 3450 2120 0 0 {name=Vtrim_probe_b value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 3450 2090 0 1 {name=l469 sig_type=std_logic lab=itrim_b}
+C {lab_pin.sym} 3450 2150 0 1 {name=l470 sig_type=std_logic lab=trim_out_b}
+C {isource.sym} 3650 2120 0 0 {name=Itrim_probe_b value="dc 0 ac 0"}
+C {lab_pin.sym} 3650 2090 0 1 {name=l471 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3650 2150 0 1 {name=l472 sig_type=std_logic lab=itrim_b}
+T {as for itrim_a} 3650 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 0 0 0 {name=Mpark_source
 L=6
 W=13.5

@@ -98,17 +98,17 @@ spiceprefix=X
 }
 N -180 330 -180 310 {lab=reference_3}
 C {devices/lab_pin.sym} -180 310 1 1 {name=l13 sig_type=std_logic lab=reference_3}
-N -180 390 -180 410 {lab=reference}
-C {devices/lab_pin.sym} -180 410 3 1 {name=l14 sig_type=std_logic lab=reference}
+N -180 390 -180 410 {lab=sink_gate}
+C {devices/lab_pin.sym} -180 410 3 1 {name=l14 sig_type=std_logic lab=sink_gate}
 N -220 360 -240 360 {lab=reference}
 C {devices/lab_pin.sym} -240 360 0 0 {name=l15 sig_type=std_logic lab=reference}
 N -180 360 -160 360 {lab=vdd}
 C {devices/lab_pin.sym} -160 360 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {64 units in parallel, so a step is the reference over 64
-(3.44 nA at 0.22 uA). Same 0.42 wide fingers as the units,
-because the kit's corner shift of Vt depends on W.
-About 22 pF of gates hang on this line, so the units need
-about 100 us to settle after the reference starts} -520 -200 0 0 0.25 0.25 {}
+T {The bias drives reference, the units' gates (22 pF), from a buffered
+replica. These 64 units copy the 64 that code 64 puts on y, and feed the
+sink's diode, so the sink takes the same current from y and follows the
+units through start-up. Same 0.42 wide fingers as the units, because
+the kit's corner shift of Vt depends on W} -520 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Munit0_1
 L=20
 W=0.42
@@ -1355,6 +1355,8 @@ T {0.42/0.35 lvt switches, fully on with the gate at 0 V.
 A unit's drain follows y or vpark and sees the same
 level in both states. Minimum size keeps the load on y low} -520 560 0 0 0.25 0.25 {}
 T {L=0.5 inverters keep the leakage down at ff_hot} -520 820 0 0 0.25 0.25 {}
+T {16 spare units drained to vdd, so the array
+keeps its common-centroid plan} 3940 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 0 0 0 {name=Mcopy1
 L=20
 W=0.42
@@ -1437,22 +1439,22 @@ spiceprefix=X
 }
 N 4020 330 4020 310 {lab=copy_3}
 C {devices/lab_pin.sym} 4020 310 1 1 {name=l253 sig_type=std_logic lab=copy_3}
-N 4020 390 4020 410 {lab=sink_gate}
-C {devices/lab_pin.sym} 4020 410 3 1 {name=l254 sig_type=std_logic lab=sink_gate}
+N 4020 390 4020 410 {lab=vdd}
+C {devices/lab_pin.sym} 4020 410 3 1 {name=l254 sig_type=std_logic lab=vdd}
 N 3980 360 3960 360 {lab=reference}
 C {devices/lab_pin.sym} 3960 360 0 0 {name=l255 sig_type=std_logic lab=reference}
 N 4020 360 4040 360 {lab=vdd}
 C {devices/lab_pin.sym} 4040 360 0 1 {name=l256 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=Msink_reference1
-L=20
-W=2
+L=5
+W=1
 nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=2
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -1466,15 +1468,15 @@ C {devices/lab_pin.sym} 4360 0 0 0 {name=l259 sig_type=std_logic lab=sink_gate}
 N 4420 0 4440 0 {lab=vss}
 C {devices/lab_pin.sym} 4440 0 0 1 {name=l260 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 120 0 0 {name=Msink_reference2
-L=20
-W=2
+L=5
+W=1
 nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=2
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -1488,15 +1490,15 @@ C {devices/lab_pin.sym} 4360 120 0 0 {name=l263 sig_type=std_logic lab=sink_gate
 N 4420 120 4440 120 {lab=vss}
 C {devices/lab_pin.sym} 4440 120 0 1 {name=l264 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 240 0 0 {name=Msink_reference3
-L=20
-W=2
+L=5
+W=1
 nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=2
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -1510,15 +1512,15 @@ C {devices/lab_pin.sym} 4360 240 0 0 {name=l267 sig_type=std_logic lab=sink_gate
 N 4420 240 4440 240 {lab=vss}
 C {devices/lab_pin.sym} 4440 240 0 1 {name=l268 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 360 0 0 {name=Msink_reference4
-L=20
-W=2
+L=5
+W=1
 nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=2
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -1532,15 +1534,15 @@ C {devices/lab_pin.sym} 4360 360 0 0 {name=l271 sig_type=std_logic lab=sink_gate
 N 4420 360 4440 360 {lab=vss}
 C {devices/lab_pin.sym} 4440 360 0 1 {name=l272 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=Msink1
-L=20
-W=2
+L=5
+W=1
 nf=1
-mult=4
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=2
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -1554,15 +1556,15 @@ C {devices/lab_pin.sym} 4760 0 0 0 {name=l275 sig_type=std_logic lab=sink_gate}
 N 4820 0 4840 0 {lab=vss}
 C {devices/lab_pin.sym} 4840 0 0 1 {name=l276 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 120 0 0 {name=Msink2
-L=20
-W=2
+L=5
+W=1
 nf=1
-mult=4
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=2
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -1576,15 +1578,15 @@ C {devices/lab_pin.sym} 4760 120 0 0 {name=l279 sig_type=std_logic lab=sink_gate
 N 4820 120 4840 120 {lab=vss}
 C {devices/lab_pin.sym} 4840 120 0 1 {name=l280 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 240 0 0 {name=Msink3
-L=20
-W=2
+L=5
+W=1
 nf=1
-mult=4
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=2
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -1598,15 +1600,15 @@ C {devices/lab_pin.sym} 4760 240 0 0 {name=l283 sig_type=std_logic lab=sink_gate
 N 4820 240 4840 240 {lab=vss}
 C {devices/lab_pin.sym} 4840 240 0 1 {name=l284 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 360 0 0 {name=Msink4
-L=20
-W=2
+L=5
+W=1
 nf=1
-mult=4
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+mult=2
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -1619,6 +1621,6 @@ N 4780 360 4760 360 {lab=sink_gate}
 C {devices/lab_pin.sym} 4760 360 0 0 {name=l287 sig_type=std_logic lab=sink_gate}
 N 4820 360 4840 360 {lab=vss}
 C {devices/lab_pin.sym} 4840 360 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {16 units (55 nA) set the sink, and four times that (64 units) is taken from y, so code 64 gives zero.
-2/80 as four 2/20 in series. The sink reference sits at 0.67 V and the sink at y (1.0 V),
-and the long channel holds the error from that difference to about 1 nA} 3940 -240 0 0 0.25 0.25 {}
+T {The 64 reference units set the sink through a 1:1 mirror, so code 64 gives zero.
+1/20 as four 1/5 in series, two of each interleaved: 0.6 pF on sink_gate
+follows the reference units within about 1 us of start-up} 4340 -240 0 0 0.25 0.25 {}

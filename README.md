@@ -258,12 +258,12 @@ settle (22 pF of gates at 0.22 µA), so trimmed readings are valid from then on.
 
 | Block | Source | Contents |
 |---|---|---|
-| chancopier_bias | xschem/chancopier_bias.sch | iref into a wide-swing NMOS input whose level shifts are triode replica stacks, so they track V_dsat; lvt PMOS cascode sources for I_B and I_dump (20 µA), the 2 µA idle sink and the tail line vbn; copier B's own reference, I_B, idle sink and vbn_b, switched off while interleave is low; the trim DACs' 0.22 µA references; and the vpark follower, a five-transistor OTA at vref with 1 pF on its output |
+| chancopier_bias | xschem/chancopier_bias.sch | iref into a wide-swing NMOS input whose level shifts are triode replica stacks, so they track V_dsat; lvt PMOS cascode sources for I_B and I_dump (20 µA), the 2 µA idle sink and the tail line vbn; copier B's own reference, I_B, idle sink and vbn_b, switched off while interleave is low; a replica of a trim unit (four 0.42/6 lvt at 0.22 µA) and, for each trim DAC, a five-transistor OTA with a 20 µA tail that drives the DAC's reference line to the replica's level; and the vpark follower, a five-transistor OTA at vref with 1 pF on its output |
 | memory_cell | xschem/memory_cell.sch | T_mem (10/2), C_mem (cap_mim_m3_1, 1.6 pF), S_s with a half-size dummy, S_rd, S_wr and S_dump as transmission gates, the dump replica, the pin clamp, and the I_B steering pair S_bd and S_by (its well on y) |
 | regulated_cascode | xschem/regulated_cascode.sch | Mc (nfet_03v3_nvt), the five-transistor amplifier with its pair on G and K, the sense switches S_kR and S_kD, and S_idle |
 | chancopier_core | xschem/chancopier_core.sch, layout/chancopier_core.tcl | memory_cell and regulated_cascode, drawn by a Magic script. R leaves the core twice (r at Mc's source, rs at S_rd where the sense taps) and is joined at the top level. Both copiers are this core |
 | chancopier_steer | xschem/chancopier_steer.sch | One per copier: S_in from the pin to the copier, S_out from the copier's y to the OTA's input and S_park from y to vpark (transmission gates, S_out and S_park on write_n and write), S_pd to the dump replica in cal, and the pin's own clamp, whose gate reaches vbn only in cal |
-| chancopier_trim | xschem/chancopier_trim.sch | One per copier: a 7-bit offset-binary current DAC into y. Its reference is a diode of 64 units on the bias's 0.22 µA, each bit's units are steered between y and vpark and never switched off, and a sink of 64 units centres code 64 |
+| chancopier_trim | xschem/chancopier_trim.sch, layout/chancopier_trim.tcl | One per copier: a 7-bit offset-binary current DAC into y. Its units' gates are the reference line that the bias drives, each bit's units are steered between y and vpark and never switched off, and 64 more units feed a 1:1 NMOS mirror that takes the same current from y, so code 64 adds none |
 | chancopier_ota | xschem/chancopier_ota.sch | Two-stage Miller OTA with an lvt NMOS pair at vref, R_F (four res_high_po segments) and C_F between fb and y, C_C (two capacitors) with a nulling resistor. The output (out) and the feedback end (fb) are separate ports joined at the load |
 | chancopier_sequencer | rtl/chancopier_sequencer.sv | Both copiers' switch controls, the pin's steering and the trim code registers, synthesised by `make build` onto sky130_fd_sc_hd (45 cells) and written as a SPICE netlist of kit cells |
 | chancopier | spice/chancopier.spice | Top level, with wire estimates between the blocks |
