@@ -9,7 +9,8 @@ review of the signed-off channel, with its crossings, netlists and extraction, a
 and a trial of the make targets on a clean clone, as an integrator would run them, added C1 to
 C7. The plan of the interleaved mode and the offset trim was reviewed in the same way (I1 to I5),
 and the review of the repaired channel added I6 to I8 for the modes and L7, L8 and C8 for the
-channel. Every row is closed by the test or run named beside it.
+channel. A power-up run of the whole channel added P1. Every row is closed by the test or run
+named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -308,9 +309,9 @@ channel. Every row is closed by the test or run named beside it.
      - A unit of 2.4 to 5 nA cannot be mirrored from vbp, since it needs L of 47 to 100 um at
        W 0.42 while the kit's models end at 20 um.
      - Blocks the trim rows
-     - The DAC has its own reference, 0.22 uA from the bias into a diode of 64 units, each
-       unit four 0.42/20 devices in series.
-     - trim_dac at every corner, with the reference current printed (trim_reference_na)
+     - The DAC's units, each four 0.42/20 devices in series, take their gate line from a buffer
+       in the bias that copies a replica of a unit at 0.22 uA.
+     - trim_dac at every corner, with the replica's current printed (trim_reference_na)
    * - I7
      - S_out carries the read current, so I_B's node in the read rises by its drop, beyond the
        0.60 to 1.05 V that ib_compliance covered.
@@ -349,3 +350,8 @@ channel. Every row is closed by the test or run named beside it.
      - Lost results
      - make sim runs in build/sim/BENCH_CORNER.
      - tests/make_sim.test
+   * - P1
+     - The trim lines, 22 pF slewed by 0.22 uA, settled 113 to 120 us after power-up.
+     - Wrong reads
+     - A buffered replica drives each line, and the reference units feed the sink.
+     - startup (bias_startup, trim_startup), stab_trim

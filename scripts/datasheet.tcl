@@ -754,6 +754,13 @@ proc Main {arguments} {
         "is cut at the drop and held, and that read is not valid either. The sequencer never restarts a" \
         "sample within one Phi1. The logic bench checks every case on the RTL and on the synthesised" \
         "cells." ""
+    set startup [dict get [RowValues $channel bias_startup] worst]
+    set trim_startup [dict get [RowValues $channel trim_startup] worst]
+    Put "After power-up every bias line stays within 1 mV or 1 % of its operating point from" \
+        "[Number $startup 3] \u00b5s after the start of a 1 \u00b5s supply ramp, and each trim DAC's current into y" \
+        "within a step of its final value from [Number $trim_startup 3] \u00b5s (worst corner of run A, startup" \
+        "bench, extracted). The second read comes 2 \u00b5s into the second Phi2, at least 7 \u00b5s after" \
+        "power-up, so it and every later read are trimmed. The row trim_startup holds that margin." ""
 
     Put "### Mode changes" ""
     Put "interleave and cal can change at any time. A change in mid-phase can cut or skip the sample" \

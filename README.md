@@ -251,8 +251,15 @@ settle (B's I_B within 0.1 %, from the bias block's own run), so the first valid
 copier B is its second read. The datasheet's table of mode changes gives the waits that the
 mode_change bench measured, 7.2 µs from interleave rising 0.1 µs before phi2 falls to copier
 B's first valid read at every corner (extracted, signoff run of signoff/chancopier.toml on
-2026-12-23). After power-up the trim DACs' reference line needs about 100 µs to
-settle (22 pF of gates at 0.22 µA), so trimmed readings are valid from then on.
+2026-12-23).
+
+After power-up the bias, the trim DACs' reference lines among them, and the DACs' own currents
+settle before the second read, which comes 2 µs into the second Phi2, at least 7 µs after
+power-up. The rows bias_startup and trim_startup hold this at every corner (Results). Powered
+up from 0 V in 1 µs with zero input, both codes at 64 and the phases running, the whole channel's
+first read was 14.8 nA from the settled read at tt, 76.2 nA at ss_cold and 9.7 nA at ff_hot, and
+every later read within 0.01 nA of it (`benches/powerup.sp` through `scripts/run_deck.tcl` on
+2026-12-24, extracted core, steering blocks and trim DACs, 60 µs).
 
 ## Blocks
 
@@ -306,9 +313,9 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 | settle | error_pct, final_error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read, and the end of the read against `vref + R_F × level` | 49 s |
 | stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 12 s |
 | stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 23 s |
-| startup | start_us, trim_settle_us | The bias with both trim DACs at code 64, the OTA on vbn and the copiers' ends held at their levels, from a supply, iref and vref ramp of 1 µs (timed from its start) and of 100 µs (timed from its end): the last time that a gate line leaves 1 mV of its operating point or a current output 1 % of its own, and when each DAC's current into y stays within a trim step | 23 s (before the repair) |
+| startup | start_us, trim_settle_us | The bias with both trim DACs at code 64, the OTA on vbn and the copiers' ends held at their levels, from a supply, iref and vref ramp of 1 µs (timed from its start) and of 100 µs (timed from its end), 150 µs each: the last time that a gate line leaves 1 mV of its operating point, or vpark or a current output 1 % of its own (vpark sets drains, not currents), and when each DAC's current into y stays within a trim step | STARTUP_CPU |
 | supply | idd_ua | Average supply current over two whole periods, iref included | 45 s |
-| bias | ib_delta_na, bias_headroom_mv, ib_b_off_na | The bias block alone: I_B swept from 0.60 V (below the lowest V_G) to 1.10 V (I_B's highest node in the read, with S_out in series), its largest change against the top of the sweep; the least V_DS less V_dsat over the bias devices; copier B's I_B with interleave low; the trim references and vpark | 7 s |
+| bias | ib_delta_na, bias_headroom_mv, ib_b_off_na | The bias block alone: I_B swept from 0.60 V (below the lowest V_G) to 1.10 V (I_B's highest node in the read, with S_out in series), its largest change against the top of the sweep; the least V_DS less V_dsat over the bias devices; copier B's I_B with interleave low; the trim replica, the reference buffers' offsets and vpark | 7 s |
 | over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs in each of the single mode, the interleaved mode and cal, the worst of the three | 247 s |
 | core_nl | nl_pct, endpoint_dev_pct, held_error_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 249 s |
 | model | nl_model_pct, nl_transistor_pct, nl_match_pp, thd_dbc | Block runs of the core and the OTA for the model's parameters, its own 21-level transistor sweep, the model on the same levels and the 4096-read record (`scripts/model_bench.tcl`, `doc/model.rst`) | 374 s |
@@ -325,6 +332,7 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 | mode_change | pin_min_v, pin_over_vdd_v, mode_change_valid_us | +5 µA held while interleave rises 0.1 µs before phi2 falls, cal rises and falls in mid-write and interleave falls in mid-read, 70 µs; the pin over the whole run and the wait from each change to its first valid read | 101 s |
 | steer | s_out_ohm, s_out_leak_na, s_in_leak_na | One copier's drawn steering switches alone, extracted: S_out carrying ±10 µA of read current, and the leakage of the open switches | under 1 s |
 | stab_vpark | phase_margin_deg, vpark_error_mv | The vpark follower: its error from vref over its load range, and its loop by Tian's method | 3 s |
+| stab_trim | phase_margin_deg | The buffer that drives trim DAC A's reference line, with both DACs on their lines, loop by Tian's method with A's code at 0 and at 127 | STAB_TRIM_CPU |
 | noise | the datasheet's noise table | `.noise` of the static read configuration by block, and the noise that the write configuration freezes on G (T_mem, I_B and S_s among it). No row, so `make noise` runs it | about 30 s a corner (`make noise` on 2026-12-23, with other runs on the machine) |
 
 Every transient runs under Gear at reltol 1e-4, with a largest step of 100 ns (see
@@ -346,9 +354,11 @@ runs add up to about 14,400 CPU-seconds as timed under that load, so a 2-core ma
 close to CI's 120 minutes. It has not been run on 2 cores. signoff/pending lists CI's time as
 unmet.
 
-Two decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
-settling, supply current), and `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
-it again before Phi2. Run either with `tclsh scripts/run_deck.tcl DECK PROCESS VDD TEMP FOLDER`.
+Three decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
+settling, supply current), `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
+it again before Phi2, and `benches/powerup.sp` powers the whole channel up from 0 V and compares
+each read with the settled one (about 150 CPU-s). Run any of them with `tclsh scripts/run_deck.tcl
+DECK PROCESS VDD TEMP FOLDER`.
 
 `make crossings` runs the channel's benches in both modes, the offset bench with its 30
 samples, the trim DAC's bench and the trim search's nominal sample, and the bias, steer and
