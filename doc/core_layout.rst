@@ -216,12 +216,11 @@ tt, ``signoff sim`` on 2026-12-23, with the DAC as drawn then), and the channel 
 bulk between the same two nodes into one line each (74 lines), with their junction areas averaged
 and every extracted capacitance kept, and every configuration simulates that netlist
 (``extracted`` of the cell). The reference line carries 4.9 pF of extracted wiring besides the
-gates, and the sink's gate line 0.35 pF (sums of the capacitances that Magic extracted on each net, 2026-12-24).
+gates, and the sink's gate line 0.35 pF (sums of the capacitances that Magic extracted on each
+net, 2026-12-24).
 
-The load that the DAC puts on y at code 64 is 151 fF extracted (``trim_y_cap_ff`` of trim_dac at
-tt in the signoff run of signoff/chancopier.toml on 2026-12-23, 149 to 151 fF over the corners),
-against 24 fF on the schematic with its wire estimates (``signoff sim`` of trim_dac at tt on the
-same day). Most of it is the bus of
-bit 6, which the closed switch puts onto y and which spans the whole array over the reference
-gates. Every row of the channel holds with it (the signoff run of signoff/chancopier.toml).
-Moving the switched buses up to metal3 would lower it and was not tried.
+The load that the DAC puts on y at code 64 is 139 fF extracted (``trim_y_cap_ff`` of trim_dac at
+tt in the signoff run of signoff/chancopier.toml on 2026-12-24, 137 to 139 fF over the corners).
+Most of it is the bus of bit 6, which the closed switch puts onto y and which spans the whole
+array over the gates. Every row of the channel holds with it (the same run). Moving the switched
+buses up to metal3 would lower it and was not tried.

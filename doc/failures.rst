@@ -721,4 +721,13 @@ within a trim step by 4.7 to 5.3 us (5.8 us at ss, 1.62 V, 85 C). A 30 uA tail w
 0.5 us for 20 uA more. vpark, into which the parked units' current flows, moves by up to 7 mV while
 the stacks recover. It sets drains, not currents, and vpark_error allows 50 mV, so the bench holds
 it to 1 % of its level. From power-up the whole channel's first read is 10 to 76 nA off, and every
-later read is within 0.03 nA of the settled one at the three signoff corners.
+later read is within 0.01 nA of the settled one at the three signoff corners. In the fresh-clone
+CI run of 2026-12-24 the untrimmed offset of copier A reads 81.4 nA at ff_hot (mean + 3 sigma)
+against 65.6 nA before, and copier B's 72.3 nA as before, both against 300 nA. We have not traced
+how much of the change is the new mirror's matching.
+
+trim_dnl, read 0.45 us after each code change, now gives 0.15 to 0.17 step at the signoff corners
+against 0.07 to 0.10 before, and 0.0033 step at tt when each code is held 2 us and read 1.95 us
+after its change (``scripts/run_deck.tcl`` on a copy of the bench, 2026-12-24). The DAC thus takes
+longer to recover from a code change than it did. It is settled by the time of a read, which
+comes at least 2 us after the end of the write in which its code register last moved.

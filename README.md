@@ -78,73 +78,75 @@ operation with zero sensor current, with the codes that its search found in cal.
 ## Results
 
 <!-- results: written by scripts/datasheet.tcl (make datasheet) -->
-Every figure below comes from the runs of `doc/datasheet.md`: the signoff run of signoff/chancopier.toml on 2026-12-23 and the
-signoff run of signoff/chancopier_core.toml on 2026-12-23. The worst corner is given, with the margin to the limit and the source of each figure.
+Every figure below comes from the runs of `doc/datasheet.md`: the signoff run of signoff/chancopier.toml on 2026-12-24 and the
+signoff run of signoff/chancopier_core.toml on 2026-12-24. The worst corner is given, with the margin to the limit and the source of each figure.
 The status is signoff's own. Its table adds "on the schematic" to every status of the channel because
 signoff/chancopier.toml takes chancopier_bias, chancopier_ota and chancopier_sequencer from their schematics. That
 wording is left out here, and the Source column says what each figure was simulated on.
 
 | Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03638 | % | tt | 0.964 | extracted | func | met |
-| Held output against input over a pattern (function) | at most 1 | 0.09971 | % | ss_cold | 0.9 | extracted | func | met |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.00712 | % | ss_cold | 0.183 | extracted | nl | met |
-| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004516 | % | tt | 0.0925 | extracted | nl | met (stretch) |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 65.59 | nA | ff_hot, 3sigma of 30 samples | 234 | extracted | offset | met |
-| Hold droop across the read phase (droop) | at most 40 | 1.464 | nA | ff_hot | 38.5 | extracted | droop | met |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.000797 | % | tt | 0.0992 | extracted | settle | met |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 58.44 | deg | ff_hot | 3.44 | extracted | stab_ota | met |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.56 | deg | ff_hot | 23.6 | extracted | stab_cascode | met |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.424 | us | ff_hot | 2.58 | extracted | startup | met |
-| Supply current (supply_current) | at most 300 | 160.7 | uA | tt | 139 | extracted | supply | met |
+| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03707 | % | tt | 0.963 | extracted | func | met |
+| Held output against input over a pattern (function) | at most 1 | 0.1006 | % | ss_cold | 0.899 | extracted | func | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007191 | % | ff_hot | 0.183 | extracted | nl | met |
+| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004623 | % | tt | 0.0924 | extracted | nl | met (stretch) |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 81.43 | nA | ff_hot, 3sigma of 30 samples | 219 | extracted | offset | met |
+| Hold droop across the read phase (droop) | at most 40 | 1.403 | nA | ff_hot | 38.6 | extracted | droop | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.0009223 | % | tt | 0.0991 | extracted | settle | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 58.71 | deg | ff_hot | 3.71 | extracted | stab_ota | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.55 | deg | ff_hot | 23.6 | extracted | stab_cascode | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 3.568 | us | ss_cold | 1.43 | extracted | startup | met |
+| Supply current (supply_current) | at most 300 | 202.1 | uA | tt | 97.9 | extracted | supply | met |
 | THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -80.79 | dBc | ff_hot | 26.8 | model | model | met |
-| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0003021 | pp | ff_hot | 0.0497 | model against extracted | model | met |
+| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0001487 | pp | ss_cold | 0.0499 | model against extracted | model | met |
 | Sequencer bench failures (logic_bench) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | no corner (routed once) | 0 | extracted (routed sequencer) | flow | met |
 | Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | slow Liberty (ss, 1.60 V, 100 °C), setup | 0 | extracted (routed sequencer) | flow | met |
+| Trim DACs' current into y at code 64 within one step of its final value after power-up (trim_startup) | at most 7 | 5.342 | us | ss_cold | 1.66 | extracted | startup | met |
 | I_B at 1.10 V less I_B anywhere from 0.60 V to 1.10 V, largest (ib_compliance) | at least -20, at most 20 | -9.735 | nA | ss_cold | 10.3 | schematic | bias | met |
 | Least V_DS less V_dsat over the bias devices meant for saturation (bias_headroom) | at least 30 | 85.06 | mV | ss_cold | 55.1 | schematic | bias | met |
 | Copier B's I_B with interleave low (ib_b_off) | at most 1 | 0.001637 | nA | ff_hot | 0.998 | schematic | bias | met |
 | vpark buffer phase margin, 0 and 3 uA load, 0.2 and 1 pF (vpark_phase_margin) | at least 55 | 76.58 | deg | ff_hot | 21.6 | schematic | stab_vpark | met |
 | vpark against vref, 0.5 uA sunk to 3 uA sourced, DC (vpark_error) | at least -50, at most 50 | 35.3 | mV | ff_hot | 14.7 | schematic | stab_vpark | met |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02619 | V | ss_cold | 0.274 | extracted | over_range | met |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5287 | V | ss_cold | 0.829 | extracted | over_range | met |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09867 | % | ss_cold | 0.901 | extracted | over_range | met |
-| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1002 | % | ss_cold | 0.9 | extracted | settle | met |
-| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007018 | % | ss_cold | 0.183 | extracted | nl | met |
-| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.1026 | % | ss_cold | 0.897 | extracted | func_interleaved | met |
-| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.005584 | % | ss_cold | 0.184 | extracted | nl_interleaved | met |
-| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.006162 | % | ff_hot | 0.0938 | extracted | settle_interleaved | met |
-| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.09867 | % | ss_cold | 0.901 | extracted | settle_interleaved | met |
+| Trim reference buffer phase margin, DAC at codes 0 and 127 (trim_buffer_phase_margin) | at least 55 | 92.93 | deg | tt | 37.9 | extracted | stab_trim | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0262 | V | ss_cold | 0.274 | extracted | over_range | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5286 | V | ss_cold | 0.829 | extracted | over_range | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09673 | % | ss_cold | 0.903 | extracted | over_range | met |
+| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1005 | % | ss_cold | 0.899 | extracted | settle | met |
+| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007215 | % | ff_hot | 0.183 | extracted | nl | met |
+| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.09712 | % | ss_cold | 0.903 | extracted | func_interleaved | met |
+| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.006692 | % | ss_cold | 0.183 | extracted | nl_interleaved | met |
+| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.006193 | % | ff_hot | 0.0938 | extracted | settle_interleaved | met |
+| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.09789 | % | ss_cold | 0.902 | extracted | settle_interleaved | met |
 | Input-referred offset of copier B, untrimmed, mean +- 3 sigma (offset_b) | at least -300, at most 300 | 72.32 | nA | ff_hot, 3sigma of 30 samples | 228 | extracted | offset_b | met |
-| Supply current, interleaved (supply_interleaved) | at most 300 | 198.3 | uA | tt | 102 | extracted | supply_interleaved | met |
-| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.459 | nA | ff_hot | 1.54 | extracted | trim_dac | met |
-| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 211.7 | nA | ss_cold | 61.7 | extracted | trim_dac | met |
-| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.09691 | step | ss_cold | 0.403 | extracted | trim_dac | met |
-| Input-referred offset after the trim search, worse copier, mean +- 3 sigma (offset_trimmed) | at least -20, at most 20 | -9.498 | nA | tt, 3sigma of 30 samples | 10.5 | extracted | trim | met |
-| fs/2 tone of the trimmed copiers against a 9 uA sine, from half their offset difference (interleave_spur) | at most -60 | -66.3 | dBc | tt sample 11 | 6.3 | extracted | trim | met |
-| Sensor pin through the mode changes at +5 uA, lowest voltage (mode_change_pin_low) | at least -0.3 | 0.5833 | V | ff_hot | 0.883 | extracted | mode_change | met |
+| Supply current, interleaved (supply_interleaved) | at most 300 | 239.7 | uA | tt | 60.3 | extracted | supply_interleaved | met |
+| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.652 | nA | ff_hot | 1.35 | extracted | trim_dac | met |
+| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 199 | nA | ss_cold | 49 | extracted | trim_dac | met |
+| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.1663 | step | ff_hot | 0.334 | extracted | trim_dac | met |
+| Input-referred offset after the trim search, worse copier, mean +- 3 sigma (offset_trimmed) | at least -20, at most 20 | -8.795 | nA | ss_cold, 3sigma of 30 samples | 11.2 | extracted | trim | met |
+| fs/2 tone of the trimmed copiers against a 9 uA sine, from half their offset difference (interleave_spur) | at most -60 | -66.63 | dBc | ss_cold sample 8 | 6.63 | extracted | trim | met |
+| Sensor pin through the mode changes at +5 uA, lowest voltage (mode_change_pin_low) | at least -0.3 | 0.5832 | V | ff_hot | 0.883 | extracted | mode_change | met |
 | Sensor pin through the mode changes at +5 uA, highest voltage above vdd (mode_change_pin_high) | at most 0.3 | -0.7927 | V | ss_cold | 1.09 | extracted | mode_change | met |
 | Longest wait from a change of interleave or cal to the first read from which every read is valid (mode_change_valid) | at most 10 | 7.2 | us | tt | 2.8 | extracted | mode_change | met |
-| Largest change of a trimmed copier's offset from 27 C to -40 C or 85 C, codes found at 27 C (offset_trim_drift) | at most 20 | 5.298 | nA | ss_cold | 14.7 | extracted | trim_drift | met (stretch) |
+| Largest change of a trimmed copier's offset from 27 C to -40 C or 85 C, codes found at 27 C (offset_trim_drift) | at most 20 | 5.543 | nA | ss_cold | 14.5 | extracted | trim_drift | met (stretch) |
 | S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1506 | Ohm | ss_cold | 2.49e+03 | extracted | steer | met |
 | Open S_out between Y and a parked y 50 mV below vref (steer_out_leakage) | at most 1 | 0.000597 | nA | tt | 0.999 | extracted | steer | met |
 | Open S_in with 0.1 V across it (steer_in_leakage) | at most 1 | 0.006683 | nA | ff_hot | 0.993 | extracted | steer | met |
-| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005523 | % | ss_cold | 0.184 | extracted | core_nl | met |
-| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08032 | % | ss_cold | 0.92 | extracted | core_nl | met |
-| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005543 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.00551 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08034 | % | ss_cold | 0.92 | extracted | core_nl | met |
+| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005549 | % | ss_cold | 0.184 | extracted | core_nl | met |
 
-- `signoff run signoff/chancopier.toml` on 2026-12-23: SIGNOFF PASS
-- `signoff run signoff/chancopier_core.toml` on 2026-12-23: SIGNOFF PASS
-- `signoff run signoff/chancopier_steer.toml` on 2026-12-23: SIGNOFF PASS
-- `signoff run signoff/chancopier_trim.toml` on 2026-12-23: SIGNOFF PASS
+- `signoff run signoff/chancopier.toml` on 2026-12-24: SIGNOFF PASS
+- `signoff run signoff/chancopier_core.toml` on 2026-12-24: SIGNOFF PASS
+- `signoff run signoff/chancopier_steer.toml` on 2026-12-24: SIGNOFF PASS
+- `signoff run signoff/chancopier_trim.toml` on 2026-12-24: SIGNOFF PASS
 
 Planted faults:
 
-- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -23.0116 deg (at least 55) at ff_hot; 3 values from -23.012 to -19.407, 3 outside
-- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7715 dBc (at most -54) at tt; 3 values from -5.5557 to -3.7715, 3 outside
-- trim_diode_short (signoff/chancopier.toml): caught by spec:trim_range: 114.033 nA (at least 150) at ff_hot; 3 values from 114.03 to 128, 3 outside
+- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -22.8002 deg (at least 55) at ff_hot; 3 values from -22.8 to -19.226, 3 outside
+- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7605 dBc (at most -54) at tt; 3 values from -5.5213 to -3.7605, 3 outside
+- trim_diode_short (signoff/chancopier.toml): caught by spec:trim_range: 121.107 nA (at least 150) at ss_cold; 3 values from 121.11 to 123.87, 3 outside
 - write_early (signoff/chancopier.toml): caught by spec:logic_bench: 220 count (at most 0) at tt
 - cmem_via_dropped (signoff/chancopier_core.toml): caught by lvs:chancopier_core: 21 nets in the layout, 20 in the schematic; unmatched nets of the layout: net@(7.635,16.26) (1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain), net@(1.5,24.6)c1 (1 cap_mim_m3_1 top plate); unmatched nets of the schematic: g (1 cap_mim_m3_1 top plate, 1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain)
 - steer_out_strip (signoff/chancopier_steer.toml): caught by lvs:chancopier_steer: in the layout, port y lacks 1 pfet_01v8_lvt source/drain; in the layout, port out also has 1 pfet_01v8_lvt source/drain
@@ -226,7 +228,7 @@ KLayout's Python module under `PYTHON_EXE`. `.ci/run` installs the Debian packag
 | vref | analog in | 1.00 V, source resistance 1 kΩ or less | Output zero and OTA reference. It drives only gates (the OTA and the vpark follower), and every bench drives it through 1 kΩ |
 | phi1, phi2 | digital in | 200 kHz | Non-overlapping phases. Copier A writes in Phi1 and reads in Phi2, copier B the other way round |
 | enable | digital in | level | Low: the sensor goes to the dump node and the read path idles. The trim registers follow their inputs |
-| vout | analog out | 0.64 to 1.36 V at typical R_F | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises (copier A), and in the interleaved mode also from 2 µs after phi1 rises until phi2 rises (copier B). R_F is 38.6 kΩ at ss_cold (0.61 to 1.39 V) and 32.8 kΩ at ff_hot (0.67 to 1.33 V), read by the replica in func in the signoff run of 2026-12-23 |
+| vout | analog out | 0.64 to 1.36 V at typical R_F | `vref + R_F × iin`, valid from 2 µs after phi2 rises until phi1 rises (copier A), and in the interleaved mode also from 2 µs after phi1 rises until phi2 rises (copier B). R_F is 38.6 kΩ at ss_cold (0.61 to 1.39 V) and 32.8 kΩ at ff_hot (0.67 to 1.33 V), read by the replica in func in the signoff run of 2026-12-24 |
 | interleave | digital in | level | High: copiers A and B alternate. Low: copier A alone, copier B held in write with its bias off |
 | cal | digital in | level | High: the sensor goes to the dump replica, and each copier that writes stores I_B alone, so its read shows its own offset with its trim |
 | trim_a0 to trim_a6, trim_b0 to trim_b6 | digital in | levels | Offset-binary trim codes of copiers A and B, bit 6 the most significant. Code 64 adds no current. A higher code adds about 3.4 nA a step into the copier's output, which lowers vout. A copier's register follows its inputs while enable is low or while that copier writes, and holds during its read |
@@ -251,7 +253,7 @@ settle (B's I_B within 0.1 %, from the bias block's own run), so the first valid
 copier B is its second read. The datasheet's table of mode changes gives the waits that the
 mode_change bench measured, 7.2 µs from interleave rising 0.1 µs before phi2 falls to copier
 B's first valid read at every corner (extracted, signoff run of signoff/chancopier.toml on
-2026-12-23).
+2026-12-24).
 
 After power-up the bias, the trim DACs' reference lines among them, and the DACs' own currents
 settle before the second read, which comes 2 µs into the second Phi2, at least 7 µs after
@@ -306,53 +308,52 @@ period 5 µs), iref comes from a source with 10 MΩ across it, and the ADC is 2 
 
 | Bench | Figure | Run | CPU time at tt |
 |---|---|---|---|
-| func | hold_error_pct | Eight held levels with full-scale steps both ways, the input moved 0.4 µs into each read, 45 µs | 149 s |
-| nl | nl_pct, endpoint_dev_pct | 21 levels, vout 2 µs into each read, cubic fit and the points' own end-point line by `benches/post.tcl`, 110 µs | 283 s |
-| offset | offset_na | Zero input, held output referred to the input by `benches/post.tcl`, 30 seeded samples | 963 s (30 runs) |
-| droop | droop_na | A 10 µs read, change over 2.4 µs from 2 µs into it | 37 s (ff_hot) |
-| settle | error_pct, final_error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read, and the end of the read against `vref + R_F × level` | 49 s |
-| stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 12 s |
-| stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 23 s |
-| startup | start_us, trim_settle_us | The bias with both trim DACs at code 64, the OTA on vbn and the copiers' ends held at their levels, from a supply, iref and vref ramp of 1 µs (timed from its start) and of 100 µs (timed from its end), 150 µs each: the last time that a gate line leaves 1 mV of its operating point, or vpark or a current output 1 % of its own (vpark sets drains, not currents), and when each DAC's current into y stays within a trim step | STARTUP_CPU |
-| supply | idd_ua | Average supply current over two whole periods, iref included | 45 s |
+| func | hold_error_pct | Eight held levels with full-scale steps both ways, the input moved 0.4 µs into each read, 45 µs | 60 s |
+| nl | nl_pct, endpoint_dev_pct | 21 levels, vout 2 µs into each read, cubic fit and the points' own end-point line by `benches/post.tcl`, 110 µs | 142 s |
+| offset | offset_na | Zero input, held output referred to the input by `benches/post.tcl`, 30 seeded samples | 458 s at tt (30 runs) |
+| droop | droop_na | A 10 µs read, change over 2.4 µs from 2 µs into it | 15 s (ff_hot) |
+| settle | error_pct, final_error_pct | Full-scale steps both ways with 8 µs reads, error 2 µs in against the end of the read, and the end of the read against `vref + R_F × level` | 18 s |
+| stab_ota | phase_margin_deg | Tian's method between out and fb, read configuration, G held for -10, 0 and +10 µA | 7 s |
+| stab_cascode | phase_margin_deg | Tian's method at Mc's source, read and write configurations, -10, 0 and +10 µA | 11 s |
+| startup | start_us, trim_settle_us | The bias with both trim DACs at code 64, the OTA on vbn and the copiers' ends held at their levels, from a supply, iref and vref ramp of 1 µs (timed from its start) and of 100 µs (timed from its end), 150 µs each: the last time that a gate line leaves 1 mV of its operating point, or vpark or a current output 1 % of its own (vpark sets drains, not currents), and when each DAC's current into y stays within a trim step | 7 s |
+| supply | idd_ua | Average supply current over two whole periods, iref included | 17 s |
 | bias | ib_delta_na, bias_headroom_mv, ib_b_off_na | The bias block alone: I_B swept from 0.60 V (below the lowest V_G) to 1.10 V (I_B's highest node in the read, with S_out in series), its largest change against the top of the sweep; the least V_DS less V_dsat over the bias devices; copier B's I_B with interleave low; the trim replica, the reference buffers' offsets and vpark | 7 s |
-| over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs in each of the single mode, the interleaved mode and cal, the worst of the three | 247 s |
-| core_nl | nl_pct, endpoint_dev_pct, held_error_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 249 s |
-| model | nl_model_pct, nl_transistor_pct, nl_match_pp, thd_dbc | Block runs of the core and the OTA for the model's parameters, its own 21-level transistor sweep, the model on the same levels and the 4096-read record (`scripts/model_bench.tcl`, `doc/model.rst`) | 374 s |
-| logic | failures, unknown_outputs | The sequencer's logic bench and reset test in Icarus, on the RTL and on the synthesised cells (`scripts/logic_bench.tcl`) | 5 s |
-| flow | violations, worst_slack_ns | The sequencer through ORFS on sky130hd, then timed at the slow and fast Liberty corners with 5 % derates (`scripts/flow.tcl`) | 129 s |
-| func_interleaved | hold_error_pct | The interleaved mode: held levels read by both copiers in turn, with full-scale steps between them, 47.2 µs | 160 s |
-| nl_interleaved | nl_pct | The 21 levels, each held a whole period so that both copiers read it, the worse copier's NL by `benches/post.tcl`, 112.2 µs | 332 s |
-| settle_interleaved | error_pct, final_error_pct | Full-scale steps between the copiers, error 2 µs after each phase edge against the end of the read, 27.6 µs | 108 s |
-| offset_b | offset_na | Copier B untrimmed at zero input, its second read, 12.2 µs, 30 seeded samples at each corner | 573 s at ss_cold (30 runs) |
-| supply_interleaved | idd_ua | Average supply current over whole periods with both copiers alternating, 15.1 µs | 48 s |
-| trim_dac | trim_step_na, trim_range_na, trim_dnl_lsb | The trim DAC alone, fed by the bias and loaded as in the channel, counting through its 128 codes in one transient, each code read 0.45 µs after it is set, 64 µs | 16 s |
-| trim | offset_trimmed_na, spur_dbc | The firmware's search of both codes in cal, in one transient that pauses at each read to set the next trial, then zero input in normal operation with the codes found, 44.7 µs, 30 seeded samples at each corner | 2,576 s at ss_cold (30 runs, at most 112 s a run) |
-| trim_drift | offset_27_a_na, offset_27_b_na, offset_trim_drift_na | The trim search at 27 °C with the corner's process and supply, then a 12.2 µs read of both copiers at -40 °C and at 85 °C with the codes found, the largest change of either offset | 119 s |
-| mode_change | pin_min_v, pin_over_vdd_v, mode_change_valid_us | +5 µA held while interleave rises 0.1 µs before phi2 falls, cal rises and falls in mid-write and interleave falls in mid-read, 70 µs; the pin over the whole run and the wait from each change to its first valid read | 101 s |
+| over_range | pin_min_v, pin_over_vdd_v, recovery_error_pct | +40 µA and -40 µA samples, each held through its read, followed by full-scale samples in range, 25 µs in each of the single mode, the interleaved mode and cal, the worst of the three | 117 s |
+| core_nl | nl_pct, endpoint_dev_pct, held_error_pct | The core's held current into its own bias, sequencer and OTA over the 21 levels of nl (signoff/chancopier_core.toml) | 117 s |
+| model | nl_model_pct, nl_transistor_pct, nl_match_pp, thd_dbc | Block runs of the core and the OTA for the model's parameters, its own 21-level transistor sweep, the model on the same levels and the 4096-read record (`scripts/model_bench.tcl`, `doc/model.rst`) | 193 s |
+| logic | failures, unknown_outputs | The sequencer's logic bench and reset test in Icarus, on the RTL and on the synthesised cells (`scripts/logic_bench.tcl`) | 2 s |
+| flow | violations, worst_slack_ns | The sequencer through ORFS on sky130hd, then timed at the slow and fast Liberty corners with 5 % derates (`scripts/flow.tcl`) | 67 s |
+| func_interleaved | hold_error_pct | The interleaved mode: held levels read by both copiers in turn, with full-scale steps between them, 47.2 µs | 87 s |
+| nl_interleaved | nl_pct | The 21 levels, each held a whole period so that both copiers read it, the worse copier's NL by `benches/post.tcl`, 112.2 µs | 234 s |
+| settle_interleaved | error_pct, final_error_pct | Full-scale steps between the copiers, error 2 µs after each phase edge against the end of the read, 27.6 µs | 74 s |
+| offset_b | offset_na | Copier B untrimmed at zero input, its second read, 12.2 µs, 30 seeded samples at each corner | 825 s at tt (30 runs) |
+| supply_interleaved | idd_ua | Average supply current over whole periods with both copiers alternating, 15.1 µs | 38 s |
+| trim_dac | trim_step_na, trim_range_na, trim_dnl_lsb | The trim DAC alone, fed by the bias and loaded as in the channel, counting through its 128 codes in one transient, each code read 0.45 µs after it is set, 64 µs | 24 s |
+| trim | offset_trimmed_na, spur_dbc | The firmware's search of both codes in cal, in one transient that pauses at each read to set the next trial, then zero input in normal operation with the codes found, 44.7 µs, 30 seeded samples at each corner | 2,336 s at ss_cold (30 runs, at most 100 s a run) |
+| trim_drift | offset_27_a_na, offset_27_b_na, offset_trim_drift_na | The trim search at 27 °C with the corner's process and supply, then a 12.2 µs read of both copiers at -40 °C and at 85 °C with the codes found, the largest change of either offset | 116 s |
+| mode_change | pin_min_v, pin_over_vdd_v, mode_change_valid_us | +5 µA held while interleave rises 0.1 µs before phi2 falls, cal rises and falls in mid-write and interleave falls in mid-read, 70 µs; the pin over the whole run and the wait from each change to its first valid read | 118 s |
 | steer | s_out_ohm, s_out_leak_na, s_in_leak_na | One copier's drawn steering switches alone, extracted: S_out carrying ±10 µA of read current, and the leakage of the open switches | under 1 s |
-| stab_vpark | phase_margin_deg, vpark_error_mv | The vpark follower: its error from vref over its load range, and its loop by Tian's method | 3 s |
-| stab_trim | phase_margin_deg | The buffer that drives trim DAC A's reference line, with both DACs on their lines, loop by Tian's method with A's code at 0 and at 127 | STAB_TRIM_CPU |
-| noise | the datasheet's noise table | `.noise` of the static read configuration by block, and the noise that the write configuration freezes on G (T_mem, I_B and S_s among it). No row, so `make noise` runs it | about 30 s a corner (`make noise` on 2026-12-23, with other runs on the machine) |
+| stab_vpark | phase_margin_deg, vpark_error_mv | The vpark follower: its error from vref over its load range, and its loop by Tian's method | 2 s |
+| stab_trim | phase_margin_deg | The buffer that drives trim DAC A's reference line, with both DACs on their lines, loop by Tian's method with A's code at 0 and at 127 | 2 s |
+| noise | the datasheet's noise table | `.noise` of the static read configuration by block, and the noise that the write configuration freezes on G (T_mem, I_B and S_s among it). No row, so `make noise` runs it | about 36 CPU-s a corner (`make noise` on 2026-12-24, 108 s of user time for the three) |
 
 Every transient runs under Gear at reltol 1e-4, with a largest step of 100 ns (see
 `doc/failures.rst`). The times are the seconds from a run's deck to its log in the signoff run
-of signoff/chancopier.toml that `.ci/run` made in a fresh clone on 2026-12-23, with eight
-benches at a time on 8 cores, the worst corner where a bench runs at three. Each run is one
-ngspice thread, so they are about its CPU time, but eight runs at a time make each about a
-third slower than alone. core_nl is from signoff/chancopier_core.toml in the same run. A
-whole-channel ngspice process spends about 20 CPU-seconds before its first time step (the
-kit's models set up for the channel's devices), and a period of the phases costs about 10
-CPU-seconds after that.
+of signoff/chancopier.toml that `.ci/run` made in a fresh clone on 2026-12-24 (for the model,
+logic and flow commands, from the command's start to its log), with eight benches at a time on
+8 cores, the worst corner where a bench runs at three. Each run is one ngspice thread, so they
+are about its CPU time, but eight runs at a time make each slower than alone. core_nl is from
+signoff/chancopier_core.toml in the same run. A whole-channel ngspice process spends about 20
+CPU-seconds before its first time step (the kit's models set up for the channel's devices), and
+a period of the phases costs about 10 CPU-seconds after that.
 
-That `.ci/run` took 36 minutes of wall time on 8 cores (2,158 s), over the 30 minutes that we
-keep it to: about 2 minutes for the build and the tcltest suite, 27 for the rows of
-signoff/chancopier.toml, 6 for its four faults and 2.5 for the configurations of the core, the
-steering block and the trim DAC. Most of the rows' time is the sampled rows at every corner: the
-trim search takes 6,600 CPU-seconds (90 runs), offset_b 1,600 and the locked offset 1,300. The
-runs add up to about 14,400 CPU-seconds as timed under that load, so a 2-core machine would need
-close to CI's 120 minutes. It has not been run on 2 cores. signoff/pending lists CI's time as
-unmet.
+That `.ci/run` took 40 minutes of wall time on 8 cores (2,382 s), over the 30 minutes that we
+keep it to: 30 minutes for the rows of signoff/chancopier.toml, 6 for its four faults, and the
+rest for the build, the tcltest suite and the configurations of the core, the steering block and
+the trim DAC. Most of the rows' time is the sampled rows at every corner: the trim search takes
+6,900 CPU-seconds (90 runs), offset_b 2,300 and the locked offset 1,300. The whole run used
+about 15,000 CPU-seconds (user time), so a 2-core machine would need about 125 minutes, more
+than CI's 120. It has not been run on 2 cores. signoff/pending lists CI's time as unmet.
 
 Three decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
@@ -361,14 +362,14 @@ each read with the settled one (about 150 CPU-s). Run any of them with `tclsh sc
 DECK PROCESS VDD TEMP FOLDER`.
 
 `make crossings` runs the channel's benches in both modes, the offset bench with its 30
-samples, the trim DAC's bench and the trim search's nominal sample, and the bias, steer and
-stab_vpark benches and `benches/ota_block.sp` at 23 crossings of process, supply, temperature
-and passives that the signoff corners leave out, among them sf and fs at both supply ends, both
-temperature ends and both passive corners. On 4 cores beside other runs it took 84 minutes of
-wall time on 2026-12-23, most of it the 690 offset samples, over_range and the interleaved
-benches, and ended in SIGNOFF PASS with all 26 rows met at every crossing. That run simulated
-the trim DAC as a schematic, before it was drawn. Its configuration is `signoff/crossings/`,
-outside CI, and its table and the cases it found are in `doc/crossings.rst`.
+samples, the trim DAC's bench and the trim search's nominal sample, and the bias, startup, steer,
+stab_vpark and stab_trim benches and `benches/ota_block.sp` at 23 crossings of process, supply,
+temperature and passives that the signoff corners leave out, among them sf and fs at both supply
+ends, both temperature ends and both passive corners. On 8 cores it took about 53 minutes of
+wall time on 2026-12-24, most of it the 690 offset samples, over_range and the interleaved
+benches, and ended in SIGNOFF PASS with all 28 rows met at every crossing, the drawn blocks
+extracted. Its configuration is `signoff/crossings/`, outside CI, and its table and the cases it
+found are in `doc/crossings.rst`.
 
 ## Layout of the repository
 

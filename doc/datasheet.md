@@ -15,12 +15,12 @@ as schematics. *Schematic* means no drawn part, and *model* means the
 real-number model `model/chancopier.sv` with its parameters from block runs of the extracted
 core. The runs are:
 
-- A: signoff run of signoff/chancopier.toml on 2026-12-23, SIGNOFF PASS
-- B: signoff run of signoff/chancopier_core.toml on 2026-12-23, SIGNOFF PASS
-- C: `make crossings`, signoff run of signoff/crossings/chancopier_crossings.toml on 2026-12-23, SIGNOFF PASS
-- D: `make noise`, `signoff sim` of the noise bench at each corner on 2026-12-23
-- E: signoff run of signoff/chancopier_steer.toml on 2026-12-23, SIGNOFF PASS
-- F: signoff run of signoff/chancopier_trim.toml on 2026-12-23, SIGNOFF PASS
+- A: signoff run of signoff/chancopier.toml on 2026-12-24, SIGNOFF PASS
+- B: signoff run of signoff/chancopier_core.toml on 2026-12-24, SIGNOFF PASS
+- C: `make crossings`, signoff run of signoff/crossings/chancopier_crossings.toml on 2026-12-24, SIGNOFF PASS
+- D: `make noise`, `signoff sim` of the noise bench at each corner on 2026-12-24
+- E: signoff run of signoff/chancopier_steer.toml on 2026-12-24, SIGNOFF PASS
+- F: signoff run of signoff/chancopier_trim.toml on 2026-12-24, SIGNOFF PASS
 
 ## Ports
 
@@ -82,6 +82,12 @@ is cut at the drop and held, and that read is not valid either. The sequencer ne
 sample within one Phi1. The logic bench checks every case on the RTL and on the synthesised
 cells.
 
+After power-up every bias line stays within 1 mV or 1 % of its operating point from
+3.57 µs after the start of a 1 µs supply ramp, and each trim DAC's current into y
+within a step of its final value from 5.34 µs (worst corner of run A, startup
+bench, extracted). The second read comes 2 µs into the second Phi2, at least 7 µs after
+power-up, so it and every later read are trimmed. The row trim_startup holds that margin.
+
 ### Mode changes
 
 interleave and cal can change at any time. A change in mid-phase can cut or skip the sample
@@ -112,54 +118,56 @@ wording is left out here, and the Source column says what each figure was simula
 
 | Row | Limit | Worst | Unit | Corner | Margin | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03638 | % | tt | 0.964 | extracted | func | met |
-| Held output against input over a pattern (function) | at most 1 | 0.09971 | % | ss_cold | 0.9 | extracted | func | met |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.00712 | % | ss_cold | 0.183 | extracted | nl | met |
-| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004516 | % | tt | 0.0925 | extracted | nl | met (stretch) |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 65.59 | nA | ff_hot, 3sigma of 30 samples | 234 | extracted | offset | met |
-| Hold droop across the read phase (droop) | at most 40 | 1.464 | nA | ff_hot | 38.5 | extracted | droop | met |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.000797 | % | tt | 0.0992 | extracted | settle | met |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 58.44 | deg | ff_hot | 3.44 | extracted | stab_ota | met |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.56 | deg | ff_hot | 23.6 | extracted | stab_cascode | met |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.424 | us | ff_hot | 2.58 | extracted | startup | met |
-| Supply current (supply_current) | at most 300 | 160.7 | uA | tt | 139 | extracted | supply | met |
+| Held output against input over a pattern, typical (function_tt) | at most 1 | 0.03707 | % | tt | 0.963 | extracted | func | met |
+| Held output against input over a pattern (function) | at most 1 | 0.1006 | % | ss_cold | 0.899 | extracted | func | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.007191 | % | ff_hot | 0.183 | extracted | nl | met |
+| Non-linearity over +-10 uA, stretch (nl_stretch) | at most 0.097 | 0.004623 | % | tt | 0.0924 | extracted | nl | met (stretch) |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | 81.43 | nA | ff_hot, 3sigma of 30 samples | 219 | extracted | offset | met |
+| Hold droop across the read phase (droop) | at most 40 | 1.403 | nA | ff_hot | 38.6 | extracted | droop | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.0009223 | % | tt | 0.0991 | extracted | settle | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 58.71 | deg | ff_hot | 3.71 | extracted | stab_ota | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 78.55 | deg | ff_hot | 23.6 | extracted | stab_cascode | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 3.568 | us | ss_cold | 1.43 | extracted | startup | met |
+| Supply current (supply_current) | at most 300 | 202.1 | uA | tt | 97.9 | extracted | supply | met |
 | THD, 9 uA sine near 1 kHz at 200 kS/s, on the model (thd_model) | at most -54 | -80.79 | dBc | ff_hot | 26.8 | model | model | met |
-| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0003021 | pp | ff_hot | 0.0497 | model against extracted | model | met |
+| Model NL against transistor NL (model_nl_match) | at most 0.05 | 0.0001487 | pp | ss_cold | 0.0499 | model against extracted | model | met |
 | Sequencer bench failures (logic_bench) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | count | no corner (Icarus) | 0 | schematic (RTL and synthesised cells) | logic | met |
 | Routing and DRC violations of the sequencer (flow_violations) | at most 0 | 0 | count | no corner (routed once) | 0 | extracted (routed sequencer) | flow | met |
 | Worst setup and hold slack of the sequencer (flow_slack) | at least 0 | 0 | ns | slow Liberty (ss, 1.60 V, 100 °C), setup | 0 | extracted (routed sequencer) | flow | met |
+| Trim DACs' current into y at code 64 within one step of its final value after power-up (trim_startup) | at most 7 | 5.342 | us | ss_cold | 1.66 | extracted | startup | met |
 | I_B at 1.10 V less I_B anywhere from 0.60 V to 1.10 V, largest (ib_compliance) | at least -20, at most 20 | -9.735 | nA | ss_cold | 10.3 | schematic | bias | met |
 | Least V_DS less V_dsat over the bias devices meant for saturation (bias_headroom) | at least 30 | 85.06 | mV | ss_cold | 55.1 | schematic | bias | met |
 | Copier B's I_B with interleave low (ib_b_off) | at most 1 | 0.001637 | nA | ff_hot | 0.998 | schematic | bias | met |
 | vpark buffer phase margin, 0 and 3 uA load, 0.2 and 1 pF (vpark_phase_margin) | at least 55 | 76.58 | deg | ff_hot | 21.6 | schematic | stab_vpark | met |
 | vpark against vref, 0.5 uA sunk to 3 uA sourced, DC (vpark_error) | at least -50, at most 50 | 35.3 | mV | ff_hot | 14.7 | schematic | stab_vpark | met |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.02619 | V | ss_cold | 0.274 | extracted | over_range | met |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5287 | V | ss_cold | 0.829 | extracted | over_range | met |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09867 | % | ss_cold | 0.901 | extracted | over_range | met |
-| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1002 | % | ss_cold | 0.9 | extracted | settle | met |
-| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007018 | % | ss_cold | 0.183 | extracted | nl | met |
-| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.1026 | % | ss_cold | 0.897 | extracted | func_interleaved | met |
-| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.005584 | % | ss_cold | 0.184 | extracted | nl_interleaved | met |
-| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.006162 | % | ff_hot | 0.0938 | extracted | settle_interleaved | met |
-| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.09867 | % | ss_cold | 0.901 | extracted | settle_interleaved | met |
+| Trim reference buffer phase margin, DAC at codes 0 and 127 (trim_buffer_phase_margin) | at least 55 | 92.93 | deg | tt | 37.9 | extracted | stab_trim | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.0262 | V | ss_cold | 0.274 | extracted | over_range | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.5286 | V | ss_cold | 0.829 | extracted | over_range | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.09673 | % | ss_cold | 0.903 | extracted | over_range | met |
+| End of each settling read against vref + R x input (settle_level) | at most 1 | 0.1005 | % | ss_cold | 0.899 | extracted | settle | met |
+| Largest deviation of the 21 measured levels from their end-point line (nl_points) | at most 0.19 | 0.007215 | % | ff_hot | 0.183 | extracted | nl | met |
+| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.09712 | % | ss_cold | 0.903 | extracted | func_interleaved | met |
+| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.006692 | % | ss_cold | 0.183 | extracted | nl_interleaved | met |
+| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.006193 | % | ff_hot | 0.0938 | extracted | settle_interleaved | met |
+| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.09789 | % | ss_cold | 0.902 | extracted | settle_interleaved | met |
 | Input-referred offset of copier B, untrimmed, mean +- 3 sigma (offset_b) | at least -300, at most 300 | 72.32 | nA | ff_hot, 3sigma of 30 samples | 228 | extracted | offset_b | met |
-| Supply current, interleaved (supply_interleaved) | at most 300 | 198.3 | uA | tt | 102 | extracted | supply_interleaved | met |
-| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.459 | nA | ff_hot | 1.54 | extracted | trim_dac | met |
-| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 211.7 | nA | ss_cold | 61.7 | extracted | trim_dac | met |
-| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.09691 | step | ss_cold | 0.403 | extracted | trim_dac | met |
-| Input-referred offset after the trim search, worse copier, mean +- 3 sigma (offset_trimmed) | at least -20, at most 20 | -9.498 | nA | tt, 3sigma of 30 samples | 10.5 | extracted | trim | met |
-| fs/2 tone of the trimmed copiers against a 9 uA sine, from half their offset difference (interleave_spur) | at most -60 | -66.3 | dBc | tt sample 11 | 6.3 | extracted | trim | met |
-| Sensor pin through the mode changes at +5 uA, lowest voltage (mode_change_pin_low) | at least -0.3 | 0.5833 | V | ff_hot | 0.883 | extracted | mode_change | met |
+| Supply current, interleaved (supply_interleaved) | at most 300 | 239.7 | uA | tt | 60.3 | extracted | supply_interleaved | met |
+| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.652 | nA | ff_hot | 1.35 | extracted | trim_dac | met |
+| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 199 | nA | ss_cold | 49 | extracted | trim_dac | met |
+| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.1663 | step | ff_hot | 0.334 | extracted | trim_dac | met |
+| Input-referred offset after the trim search, worse copier, mean +- 3 sigma (offset_trimmed) | at least -20, at most 20 | -8.795 | nA | ss_cold, 3sigma of 30 samples | 11.2 | extracted | trim | met |
+| fs/2 tone of the trimmed copiers against a 9 uA sine, from half their offset difference (interleave_spur) | at most -60 | -66.63 | dBc | ss_cold sample 8 | 6.63 | extracted | trim | met |
+| Sensor pin through the mode changes at +5 uA, lowest voltage (mode_change_pin_low) | at least -0.3 | 0.5832 | V | ff_hot | 0.883 | extracted | mode_change | met |
 | Sensor pin through the mode changes at +5 uA, highest voltage above vdd (mode_change_pin_high) | at most 0.3 | -0.7927 | V | ss_cold | 1.09 | extracted | mode_change | met |
 | Longest wait from a change of interleave or cal to the first read from which every read is valid (mode_change_valid) | at most 10 | 7.2 | us | tt | 2.8 | extracted | mode_change | met |
-| Largest change of a trimmed copier's offset from 27 C to -40 C or 85 C, codes found at 27 C (offset_trim_drift) | at most 20 | 5.298 | nA | ss_cold | 14.7 | extracted | trim_drift | met (stretch) |
+| Largest change of a trimmed copier's offset from 27 C to -40 C or 85 C, codes found at 27 C (offset_trim_drift) | at most 20 | 5.543 | nA | ss_cold | 14.5 | extracted | trim_drift | met (stretch) |
 | S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1506 | Ohm | ss_cold | 2.49e+03 | extracted | steer | met |
 | Open S_out between Y and a parked y 50 mV below vref (steer_out_leakage) | at most 1 | 0.000597 | nA | tt | 0.999 | extracted | steer | met |
 | Open S_in with 0.1 V across it (steer_in_leakage) | at most 1 | 0.006683 | nA | ff_hot | 0.993 | extracted | steer | met |
-| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.005523 | % | ss_cold | 0.184 | extracted | core_nl | met |
-| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08032 | % | ss_cold | 0.92 | extracted | core_nl | met |
-| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005543 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Non-linearity of the core's held current over +-10 uA, extracted (core_nl) | at most 0.19 | 0.00551 | % | ss_cold | 0.184 | extracted | core_nl | met |
+| Held current of the core against the input, over the 21 levels (core_held) | at most 1 | 0.08034 | % | ss_cold | 0.92 | extracted | core_nl | met |
+| Largest deviation of the core's 21 held currents from their end-point line (core_nl_points) | at most 0.19 | 0.005549 | % | ss_cold | 0.184 | extracted | core_nl | met |
 
 The logic and flow benches simulate no corner, and signoff files their rows under tt. The flow
 bench places and routes the sequencer once and times it at the PDK's slow and fast Liberty
@@ -173,9 +181,9 @@ before it closes, at least 99 ns at either corner, and the hold slack, at least
 
 Planted faults, each a patch applied to a copy:
 
-- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -23.0116 deg (at least 55) at ff_hot; 3 values from -23.012 to -19.407, 3 outside
-- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7715 dBc (at most -54) at tt; 3 values from -5.5557 to -3.7715, 3 outside
-- trim_diode_short (signoff/chancopier.toml): caught by spec:trim_range: 114.033 nA (at least 150) at ff_hot; 3 values from 114.03 to 128, 3 outside
+- miller_missing (signoff/chancopier.toml): caught by spec:ota_phase_margin: -22.8002 deg (at least 55) at ff_hot; 3 values from -22.8 to -19.226, 3 outside
+- sink_narrow (signoff/chancopier.toml): caught by spec:thd_model: -3.7605 dBc (at most -54) at tt; 3 values from -5.5213 to -3.7605, 3 outside
+- trim_diode_short (signoff/chancopier.toml): caught by spec:trim_range: 121.107 nA (at least 150) at ss_cold; 3 values from 121.11 to 123.87, 3 outside
 - write_early (signoff/chancopier.toml): caught by spec:logic_bench: 220 count (at most 0) at tt
 - cmem_via_dropped (signoff/chancopier_core.toml): caught by lvs:chancopier_core: 21 nets in the layout, 20 in the schematic; unmatched nets of the layout: net@(7.635,16.26) (1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain), net@(1.5,24.6)c1 (1 cap_mim_m3_1 top plate); unmatched nets of the schematic: g (1 cap_mim_m3_1 top plate, 1 nfet_01v8 gate, 1 nfet_01v8_lvt gate, 3 nfet_01v8_lvt source/drain)
 - steer_out_strip (signoff/chancopier_steer.toml): caught by lvs:chancopier_steer: in the layout, port y lacks 1 pfet_01v8_lvt source/drain; in the layout, port out also has 1 pfet_01v8_lvt source/drain
@@ -187,15 +195,15 @@ of the extracted core and the OTA (`doc/model.rst`).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A0 | mV | -0.1091 | -0.5066 | 0.1914 |
+| A0 | mV | -0.1091 | -0.5067 | 0.1914 |
 | A1 | mV | 359.9 | 385.8 | 327.7 |
-| A2 | mV | 0.03209 | 0.05265 | 0.04587 |
-| A3 | mV | -0.01421 | -0.01206 | -0.01841 |
+| A2 | mV | 0.0321 | 0.05267 | 0.04585 |
+| A3 | mV | -0.0144 | -0.012 | -0.01842 |
 | WRITE_LEVEL | mV | 70.26 | 63.66 | 74.41 |
 | LAG0 | ns | 53.44 | 45.55 | 58.27 |
 | LAG1 | ns | -18.66 | -3.064 | -20.09 |
 | LAG2 | ns | 8.95 | 16.74 | 9.52 |
-| GATE0 | ns | 9.07 | 6.793 | 9.255 |
+| GATE0 | ns | 9.071 | 6.794 | 9.256 |
 | GATE1 | ns | -3.375 | -2.362 | -3.282 |
 | GATE2 | ns | 1.551 | 3.198 | 1.528 |
 | SETTLE_TAU | ns | 86.98 | 84.51 | 78.37 |
@@ -205,39 +213,41 @@ of the extracted core and the OTA (`doc/model.rst`).
 
 Run C holds the channel to the limits of its own configuration at 23 crossings of process,
 supply, temperature and passives that the signoff corners leave out (`doc/crossings.rst`),
-621 figures in all, and ended in SIGNOFF PASS. Like run A, it simulates
-chancopier_core and chancopier_steer extracted and chancopier_bias, chancopier_ota, chancopier_sequencer and chancopier_trim as schematics, and the Source column
+667 figures in all, and ended in SIGNOFF PASS. Like run A, it simulates
+chancopier_core, chancopier_steer and chancopier_trim extracted and chancopier_bias, chancopier_ota and chancopier_sequencer as schematics, and the Source column
 has the same meaning. The bias and OTA benches run those blocks alone. signoff's
 "on the schematic" is left out of the status here too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Held output against input over a pattern (function) | at most 1 | 0.11397 | % | ss_cold_rc_low | 0.033679 | 0.11397 | extracted | met |
-| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.026215 | % | fs_cold_low_vdd_rc_low | 0.0029966 | 0.026215 | extracted | met |
-| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.0046948 | % | fs_cold_low_vdd_rc_high | 9.2877e-05 | 0.0046948 | extracted | met |
+| Held output against input over a pattern (function) | at most 1 | 0.11379 | % | ss_cold_rc_low | 0.034176 | 0.11379 | extracted | met |
+| Non-linearity over +-10 uA (nl) | at most 0.19 | 0.026178 | % | fs_cold_low_vdd_rc_low | 0.0030745 | 0.026178 | extracted | met |
+| Settling error 2 us after Phi2 opens, full-scale step (settling) | at most 0.1 | 0.0048896 | % | fs_cold_low_vdd_rc_high | 4.9957e-05 | 0.0048896 | extracted | met |
 | Hold droop across the read phase (droop) | at most 40 | 1.4509 | nA | fs_hot_low_vdd_rc_low | 0.1003 | 1.4509 | extracted | met |
-| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 59.087 | deg | fs_hot_low_vdd_rc_low | 59.087 | 88.884 | extracted | met |
-| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 74.29 | deg | fs_cold_low_vdd_rc_low | 74.29 | 81.894 | extracted | met |
-| Bias start-up from power-up (bias_startup) | at most 5 | 2.5911 | us | sf_hot_low_vdd_rc_low | 2.2626 | 2.5911 | extracted | met |
+| OTA phase margin, 2 pF load (ota_phase_margin) | at least 55 | 57.051 | deg | fs_hot_low_vdd_rc_low | 57.051 | 87.207 | extracted | met |
+| Regulated cascode loop phase margin (cascode_phase_margin) | at least 55 | 74.419 | deg | fs_cold_low_vdd_rc_low | 74.419 | 81.982 | extracted | met |
+| Bias start-up from power-up (bias_startup) | at most 5 | 3.6897 | us | sf_hot_low_vdd_rc_high | 3.0303 | 3.6897 | extracted | met |
+| Trim DACs' current into y at code 64 within one step of its final value after power-up (trim_startup) | at most 7 | 5.7652 | us | ss_hot_low_vdd | 4.2443 | 5.7652 | extracted | met |
+| Trim reference buffer phase margin, DAC at codes 0 and 127 (trim_buffer_phase_margin) | at least 55 | 92.349 | deg | sf_hot_high_vdd_rc_high | 92.349 | 93.623 | extracted | met |
 | I_B at 1.10 V less I_B anywhere from 0.60 V to 1.10 V, largest (ib_compliance) | at least -20, at most 20 | -12.338 | nA | fs_hot_low_vdd_rc_high | -12.338 | -3.9122 | schematic | met |
-| Least V_DS less V_dsat over the bias's devices (bias_headroom) | at least 30 | 53.764 | mV | fs_hot_low_vdd_rc_high | 53.764 | 120.84 | schematic | met |
+| Least V_DS less V_dsat over the bias's devices (bias_headroom) | at least 30 | 53.764 | mV | fs_hot_low_vdd_rc_high | 53.764 | 115.72 | schematic | met |
 | vpark buffer phase margin, 0 and 3 uA load, 0.2 and 1 pF (vpark_phase_margin) | at least 55 | 75.868 | deg | fs_cold_high_vdd_rc_low | 75.868 | 80.263 | schematic | met |
 | vpark against vref, 0.5 uA sunk to 3 uA sourced, DC (vpark_error) | at least -50, at most 50 | 37.072 | mV | fs_hot_high_vdd_rc_high | -34.432 | 37.072 | schematic | met |
 | S_out on-resistance at +-10 uA, y at vref (steer_out_resistance) | at most 4000 | 1707 | Ohm | sf_cold_low_vdd_rc_high | 335.31 | 1707 | extracted | met |
 | OTA DC loop gain on its own bench, least of -10, 0 and +10 uA (ota_loop_gain) | at least 60 | 61.05 | dB | fs_hot_low_vdd_rc_high | 61.05 | 76.954 | schematic | met |
-| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | -95.743 | nA | ss_cold_rc_low, 3sigma of 30 samples | -95.743 | 85.753 | extracted | met |
-| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.032411 | V | ss_hot_low_vdd | -0.032411 | -0.02066 | extracted | met |
-| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.48591 | V | fs_cold_low_vdd_rc_high | -1.0064 | -0.48591 | extracted | met |
-| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.10966 | % | ss_cold_rc_low | 0.033119 | 0.10966 | extracted | met |
-| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.11103 | % | ss_cold_rc_low | 0.033741 | 0.11103 | extracted | met |
-| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.025644 | % | fs_cold_low_vdd_rc_low | 0.0016345 | 0.025644 | extracted | met |
-| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.028836 | % | fs_cold_low_vdd_rc_high | 0.0027206 | 0.028836 | extracted | met |
-| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.11086 | % | ss_cold_rc_low | 0.010281 | 0.11086 | extracted | met |
-| Input-referred offset of copier B, untrimmed, nominal sample (offset_b_nominal) | at least -300, at most 300 | -14.238 | nA | ss_cold_rc_low | -14.238 | 7.9709 | extracted | met |
-| Input-referred offset after the trim search, worse copier, nominal sample (offset_trimmed_nominal) | at least -20, at most 20 | -7.5316 | nA | ss_cold_high_vdd | -7.5316 | -2.2091 | extracted | met |
-| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.5332 | nA | fs_cold_high_vdd_rc_high | 3.3063 | 3.5332 | schematic | met |
-| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 207.32 | nA | ss_hot_low_vdd | 207.32 | 221.5 | schematic | met |
-| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.0049282 | step | fs_hot_low_vdd_rc_high | 0.0022467 | 0.0049282 | schematic | met |
+| Input-referred offset, untrimmed, mean +- 3 sigma (offset) | at least -300, at most 300 | -91.863 | nA | ss_cold_rc_low, 3sigma of 30 samples | -91.863 | 80.369 | extracted | met |
+| Sensor pin at -40 uA, lowest voltage (over_range_pin_low) | at least -0.3 | -0.032406 | V | ss_hot_low_vdd | -0.032406 | -0.020653 | extracted | met |
+| Sensor pin at +40 uA, highest voltage above vdd (over_range_pin_high) | at most 0.3 | -0.48581 | V | fs_cold_low_vdd_rc_high | -1.0064 | -0.48581 | extracted | met |
+| First in-range sample after a +-40 uA sample, against the input (over_range_recovery) | at most 1 | 0.10914 | % | ss_cold_rc_low | 0.033592 | 0.10914 | extracted | met |
+| Held output against input, both copiers alternating (function_interleaved) | at most 1 | 0.10948 | % | ss_cold_rc_low | 0.031241 | 0.10948 | extracted | met |
+| Non-linearity over +-10 uA in the interleaved mode, worse copier (nl_interleaved) | at most 0.19 | 0.025895 | % | fs_cold_low_vdd_rc_low | 0.0026404 | 0.025895 | extracted | met |
+| Settling error 2 us after each phase edge, full-scale step between the copiers (settling_interleaved) | at most 0.1 | 0.028836 | % | fs_cold_low_vdd_rc_high | 0.0028585 | 0.028836 | extracted | met |
+| End of each interleaved read against vref + R x input (settle_interleaved_level) | at most 1 | 0.11052 | % | ss_cold_rc_low | 0.0099044 | 0.11052 | extracted | met |
+| Input-referred offset of copier B, untrimmed, nominal sample (offset_b_nominal) | at least -300, at most 300 | -14.059 | nA | ss_cold_rc_low | -14.059 | 8.4289 | extracted | met |
+| Input-referred offset after the trim search, worse copier, nominal sample (offset_trimmed_nominal) | at least -20, at most 20 | -7.7931 | nA | ss_cold_rc_low | -7.7931 | -2.4697 | extracted | met |
+| Trim DAC step, mean over the 127 transitions (trim_step) | at most 5 | 3.6405 | nA | ff_cold_low_vdd | 3.1667 | 3.6405 | extracted | met |
+| Trim DAC range each way from code 64, smaller side (trim_range) | at least 150 | 198.6 | nA | ss_hot_low_vdd | 198.6 | 227.97 | extracted | met |
+| Trim DAC differential non-linearity, largest (trim_dnl) | at most 0.5 | 0.18037 | step | sf_hot_high_vdd_rc_high | 0.11838 | 0.18037 | extracted | met |
 
 ## Noise
 
@@ -256,27 +266,27 @@ By block at 0 µA:
 | Block | Read, tt | Read, ss_cold | Read, ff_hot | Sampled, tt | Sampled, ss_cold | Sampled, ff_hot |
 |---|---|---|---|---|---|---|
 | T_mem | 8.8 | 8.81 | 9.08 | 7.53 | 7.59 | 7.33 |
-| Mc and its amplifier | 0.585 | 0.496 | 0.695 | 2.3 | 2.46 | 2.3 |
-| Bias (I_B) | 7.32 | 6.88 | 8.08 | 5.18 | 5.31 | 5.07 |
-| OTA | 5.76 | 5.36 | 6.47 | 0.00629 | 0.00787 | 0.00558 |
-| R_F | 1.25 | 1 | 1.54 | 0.000478 | 0.000312 | 0.000579 |
-| Steering switches | 0.106 | 0.133 | 0.0857 | 2.22 | 1.41 | 2.41 |
-| Trim DACs | 0.961 | 0.808 | 1.13 | 0.0214 | 0.0221 | 0.0206 |
-| Other core devices | 0.0466 | 0.0884 | 0.0464 | 8.34 | 7.08 | 8.63 |
+| Mc and its amplifier | 0.587 | 0.498 | 0.697 | 2.3 | 2.46 | 2.3 |
+| Bias (I_B) | 6.84 | 6.42 | 7.54 | 5.17 | 5.29 | 5.06 |
+| OTA | 5.76 | 5.36 | 6.47 | 0.00472 | 0.00583 | 0.00417 |
+| R_F | 1.25 | 1.01 | 1.54 | 0.000472 | 0.000297 | 0.000575 |
+| Steering switches | 0.102 | 0.127 | 0.0819 | 2.22 | 1.41 | 2.41 |
+| Trim DACs | 0.772 | 0.649 | 0.904 | 0.0195 | 0.0199 | 0.0181 |
+| Other core devices | 0.0462 | 0.0879 | 0.046 | 8.34 | 7.08 | 8.63 |
 
 By input current:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Read path at -10 µA | 11 | 10.2 | 12.3 |
-| Read path at 0 µA | 12.9 | 12.5 | 13.9 |
-| Read path at +10 µA | 14.6 | 14.3 | 15.3 |
-| Sampled at -10 µA | 8.7 | 8.65 | 8.57 |
+| Read path at -10 µA | 10.8 | 10 | 12 |
+| Read path at 0 µA | 12.7 | 12.2 | 13.6 |
+| Read path at +10 µA | 14.3 | 14 | 15 |
+| Sampled at -10 µA | 8.69 | 8.65 | 8.57 |
 | Sampled at 0 µA | 12.8 | 12 | 12.8 |
 | Sampled at +10 µA | 15.6 | 13.5 | 15.8 |
-| Total at -10 µA | 14 | 13.4 | 15 |
-| Total at 0 µA | 18.2 | 17.3 | 18.9 |
-| Total at +10 µA | 21.4 | 19.6 | 22 |
+| Total at -10 µA | 13.8 | 13.2 | 14.7 |
+| Total at 0 µA | 18 | 17.1 | 18.7 |
+| Total at +10 µA | 21.2 | 19.5 | 21.8 |
 | kT/C at -10 µA | 6.85 | 6.59 | 7 |
 | kT/C at 0 µA | 10.5 | 10.1 | 10.8 |
 | kT/C at +10 µA | 12.9 | 12.6 | 13.4 |
@@ -288,8 +298,8 @@ conversion of the 20 µA span is 78 nA.
 ## Power
 
 The supply current, iref included, averaged over two whole periods is
-160.7 µA at tt, 1.8 V and 27 °C (extracted, run A, supply bench).
-That is 289 µW. The specification sets the
+202.1 µA at tt, 1.8 V and 27 °C (extracted, run A, supply bench).
+That is 364 µW. The specification sets the
 limit at typical only, and the other corners are not run.
 
 ## Area
@@ -299,8 +309,8 @@ The drawn core (copier, switches, C_mem and the regulated cascode) covers
 261 fF of extracted wiring capacitance (run B).
 Each copier's steering block covers 272.4 µm², with
 50.2 fF of extracted wiring capacitance (run E),
-and its trim DAC 39668 µm², with
-9.76 pF (run F). The DAC's unit array of 207 stacks of four 0.42/20 µm
+and its trim DAC 37085 µm², with
+9.89 pF (run F). The DAC's unit array of 207 stacks of four 0.42/20 µm
 pfets takes most of that (`doc/core_layout.rst`).
 chancopier_bias, chancopier_ota and chancopier_sequencer are not drawn. The pictures are drawn by `make png` from
 the GDS that each block's script writes, with the pins named at the sides.
