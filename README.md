@@ -272,7 +272,7 @@ every later read within 0.01 nA of it (`benches/powerup.sp` through `scripts/run
 | regulated_cascode | xschem/regulated_cascode.sch | Mc (nfet_03v3_nvt), the five-transistor amplifier with its pair on G and K, the sense switches S_kR and S_kD, and S_idle |
 | chancopier_core | xschem/chancopier_core.sch, layout/chancopier_core.tcl | memory_cell and regulated_cascode, drawn by a Magic script. R leaves the core twice (r at Mc's source, rs at S_rd where the sense taps) and is joined at the top level. Both copiers are this core |
 | chancopier_steer | xschem/chancopier_steer.sch | One per copier: S_in from the pin to the copier, S_out from the copier's y to the OTA's input and S_park from y to vpark (transmission gates, S_out and S_park on write_n and write), S_pd to the dump replica in cal, and the pin's own clamp, whose gate reaches vbn only in cal |
-| chancopier_trim | xschem/chancopier_trim.sch, layout/chancopier_trim.tcl | One per copier: a 7-bit offset-binary current DAC into y. Its units' gates are the reference line that the bias drives, each bit's units are steered between y and vpark and never switched off, and 64 more units feed a 1:1 NMOS mirror that takes the same current from y, so code 64 adds none |
+| chancopier_trim | xschem/chancopier_trim.sch, layout/chancopier_trim.tcl | One per copier: a 7-bit offset-binary current DAC into y. Its units' gates are the reference line that the bias drives, each bit's units are steered between y and vpark and never switched off, and 64 more units feed a 1:1 NMOS mirror that takes the same current from y, so code 64 adds almost none (-1.3 to -1.6 nA, trim_zero_na of trim_dac in the signoff run of 2026-12-24, extracted) |
 | chancopier_ota | xschem/chancopier_ota.sch | Two-stage Miller OTA with an lvt NMOS pair at vref, R_F (four res_high_po segments) and C_F between fb and y, C_C (two capacitors) with a nulling resistor. The output (out) and the feedback end (fb) are separate ports joined at the load |
 | chancopier_sequencer | rtl/chancopier_sequencer.sv | Both copiers' switch controls, the pin's steering and the trim code registers, synthesised by `make build` onto sky130_fd_sc_hd (45 cells) and written as a SPICE netlist of kit cells |
 | chancopier | spice/chancopier.spice | Top level, with wire estimates between the blocks |
