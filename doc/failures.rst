@@ -706,7 +706,8 @@ such diode slews at about 30 mV/us and settles with a time constant near 1 us, w
 The units' stacks also answer their gate with a lag of about 130 degrees at 400 kHz, so a first
 attempt that regulated the line through a follower from the reference stack's drain oscillated
 with a period of about 3.5 us. The line is now driven by a five-transistor OTA in the bias from a
-replica of a unit, four 0.42/6 lvt at the 0.22 uA, which settles in tens of ns. The 64 reference
+replica of a unit, four 0.42/6 lvt at the 0.22 uA, whose node has a time constant of about
+0.2 us (195 to 227 ns from an ac run at the signoff corners, 2026-12-24). The 64 reference
 units feed a 1:1 mirror of 1/20 NMOS stacks that takes their current from y, so the sink follows
 the units through start-up. The 16 copy units are spares.
 
@@ -715,7 +716,7 @@ recharge at the units' own nA for 2 to 4 us. Their charge flows back into the li
 buffer's output resistance turns it into a few mV. In a second attempt, with a 20 uA tail, a 16/1
 pair in moderate inversion and 8/4 loads, the line came within 1 mV 4.4 to 5.1 us after power-up,
 and the loads fell 78 mV short of saturation at fs, 1.98 V, 85 C, where the line sits 0.38 V below
-vdd. A 160/1 pair in weak inversion (about 0.35 mS) and 16/2 loads bring the line to 3.1 to 3.6 us
+vdd. A 160/1 pair in weak inversion (0.24 to 0.29 mS) and 16/2 loads bring the line to 3.1 to 3.6 us
 at the signoff corners and at most 3.7 us over the 23 crossings, and the DACs' current into y to
 within a trim step by 4.7 to 5.3 us (5.8 us at ss, 1.62 V, 85 C). A 30 uA tail would gain about
 0.5 us for 20 uA more. vpark, into which the parked units' current flows, moves by up to 7 mV while

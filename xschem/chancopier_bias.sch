@@ -507,8 +507,8 @@ C {lab_pin.sym} 2680 -260 0 0 {name=l402 sig_type=std_logic lab=trim_replica}
 C {lab_pin.sym} 2720 -230 0 1 {name=l403 sig_type=std_logic lab=trim_replica}
 C {lab_pin.sym} 2720 -260 0 1 {name=l404 sig_type=std_logic lab=vdd}
 T {four 0.42/6: the width of a unit
-at a 13th of their length,
-so it settles in tens of ns} 2920 -300 0 0 0.2 0.2 {}
+at a 13th of their length, so its
+time constant is about 0.2 us} 2920 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1040 0 0 {name=Mtrim_replica_sink1
 L=4
 W=1
@@ -697,10 +697,10 @@ C {lab_pin.sym} 3450 850 0 1 {name=l446 sig_type=std_logic lab=trim_out_a}
 C {isource.sym} 3650 820 0 0 {name=Itrim_probe_a value="dc 0 ac 0"}
 C {lab_pin.sym} 3650 790 0 1 {name=l447 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3650 850 0 1 {name=l448 sig_type=std_logic lab=itrim_a}
-T {16/2 loads: a V_dsat near 0.1 V fits under a line
-at vdd - 0.38 V (fs, hot)} 3200 -120 0 0 0.2 0.2 {}
+T {16/2 loads: a V_dsat of 0.27 V or less fits under
+a line at vdd - 0.38 V (fs, hot)} 3200 -120 0 0 0.2 0.2 {}
 T {lvt 160/1 pair in weak inversion,
-gm about 0.35 mS: the line stays within
+gm about 0.26 mS: the line stays within
 1 mV while the units' stacks recover} 3800 220 0 0 0.2 0.2 {}
 T {two copies of the 4.25/2 vbn generator, 20 uA:
 the line's 27 pF slews at 0.7 V/us} 3650 480 0 0 0.2 0.2 {}
