@@ -9,7 +9,8 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref pwl(0 0 1u {iref})
 riref vdd iref 10meg
 venable enable 0 {vdd}
-iin 0 iin 0
+* +5 uA, so that an output stuck at vref fails
+iin 0 iin 5u
 
 .options num_threads=1
 .control
@@ -24,8 +25,15 @@ meas tran replica_bottom_level find v(replica_bottom) at=$&read_at
 meas tran replica_current find i(vreplica) at=$&read_at
 let r_ohm = (replica_top_level - replica_bottom_level) / abs(replica_current)
 
-* reads 2 us into each phi2, the last one taken as settled
+* reads 2 us into each phi2, the last one taken as settled once it is within the untrimmed
+* offset limit of vref + R x iin
 meas tran settled find v(vout) at=$&read_at
+let settled_error_na = (settled - 1.0) / r_ohm * 1e9 - 5000
+print settled_error_na
+if abs(settled_error_na) gt 300
+  echo "the settled read is not vref + R x iin"
+  quit 1
+end
 let reads = vector(last_read + 1)
 let index = 0
 while index le last_read

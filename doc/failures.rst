@@ -721,8 +721,8 @@ at the signoff corners and at most 3.7 us over the 23 crossings, and the DACs' c
 within a trim step by 4.7 to 5.3 us (5.8 us at ss, 1.62 V, 85 C). A 30 uA tail would gain about
 0.5 us for 20 uA more. vpark, into which the parked units' current flows, moves by up to 7 mV while
 the stacks recover. It sets drains, not currents, and vpark_error allows 50 mV, so the bench holds
-it to 1 % of its level. From power-up the whole channel's first read is 10 to 76 nA off, and every
-later read is within 0.01 nA of the settled one at the three signoff corners. In the fresh-clone
+it to 1 % of its level. From power-up at +5 uA the whole channel's first read is 10 to 77 nA
+off, and every later read is within 0.01 nA of the settled one at the three signoff corners. In the fresh-clone
 CI run of 2026-12-24 the untrimmed offset of copier A reads 81.4 nA at ff_hot (mean + 3 sigma)
 against 65.6 nA before, and copier B's 72.3 nA as before, both against 300 nA. We have not traced
 how much of the change is the new mirror's matching.

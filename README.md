@@ -258,10 +258,11 @@ B's first valid read at every corner (extracted, signoff run of signoff/chancopi
 After power-up the bias, the trim DACs' reference lines among them, and the DACs' own currents
 settle before the second read, which comes 2 µs into the second Phi2, at least 7 µs after
 power-up. The rows bias_startup and trim_startup hold this at every corner (Results). Powered
-up from 0 V in 1 µs with zero input, both codes at 64 and the phases running, the whole channel's
-first read was 14.8 nA from the settled read at tt, 76.2 nA at ss_cold and 9.7 nA at ff_hot, and
-every later read within 0.01 nA of it (`benches/powerup.sp` through `scripts/run_deck.tcl` on
-2026-12-24, extracted core, steering blocks and trim DACs, 60 µs).
+up from 0 V in 1 µs with +5 µA at the input, both codes at 64 and the phases running, the whole
+channel's first read was 14.7 nA from the settled read at tt, 76.5 nA at ss_cold and 9.6 nA at
+ff_hot, and every later read within 0.01 nA of it. The settled read was within 16 nA of
+`vref + R × iin` (`benches/powerup.sp` through `scripts/run_deck.tcl` on 2026-12-24, extracted
+core, steering blocks and trim DACs, 60 µs).
 
 ## Blocks
 
@@ -358,7 +359,8 @@ than CI's 120. It has not been run on 2 cores. signoff/pending lists CI's time a
 Three decks run outside CI. `benches/ota_block.sp` is the OTA's own bench (loop gain, linearity,
 settling, supply current), `benches/enable_toggle.sp` drops enable 50 ns into Phi1 and raises
 it again before Phi2, and `benches/powerup.sp` powers the whole channel up from 0 V and compares
-each read with the settled one (about 150 CPU-s). Run any of them with `tclsh scripts/run_deck.tcl
+each read with the settled one, which must itself be within 300 nA of `vref + R × iin` (about
+150 CPU-s). Run any of them with `tclsh scripts/run_deck.tcl
 DECK PROCESS VDD TEMP FOLDER`.
 
 `make crossings` runs the channel's benches in both modes, the offset bench with its 30
